@@ -1,0 +1,49 @@
+# fujsampleprims
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIGNOFF ?= signoff
+SHELL := /bin/bash
+
+CELLS := sample_hold
+SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
+
+.PHONY: all venv netlists layout signoff test size clean
+
+all: netlists layout
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# fresh netlists go to build/cells, and the committed copies in cells/ are held equal to them
+build/cells/%.spice: designs/%.toml $(SOURCES) $(VENV)/installed
+	$(PY) -m fujsampleprims.netlist $< -o $@
+
+netlists: $(CELLS:%=build/cells/%.spice)
+	cp $^ cells/
+
+build/gds/%.gds: designs/%.toml $(SOURCES) $(VENV)/installed
+	$(PY) -m fujsampleprims.layout $< --out $@
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+signoff: $(CELLS:%=build/cells/%.spice) layout
+	$(SIGNOFF) run signoff/sample_hold.toml
+
+# the verdict and the open list come last, and FAIL or ERROR fails the target
+test: $(CELLS:%=build/cells/%.spice) layout
+	$(PY) -m pytest -q
+	set -o pipefail; $(SIGNOFF) run signoff/sample_hold.toml 2>&1 | tee build/signoff.out; \
+	status=$$?; \
+	echo; echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	echo; echo "verdict: $$(tail -n 1 build/signoff.out)"; \
+	exit $$status
+
+clean:
+	rm -rf build
