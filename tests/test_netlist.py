@@ -24,9 +24,10 @@ def test_ports_in_order(rendered):
     assert ".subckt sample_hold in out clk clkb vdd vss" in rendered
 
 
-def test_every_fet_has_junction_geometry(rendered):
+def test_every_fet_has_junction_geometry(rendered, root):
+    point = design.load(root / "designs" / "sample_hold.toml")
     fets = [fields for fields in instances(rendered) if "fet" in fields[5]]
-    assert len(fets) == 4 + 8 + 2 + 3
+    assert len(fets) == sum(transistor.nf for transistor in point.transistors())
     for fields in fets:
         keys = {field.split("=")[0] for field in fields[6:]}
         assert {"w", "l", "ad", "as", "pd", "ps"} <= keys, fields[0]
@@ -57,7 +58,9 @@ def test_fingers_alternate_and_dummies_short_to_out(rendered):
     assert [fets[f"xmn{k}"][1] for k in range(1, 5)] == ["in", "out", "in", "out"]
     assert all(fets[f"xmn{k}"][2] == "clk" for k in range(1, 5))
     assert all(fets[f"xmp{k}"][2] == "clkb" for k in range(1, 9))
-    for name in ("xdn1", "xdn2", "xdp1", "xdp2", "xdp3"):
+    dummies = [name for name in fets if name.startswith(("xdn", "xdp"))]
+    assert len(dummies) == 4
+    for name in dummies:
         assert fets[name][1] == fets[name][3] == "out"
     assert fets["xdn1"][2] == "clkb" and fets["xdp1"][2] == "clk"
     assert fets["xdn1"][4] == "vss" and fets["xdp1"][4] == "vdd"

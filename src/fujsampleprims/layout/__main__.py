@@ -1,0 +1,28 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .. import design, kit
+from . import LayoutError, sample_hold
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fujsampleprims.layout")
+    parser.add_argument("design", help="design point, designs/NAME.toml")
+    parser.add_argument("--out", required=True, help="GDS to write")
+    parser.add_argument("--work", help="folder for Magic's device GDS (default beside the output)")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    work = Path(args.work) if args.work else out.parent.parent / "layout" / out.stem
+    try:
+        point = design.load(args.design)
+        box = sample_hold.build(point, out, work)
+    except (design.DesignError, kit.KitError, LayoutError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"{out}: {box.width() / 1000:.3f} x {box.height() / 1000:.3f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

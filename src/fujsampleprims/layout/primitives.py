@@ -1,0 +1,224 @@
+"""Shapes shared by the cells: layers, vias, tap rings and a view of a generated device."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import LayoutError
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "psdm": (94, 20),
+    "nsdm": (93, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+}
+
+# label and pin purposes of the routing layers
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# implants and wells, left out of a device's core box
+_OUTER = {"nwell", "psdm", "nsdm"}
+_OUTER_NUMBERS = {LAYERS[name] for name in _OUTER} | {(125, 44), (78, 44)}
+
+# routing widths in nm, each the smallest square that takes the via below it
+VIA1_PAD = 320
+VIA2_PAD = 370
+VIA3_PAD = 400
+
+
+GRID = 5
+MET3_MIN_SIDE = 500
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def snap(value):
+    return GRID * round(value / GRID)
+
+
+class Canvas:
+    """Rectangles on named layers of one cell, in nm."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self._index = {}
+
+    def layer(self, name):
+        if name not in self._index:
+            if name in LAYERS:
+                number = LAYERS[name]
+            elif name.endswith(".label"):
+                number = LABELS[name[:-6]]
+            elif name.endswith(".pin"):
+                number = PINS[name[:-4]]
+            else:
+                raise LayoutError(f"unknown layer {name}")
+            self._index[name] = self.layout.layer(*number)
+        return self._index[name]
+
+    def box(self, name, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise LayoutError(f"empty {name} box ({left}, {bottom}, {right}, {top})")
+        if any(value % GRID for value in (left, bottom, right, top)):
+            raise LayoutError(f"{name} box ({left}, {bottom}, {right}, {top}) is off the {GRID} nm grid")
+        self.cell.shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
+        return db.Box(left, bottom, right, top)
+
+    def square(self, name, x, y, side):
+        half = side // 2
+        return self.box(name, x - half, y - half, x - half + side, y - half + side)
+
+    def wire(self, name, points, width):
+        """Manhattan path through the points, with square ends."""
+        half = width // 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise LayoutError(f"{name} wire segment is not Manhattan: {(x1, y1)} to {(x2, y2)}")
+            self.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def via1(self, x, y, met1=(260, 320)):
+        self.square("via1", x, y, 150)
+        self.box("met1", x - met1[0] // 2, y - met1[1] // 2, x + met1[0] // 2, y + met1[1] // 2)
+        self.square("met2", x, y, VIA1_PAD)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 200)
+        self.square("met2", x, y, VIA2_PAD)
+        self.square("met3", x, y, VIA2_PAD)
+
+    def via3(self, x, y):
+        # the met3 island is set by the metal's minimum area, not by the via
+        self.square("via3", x, y, 200)
+        self.square("met3", x, y, MET3_MIN_SIDE)
+        self.square("met4", x, y, VIA3_PAD)
+
+    def label(self, metal, text, box):
+        self.cell.shapes(self.layer(f"{metal}.pin")).insert(box)
+        centre = box.center()
+        self.cell.shapes(self.layer(f"{metal}.label")).insert(db.Text(text, db.Trans(centre.x, centre.y)))
+
+
+def tap_ring(canvas, inner, kind, contact_pitch=340, mcon_pitch=380):
+    """A closed ring of tap, licon, li, mcon and met1 around the box inner (nm).
+
+    kind is "p" (P-tap on the substrate) or "n" (N-tap, with the n-well drawn by the caller).
+    Returns the ring's outer box and the met1 ring's outer box.
+    """
+    width = 170
+    outer = db.Box(inner.left - width, inner.bottom - width, inner.right + width, inner.top + width)
+    implant = "psdm" if kind == "p" else "nsdm"
+    for layer, grow in (("tap", 0), ("li", 0), (implant, 125), ("met1", 30)):
+        _frame(canvas, layer, inner.enlarged(-grow, -grow) if grow else inner, outer.enlarged(grow, grow))
+
+    # contacts along the centre line of each side, clear of the corners
+    for layer, pitch in (("licon", contact_pitch), ("mcon", mcon_pitch)):
+        for x in _along(outer.left, outer.right, pitch):
+            canvas.square(layer, x, inner.bottom - width // 2, 170)
+            canvas.square(layer, x, inner.top + width // 2, 170)
+        for y in _along(outer.bottom, outer.top, pitch):
+            canvas.square(layer, inner.left - width // 2, y, 170)
+            canvas.square(layer, inner.right + width // 2, y, 170)
+    return outer, outer.enlarged(30, 30)
+
+
+def _frame(canvas, layer, inner, outer):
+    canvas.box(layer, outer.left, outer.bottom, outer.right, inner.bottom)
+    canvas.box(layer, outer.left, inner.top, outer.right, outer.top)
+    canvas.box(layer, outer.left, inner.bottom, inner.left, inner.top)
+    canvas.box(layer, inner.right, inner.bottom, outer.right, inner.top)
+
+
+def _along(start, end, pitch, margin=510):
+    """Contact centres from margin after start to margin before end, on the pitch."""
+    first, last = start + margin, end - margin
+    if last < first:
+        return []
+    count = (last - first) // pitch + 1
+    spare = (last - first) - (count - 1) * pitch
+    return [snap(first + spare // 2) + k * pitch for k in range(count)]
+
+
+@dataclass
+class DeviceView:
+    """Where a generated transistor's diffusion, source/drain strips and gate pads lie (nm)."""
+
+    cell: object
+    diff: db.Box
+    core: db.Box
+    strips: list
+    top_pads: list
+    bottom_pads: list
+    offset: db.Vector = db.Vector(0, 0)
+
+    @classmethod
+    def read(cls, layout, cell):
+        def boxes(number):
+            index = layout.find_layer(*number)
+            if index is None:
+                return []
+            return [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each()]
+
+        diffs = boxes(LAYERS["diff"])
+        if len(diffs) != 1:
+            raise LayoutError(f"{cell.name}: expected one diffusion, found {len(diffs)}")
+        diff = diffs[0]
+        core = db.Box()
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if (info.layer, info.datatype) not in _OUTER_NUMBERS:
+                core += db.Region(cell.begin_shapes_rec(index)).bbox()
+        strips, top, bottom = [], [], []
+        for box in boxes(LAYERS["met1"]):
+            if box.bottom >= diff.top:
+                top.append(box)
+            elif box.top <= diff.bottom:
+                bottom.append(box)
+            else:
+                strips.append(box)
+        strips.sort(key=lambda box: box.left)
+        top.sort(key=lambda box: box.left)
+        bottom.sort(key=lambda box: box.left)
+        if not strips or not (top or bottom):
+            raise LayoutError(f"{cell.name}: no source/drain strips or gate pads in met1")
+        return cls(cell, diff, core, strips, top, bottom)
+
+    def moved(self, dx, dy):
+        shift = db.Vector(dx, dy)
+        return DeviceView(
+            self.cell,
+            self.diff.moved(shift),
+            self.core.moved(shift),
+            [box.moved(shift) for box in self.strips],
+            [box.moved(shift) for box in self.top_pads],
+            [box.moved(shift) for box in self.bottom_pads],
+            self.offset + shift,
+        )
+
+
+def import_gds(layout, path, name):
+    """Copy the top cell of a GDS file into layout as a new cell called name."""
+    source = db.Layout()
+    source.read(str(path))
+    tops = source.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"{path}: expected one top cell, found {len(tops)}")
+    cell = layout.create_cell(name)
+    cell.copy_tree(tops[0])
+    return cell

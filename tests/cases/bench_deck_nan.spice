@@ -1,0 +1,22 @@
+* deck that prints a figure without a number
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/sample_hold.spice
+
+.param vdd=1.2
+.param vin=0.4
+
+xdut in out clk clkb vdd vss sample_hold
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vsig in 0 {vin}
+vclk clk 0 {vdd}
+vclkb clkb 0 0
+
+.control
+set num_threads=1
+op
+echo "sampled_noise_uV = nan"
+.endc
+
+.end
