@@ -1,0 +1,110 @@
+Design review findings
+======================
+
+The plan was reviewed before any cell was built, and the findings below are the ones that were
+confirmed. Each row names what covers the finding today. Where the part is not built yet, the row
+names its entry in ``signoff/pending``. Sign-off figures quoted here come from
+``signoff run signoff/sample_hold.toml`` of 2026-12-24 (see ``doc/sample_hold_first_cut.rst``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - Finding
+     - Covered by
+   * - 1
+     - Slow acquisition at ss_cold voided the other figures of its deck
+     - ``benches/acquire.sp`` is its own deck and computes ``acq_ns`` from the vectors. The tests
+       ``test_acquire_slow_point_prints_residual`` and ``test_acquire_either_side_of_the_run_end``
+       run a point that never settles (199 and the residual). At sign-off the ss_cold run printed
+       83.1 ns at 0.6 V while sweep and noise at ss_cold were judged in full. The track deck is
+       ``plan:track-bench``.
+   * - 2
+     - A max-min sizing loop widens the switch until pedestal and spread fail
+     - Not built: ``plan:dead-zone:sizing``.
+   * - 3
+     - A switched p-well couples into the hold node and forward-biases its junction
+     - Dropped from the plan. The PMOS n-well attempt is ``plan:dead-zone:body-bias``.
+   * - 4
+     - A half-pitch centroid tolerance passes most random orders, and a deleted ring was not missed
+     - Not built: ``plan:layoutcheck``, ``plan:faults:no-ring`` and
+       ``plan:faults:scrambled-centroid``.
+   * - 5
+     - The droop bench with a DC input sees almost no leakage
+     - Not built: ``plan:droop-bench``.
+   * - 6
+     - fe_noise with a floating sense node and the reset kT/C below the band
+     - Not built: ``plan:cap-frontend:fe-noise``.
+   * - 7
+     - ``onoise_total`` is already in V rms
+     - ``benches/noise.sp`` prints ``onoise_total * 1e6``, and ``test_noise_is_kt_over_c`` holds
+       a 1 kohm and 200 fF cell to 143.9 uV.
+   * - 8
+     - Half-width dummies miss pedestal and spread at the fast corners
+     - The first cut uses a 7.5 um PMOS dummy (0.47 Wp). At sign-off the pedestal was 0.22 mV to
+       1.82 mV and the spread at most 1.60 mV, both at ff_hot.
+   * - 9
+     - The kit's wrappers default the junction geometry to zero, and the native device has models
+       only from 0.5 um to 0.908 um
+     - ``test_every_fet_has_junction_geometry`` and ``test_junction_geometry_by_hand`` on the
+       rendered netlist. The length range of ``nfet_03v3_nvt`` is held by ``kit.DEVICES``, which
+       the design point loader checks.
+   * - 10
+     - One ngspice run per input would overrun the CI time
+     - Each deck runs its twelve inputs in one run. ``.ci/run`` prints its wall time, which is
+       given in ``doc/sample_hold_first_cut.rst``.
+   * - 11
+     - A 10 um square MIM is under 200 fF at the low-capacitance corner
+     - ``test_hold_just_inside_the_limit_loads``, ``test_bad_design_names_the_key``
+       (``design_small_hold.toml``) and ``test_hold_capacitor_low_corner_in_ngspice``. The first
+       cut's 10.6 um square is 202 fF at the low corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - Case
+     - Outcome
+   * - 1
+     - The pedestal was judged only with an exact clkb
+     - The case holds. On the schematic a clkb 50 ps late gave +9.7 mV at ff_hot and 1.0 V, and
+       clkb only 5 ps early already gave -3.9 mV to -4.8 mV, beyond -4 mV at tt, ff_cold and
+       ff_hot. ``benches/sweep.sp`` now takes a ``skew`` parameter, and two own rows (``pedestal_skew``,
+       ``pedestal_spread_skew``) judge the extracted cell at 1 ps early and 5 ps late at every
+       corner. Both were met (2.40 mV and 1.86 mV at ff_hot, 5 ps late). At 10 ps late the spread
+       reached 2.16 mV at ff_hot, so the window was set at 5 ps. A wider window is
+       ``plan:clock-skew``.
+   * - 2
+     - The bootstrapped switch sat in a release that could never be cut
+     - It is now attempt 3 of this release, to be compared at schematic level at ss_cold before
+       the front end or views are laid out: ``plan:dead-zone:bootstrap``.
+   * - 3
+     - Front-end settling was judged only for a rising output
+     - The front end is not built. The rule (both +10 % and -10 % in one settle run) is in
+       ``plan:cap-frontend:settle``.
+
+Found while building the first cut
+----------------------------------
+
+The first extracted run gave a pedestal of +4.2 mV to +6.2 mV at every input, against 0.1 mV to
+1.5 mV on the schematic. Extraction showed 1.87 fF from clkb to out against 0.79 fF from clk, and
+removing those capacitors alone brought the pedestal back to the schematic values, at about
+4.3 mV per femtofarad of difference. The clkb trunk ran beside the out trunk, the gate straps ran
+along the ends of the out strips, and the two-finger NMOS dummy needed a strap that followed its
+out strips. Both clocks now go round the side away from out, the straps stand 0.3 um off the pads,
+the PMOS out strips meet below the diffusion, and the NMOS dummy is one finger. That left 0.84 fF
+against 0.77 fF.
+
+The first extracted noise figure was 350 uV to 460 uV. The out label sat on the met2 trunk and the
+vss label on the guard ring, so a few ohms of wiring lay in series with the hold capacitor, and its
+white noise up to 1 THz dominated the integral. Both labels are now on the capacitor's plates,
+which is where the port table puts out, and the extracted noise is 69 uV to 150 uV. Near mid-range
+the simulated noise is below kT/C of the capacitance seen at out, which is ``plan:trnoise``.
