@@ -35,7 +35,13 @@ First review
        ``plan:faults:scrambled-centroid``.
    * - 5
      - The droop bench with a DC input sees almost no leakage
-     - Not built: ``plan:droop-bench``.
+     - ``benches/droop.sp`` steps the input to the far end at 8.1 ns, and
+       ``test_droop_follows_the_leak_towards_the_far_end`` holds it to a 100 Mohm leak by hand.
+       At ff_hot the extracted cell gave -53.3 mV to +97.4 mV, a miss of the stretch row that is
+       listed as ``plan:droop``. The leak is through the off main PMOS (13.5 nA per um at
+       L 0.35 um, ``benches/study_pmos_leak.sp``), and
+       ``test_droop_matches_the_leak_of_the_off_pmos`` holds the droop at 0.2 V to that leak by
+       hand within 25 %.
    * - 6
      - fe_noise with a floating sense node and the reset kT/C below the band
      - Not built: ``plan:cap-frontend:fe-noise``.

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from fujsampleprims import figures, kit, sim
+from fujsampleprims import design, figures, kit, sim
 
 INPUTS = (0.2, 0.28, 0.36, 0.44, 0.52, 0.6, 0.68, 0.76, 0.84, 0.92, 1.0, 0.4)
 LABELS = ("0p20", "0p28", "0p36", "0p44", "0p52", "0p60", "0p68", "0p76", "0p84", "0p92", "1p00", "0p40")
@@ -232,6 +232,20 @@ def test_spread_is_largest_minus_smallest(root, cases, tmp_path, cell):
         assert ends == (min(pedestals), max(pedestals))
 
 
+# droop
+
+def test_droop_follows_the_leak_towards_the_far_end(root, cases, tmp_path):
+    # 100 Mohm onto 200 fF is 20 us; the input reaches the far end 50 ps after 8.1 ns on average
+    tau = 20e3
+    found = stand_in(root, cases, tmp_path, "droop", "bench_rc_leak.spice")
+    expected = []
+    for level in INPUTS:
+        far = 1.0 if level < 0.6 else 0.2
+        expected.append(1e3 * (far - level) * (1 - math.exp(-(108 - 8.15) / tau)))
+    assert found["droop_mV"] == pytest.approx(expected, rel=2e-3)
+    assert found["droop_mV"][INPUTS.index(0.52)] > 0 > found["droop_mV"][INPUTS.index(0.6)]
+
+
 # the real cell against signoff
 
 def test_real_cell_matches_signoff(root, tmp_path):
@@ -254,3 +268,18 @@ def test_real_cell_matches_signoff(root, tmp_path):
     figures.require(reference, ["pedestal_0p40_mV"], 1)
     assert sweep["pedestal_0p40_mV"] == pytest.approx(reference["pedestal_0p40_mV"], abs=1e-4)
     assert sweep["pedestal_mV"] == pytest.approx(reference["pedestal_mV"], abs=1e-4)
+
+
+def test_droop_matches_the_leak_of_the_off_pmos(root, tmp_path):
+    # Second simulation for the droop figure: the off main PMOS alone, biased as in the
+    # worst droop case (out at 0.2 V, input at 1.0 V), at the kit's ff_hot models. Its
+    # leak times the main PMOS width and the 99.85 ns from the input's mid-edge to 108 ns,
+    # over the hold capacitor at the low corner, is the hand droop. The device and wiring
+    # capacitance at out is left out and the leak falls as out rises, so the simulation
+    # reads about 14 % below; 25 % still catches a factor of 2 or a swapped sense.
+    point = design.load(root / "designs" / "sample_hold.toml")
+    leak = sim.run(bench(root, "study_pmos_leak"), "ff_hot", folder=tmp_path / "leak")["leak_nA_per_um"]
+    assert leak[0] > leak[1] > leak[2] > leak[3] > 0
+    hand_mV = leak[0] * 1e-9 * point.switch_p.w * (108 - 8.15) * 1e-9 / point.hold.capacitance("low") * 1e3
+    droop = sim.run(bench(root, "droop"), "ff_hot", folder=tmp_path / "droop")["droop_mV"]
+    assert droop[INPUTS.index(0.2)] == pytest.approx(hand_mV, rel=0.25)

@@ -8,7 +8,7 @@ import pytest
 from fujsampleprims import design
 from fujsampleprims.layout import LayoutError, devices, sample_hold
 from fujsampleprims.layout.__main__ import main
-from fujsampleprims.layout.primitives import LABELS, LAYERS, Canvas
+from fujsampleprims.layout.primitives import LABELS, LAYERS, Canvas, DeviceView
 
 PORTS = {"in", "out", "clk", "clkb", "vdd", "vss"}
 
@@ -44,6 +44,8 @@ def test_every_port_labelled_on_metal_in_top_cell(drawn):
             if shape.is_text():
                 found[shape.text.string] = metal
     assert set(found) == PORTS
+    # the held voltage is taken across the capacitor plates
+    assert found["out"] == "met4" and found["vss"] == "met3"
 
 
 def test_area_inside_budget(drawn):
@@ -96,3 +98,21 @@ def test_bad_design_writes_nothing(cases, tmp_path, capsys, case):
     assert "error:" in capsys.readouterr().err
     assert not (tmp_path / "gds").exists()
     assert not (tmp_path / "layout").exists()
+
+
+def test_device_without_diffusion_refused():
+    layout = db.Layout()
+    cell = layout.create_cell("probe")
+    Canvas(layout, cell).box("met1", 0, 0, 320, 320)
+    with pytest.raises(LayoutError, match="expected one diffusion"):
+        DeviceView.read(layout, cell)
+
+
+def test_device_without_strips_refused():
+    layout = db.Layout()
+    cell = layout.create_cell("probe")
+    canvas = Canvas(layout, cell)
+    canvas.box("diff", 0, 0, 2000, 2000)
+    canvas.box("met1", 0, 2200, 320, 2520)
+    with pytest.raises(LayoutError, match="no source/drain strips"):
+        DeviceView.read(layout, cell)

@@ -22,6 +22,8 @@ EXPECTED = {
     "acquire": {"acq_ns": 12},
     "sweep": {"pedestal_mV": 12, "pedestal_spread_mV": 1, **{f"pedestal_{label}_mV": 1 for label in LABELS}},
     "noise": {"sampled_noise_uV": 12},
+    "droop": {"droop_mV": 12},
+    "study_pmos_leak": {"leak_nA_per_um": 4, "nmos_leak_nA_per_um": 1},
 }
 
 # start-up settings that signoff gives ngspice

@@ -10,10 +10,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fujsampleprims.layout")
     parser.add_argument("design", help="design point, designs/NAME.toml")
     parser.add_argument("--out", required=True, help="GDS to write")
-    parser.add_argument("--work", help="folder for Magic's device GDS (default beside the output)")
+    parser.add_argument("--work", help="folder for Magic's device GDS (default OUT_devices beside the output)")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    work = Path(args.work) if args.work else out.parent.parent / "layout" / out.stem
+    work = Path(args.work) if args.work else out.parent / f"{out.stem}_devices"
     try:
         point = design.load(args.design)
         box = sample_hold.build(point, out, work)

@@ -44,10 +44,6 @@ GRID = 5
 MET3_MIN_SIDE = 500
 
 
-def nm(value_um):
-    return int(round(value_um * 1000))
-
-
 def snap(value):
     return GRID * round(value / GRID)
 

@@ -228,14 +228,14 @@ def build(point, gds_path, work):
     # ports
     trunk_mid = snap((rows["a"][0] + rows["b"][0]) // 2)
     canvas.label("met2", "in", db.Box(x_in - half, trunk_mid - half, x_in + half, trunk_mid + half))
+    # out and vss are labelled on the two plates, so that the held voltage is taken across the
+    # capacitor itself and no wiring resistance sits in series with it
     plate_mid = top_plate_placed.center()
     canvas.label("met4", "out", db.Box(plate_mid.x - 200, plate_mid.y - 200, plate_mid.x + 200, plate_mid.y + 200))
+    canvas.label("met3", "vss", db.Box(x_vss - 200, y_vss + 400, x_vss + 200, y_vss + 800))
     clock_mid = snap((y_low + y_high) // 2)
     canvas.label("met2", "clk", db.Box(x_clk - half, clock_mid - half, x_clk + half, clock_mid + half))
     canvas.label("met2", "clkb", db.Box(x_clkb - half, clock_mid - half, x_clkb + half, clock_mid + half))
-    # out and vss are labelled on the two plates, so that the held voltage is taken across the
-    # capacitor itself and no wiring resistance sits in series with it
-    canvas.label("met3", "vss", db.Box(x_vss - 200, y_vss + 400, x_vss + 200, y_vss + 800))
     canvas.label("met1", "vdd", db.Box(met1_b.center().x - 100, met1_b.top - 230, met1_b.center().x + 100, met1_b.top))
 
     gds_path = Path(gds_path)
