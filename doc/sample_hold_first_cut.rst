@@ -280,3 +280,13 @@ integral to 1 THz turned into 350 uV to 460 uV. Near mid-range the simulated noi
 kT/C of the capacitance seen at out (69 uV at ss_cold, 0.6 V, against about 106 uV for 285 fF).
 The reason is not known yet and is listed in ``signoff/pending`` under ``plan:trnoise``.
 
+
+CI
+--
+
+``.ci/run`` on a clean clone of commit "Droop bench, off-PMOS leak study, layout label order and
+report of the first cut", with an empty HOME and held to two cores (``taskset -c 0,1``), on
+2026-12-24: pytest passed 70 of 70 in 24 s, the sign-off run ended ``SIGNOFF OPEN`` with drc,
+lvs, pex, lock and rebuilt passing and 22 of 23 spec items met (the acquisition row at ss_cold
+open, the droop stretch row missed), and the whole run took 409 s of wall time, of which the spec
+step took 373 s, against the 60 minute limit.
