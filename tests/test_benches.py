@@ -107,38 +107,28 @@ def test_typical_corner_uses_the_kit_section(root, tmp_path):
     assert not (tmp_path / "models.lib.spice").exists()
 
 
-def test_cold_corner_swaps_in_high_res_and_cap(root, tmp_path):
-    text = sim.prepare(bench(root, "acquire"), sim.corner_named("ss_cold"), sim.CELL, tmp_path).read_text()
-    assert f".lib {tmp_path.resolve() / 'models.lib.spice'} ss_cold\n" in text
-    assert ".temp -40\n" in text
+@pytest.mark.parametrize("corner, process, setting, temp", [("ss_cold", "ss", "high", -40), ("ff_hot", "ff", "low", 125)])
+def test_corner_swaps_in_its_res_and_cap(root, tmp_path, corner, process, setting, temp):
+    text = sim.prepare(bench(root, "acquire"), sim.corner_named(corner), sim.CELL, tmp_path).read_text()
+    assert f".lib {tmp_path.resolve() / 'models.lib.spice'} {corner}\n" in text
+    assert f".temp {temp}\n" in text
     library = (tmp_path / "models.lib.spice").read_text()
-    for part in ("parameters_fet_ss", "parameters_res_high", "parameters_cap_high", "res_high__cap_high", "corners/ss.spice"):
+    for part in (f"parameters_fet_{process}", f"parameters_res_{setting}", f"parameters_cap_{setting}",
+                 f"res_{setting}__cap_{setting}", f"corners/{process}.spice"):
         assert part in library, part
     assert "_nom" not in library and "typical" not in library
 
 
-def test_fast_corner_swaps_in_low_res_and_cap(root, tmp_path):
-    sim.prepare(bench(root, "noise"), sim.corner_named("ff_hot"), sim.CELL, tmp_path)
-    library = (tmp_path / "models.lib.spice").read_text()
-    for part in ("parameters_fet_ff", "parameters_res_low", "parameters_cap_low", "res_low__cap_low", "corners/ff.spice"):
-        assert part in library, part
-
-
 # sim.py failures with ngspice
 
-def test_ngspice_error_fails(cases, tmp_path):
-    with pytest.raises(sim.SimError, match=f"ngspice reported .* in {tmp_path}"):
-        sim.run(cases / "bench_deck_error.spice", "tt", cases / "bench_rc_1k.spice", tmp_path, models=False)
-
-
-def test_nonzero_exit_fails(cases, tmp_path):
-    with pytest.raises(sim.SimError, match=f"exited with code 3 in {tmp_path}"):
-        sim.run(cases / "bench_deck_exit.spice", "tt", cases / "bench_rc_1k.spice", tmp_path, models=False)
-
-
-def test_printed_nan_fails(cases, tmp_path):
-    with pytest.raises(sim.SimError, match=f"sampled_noise_uV has no readable number.* in {tmp_path}"):
-        sim.run(cases / "bench_deck_nan.spice", "tt", cases / "bench_rc_1k.spice", tmp_path, models=False)
+@pytest.mark.parametrize("deck, message", [
+    ("bench_deck_error.spice", "ngspice reported .*"),
+    ("bench_deck_exit.spice", "exited with code 3"),
+    ("bench_deck_nan.spice", "sampled_noise_uV has no readable number.*"),
+])
+def test_failed_run_fails(cases, tmp_path, deck, message):
+    with pytest.raises(sim.SimError, match=f"{message} in {tmp_path}"):
+        sim.run(cases / deck, "tt", cases / "bench_rc_1k.spice", tmp_path, models=False)
 
 
 def test_deck_without_figures_fails(cases, tmp_path):
