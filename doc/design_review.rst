@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed before any cell was built, and the findings below are the ones that were
-confirmed. Each row names what covers the finding today. Where the part is not built yet, the row
+The design review of the first plan, made before any cell was built, lists eleven findings that
+it confirmed, each with its fix in the plan. Each row below names what covers the finding today. Where the part is not built yet, the row
 names its entry in ``signoff/pending``. Sign-off figures quoted here come from
 ``signoff run signoff/sample_hold.toml`` of 2026-12-24 (see ``doc/sample_hold_first_cut.rst``).
 

@@ -3,8 +3,9 @@ sample_hold: first cut
 
 The first cut is a transmission gate with a dummy on each side, onto a square ``cap_mim_m3_1``
 hold capacitor. It was drawn, extracted with resistance and capacitance, and run through
-``signoff run signoff/sample_hold.toml`` on 2026-12-24. Every figure below comes from that run
-(commit "Layout of sample_hold, benches, bench runner and CI entry"), on the extracted netlist.
+``signoff run signoff/sample_hold.toml`` on 2026-12-24. Unless a section names another run,
+every figure below comes from that run (commit "Layout of sample_hold, benches, bench runner and
+CI entry"), on the extracted netlist.
 
 Design point
 ------------
@@ -274,8 +275,8 @@ Notes on the noise figure
 -------------------------
 
 The noise bench integrates ``.noise`` at out up to 1 THz. Out and vss are labelled on the
-capacitor's plates, so the figure is the noise across the hold capacitor. With the labels on the
-wiring instead, a few ohms of wire in series with the capacitor added a white floor that the
+capacitor's plates, so the figure is the noise across the hold capacitor. In an earlier sign-off
+run of the same day, with the labels on the wiring instead, a few ohms of wire in series with the capacitor added a white floor that the
 integral to 1 THz turned into 350 uV to 460 uV. Near mid-range the simulated noise lies below
 kT/C of the capacitance seen at out (69 uV at ss_cold, 0.6 V, against about 106 uV for 285 fF).
 The reason is not known yet and is listed in ``signoff/pending`` under ``plan:trnoise``.

@@ -1,5 +1,3 @@
-import os
-import shutil
 from pathlib import Path
 
 import klayout.db as db

@@ -48,6 +48,14 @@ def snap(value):
     return GRID * round(value / GRID)
 
 
+def region(layout, cell, name):
+    """Every shape of cell and its children on the named layer, empty if the layer is absent."""
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
 class Canvas:
     """Rectangles on named layers of one cell, in nm."""
 
@@ -165,13 +173,10 @@ class DeviceView:
 
     @classmethod
     def read(cls, layout, cell):
-        def boxes(number):
-            index = layout.find_layer(*number)
-            if index is None:
-                return []
-            return [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each()]
+        def boxes(name):
+            return [polygon.bbox() for polygon in region(layout, cell, name).merged().each()]
 
-        diffs = boxes(LAYERS["diff"])
+        diffs = boxes("diff")
         if len(diffs) != 1:
             raise LayoutError(f"{cell.name}: expected one diffusion, found {len(diffs)}")
         diff = diffs[0]
@@ -181,7 +186,7 @@ class DeviceView:
             if (info.layer, info.datatype) not in _OUTER_NUMBERS:
                 core += db.Region(cell.begin_shapes_rec(index)).bbox()
         strips, top, bottom = [], [], []
-        for box in boxes(LAYERS["met1"]):
+        for box in boxes("met1"):
             if box.bottom >= diff.top:
                 top.append(box)
             elif box.top <= diff.bottom:

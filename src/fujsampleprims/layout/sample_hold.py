@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .primitives import LAYERS, MET3_MIN_SIDE, VIA1_PAD, Canvas, DeviceView, import_gds, snap, tap_ring
+from .primitives import MET3_MIN_SIDE, VIA1_PAD, Canvas, DeviceView, import_gds, region, snap, tap_ring
 
 # distances in nm
 DEVICE_GAP = 400
@@ -250,23 +250,22 @@ def _implant(canvas, layout, name, views):
     """One implant box over a row, because the gap between two devices' own implants is too narrow."""
     box = db.Box()
     for view in views:
-        index = layout.find_layer(*LAYERS[name])
-        own = db.Region(view.cell.begin_shapes_rec(index)).bbox()
-        box += own.moved(view.offset)
+        own = region(layout, view.cell, name)
+        if own.is_empty():
+            raise LayoutError(f"{view.cell.name}: no {name}")
+        box += own.bbox().moved(view.offset)
     canvas.box(name, box.left, box.bottom, box.right, box.top)
 
 
 def _bbox(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
+    shapes = region(layout, cell, name)
+    if shapes.is_empty():
         raise LayoutError(f"{cell.name}: no {name}")
-    return db.Region(cell.begin_shapes_rec(index)).bbox()
+    return shapes.bbox()
 
 
 def _largest(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    polygons = list(db.Region(cell.begin_shapes_rec(index)).merged().each())
+    polygons = list(region(layout, cell, name).merged().each())
     if not polygons:
         raise LayoutError(f"{cell.name}: no {name}")
     return max((polygon.bbox() for polygon in polygons), key=lambda box: box.area())
-
