@@ -4,6 +4,8 @@
 
 .param vdd=1.2
 .param vin=0.4
+.param edge_clk=100p
+.param edge_clkb=100p
 
 xdut in out clk clkb vdd vss sample_hold
 
@@ -12,9 +14,9 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vsig in 0 {vin}
 
-* track from 1 ns to the end
-vclk clk 0 pwl(0 0 1n 0 1.1n {vdd} 200n {vdd})
-vclkb clkb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 200n 0)
+* track from 1.05 ns to the end, at the 50 % points
+vclk clk 0 pwl(0 0 {1.05n-edge_clk/2} 0 {1.05n+edge_clk/2} {vdd} 200n {vdd})
+vclkb clkb 0 pwl(0 {vdd} {1.05n-edge_clkb/2} {vdd} {1.05n+edge_clkb/2} 0 200n 0)
 
 .ic v(out)=0
 

@@ -1,6 +1,5 @@
 * study: off-state leakage of pfet_01v8_lvt against length, and of nfet_01v8_lvt, at the droop bench's worst bias
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-* The cell is loaded but not used; the study biases one device of its own.
 .include ../cells/sample_hold.spice
 
 .param vdd=1.2
@@ -22,6 +21,14 @@ vndrn ndrn 0 1.0
 vngat ngat 0 0
 xn ndrn ngat nsrc 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 
+* The whole cell in hold at the same bias: in at 1.0 V, out held at 0.2 V.
+vcin cin 0 1.0
+vcout cout 0 0.2
+vcclk cclk 0 0
+vcclkb cclkb 0 {vdd}
+vcvdd cvdd 0 {vdd}
+xdut cin cout cclk cclkb cvdd 0 sample_hold
+
 .control
 set num_threads=1
 
@@ -37,6 +44,9 @@ foreach length 0.35 0.5 0.7 1.0
     * current from drain to source per um of width, positive into out
     let nleak = i(vnsrc) * 1e9
     echo "nmos_leak_nA_per_um = $&nleak"
+    * current from the cell into out
+    let cleak = i(vcout) * 1e9
+    echo "cell_leak_nA = $&cleak"
   end
   destroy all
 end

@@ -4,8 +4,10 @@
 
 .param vdd=1.2
 .param vin=0.4
-* positive skew delays the clkb edges against clk
+* positive skew delays clkb's hold edge against clk's, at the 50 % points
 .param skew=0
+.param edge_clk=100p
+.param edge_clkb=100p
 
 xdut in out clk clkb vdd vss sample_hold
 
@@ -14,9 +16,13 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vsig in 0 {vin}
 
-* track from 1 ns, hold from 6 ns
-vclk clk 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0 9n 0)
-vclkb clkb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {6n+skew} 0 {6.1n+skew} {vdd} 9n {vdd})
+* track from 1.05 ns, hold from 6.05 ns, both at the 50 % points
+vclk clk 0 pwl(0 0 {1.05n-edge_clk/2} 0 {1.05n+edge_clk/2} {vdd} {6.05n-edge_clk/2} {vdd} {6.05n+edge_clk/2} 0 9n 0)
+vclkb clkb 0 pwl(0 {vdd} {1.05n-edge_clkb/2} {vdd} {1.05n+edge_clkb/2} 0 {6.05n+skew-edge_clkb/2} 0 {6.05n+skew+edge_clkb/2} {vdd} 9n {vdd})
+
+* The tracked value is taken where the first hold edge starts, which the control
+* script reads from this source in ns.
+vstart start 0 {1e9*min(6.05n-edge_clk/2, 6.05n+skew-edge_clkb/2)}
 
 .ic v(out)=0
 
@@ -33,10 +39,11 @@ foreach label 0p20 0p28 0p36 0p44 0p52 0p60 0p68 0p76 0p84 0p92 1p00 0p40
   reset
   tran 1p 8.5n 0 5p
 
-  * out at 6 ns and 8 ns, interpolated between samples
+  * out where the hold edges start and at 8 ns, interpolated between samples
   let count = length(time)
-  let before = vecmax((time lt 6n) * vector(count))
-  let tracked = v(out)[before] + (v(out)[before + 1] - v(out)[before]) * (6n - time[before]) / (time[before + 1] - time[before])
+  let start = v(start)[0] * 1n
+  let before = vecmax((time lt start) * vector(count))
+  let tracked = v(out)[before] + (v(out)[before + 1] - v(out)[before]) * (start - time[before]) / (time[before + 1] - time[before])
   let before = vecmax((time lt 8n) * vector(count))
   let held = v(out)[before] + (v(out)[before + 1] - v(out)[before]) * (8n - time[before]) / (time[before + 1] - time[before])
 

@@ -66,8 +66,9 @@ First review
    * - 11
      - A 10 um square MIM is under 200 fF at the low-capacitance corner
      - ``test_hold_just_inside_the_limit_loads``, ``test_bad_design_names_the_key``
-       (``design_small_hold.toml``) and ``test_hold_capacitor_low_corner_in_ngspice``. The first
-       cut's 10.6 um square is 202 fF at the low corner.
+       (``design_small_hold.toml``) and ``test_hold_capacitor_low_corner_in_ngspice``, which runs
+       the kit's model through ``signoff sim`` at a low-capacitance corner. The first cut's 10.6 um
+       square is 202 fF at the low corner.
 
 Second review
 -------------
@@ -96,6 +97,39 @@ Second review
      - Front-end settling was judged only for a rising output
      - The front end is not built. The rule (both +10 % and -10 % in one settle run) is in
        ``plan:cap-frontend:settle``.
+
+Review of the plan change after the first cut
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - Finding
+     - Covered by
+   * - 12
+     - One edge parameter for both clocks hides mismatched edges
+     - ``benches/sweep.sp`` and ``benches/acquire.sp`` take ``edge_clk`` and ``edge_clkb``, with the
+       50 % points fixed, and ``test_clock_edges_meet_at_their_50_percent_points`` and
+       ``test_acquisition_counts_from_the_edge_start`` hold both to a hand figure on stand-in cells. A
+       sweep on the extracted cell set the difference at 50 ps, and the ``*_edges_*`` rows judge
+       the six corners of the window at every corner (``doc/sample_hold_first_cut.rst``, "Clock edge
+       windows"). The extracted cell repeats the finding at ff_hot (2.90 mV with both edges at
+       50 ps), and the four rows that miss are in ``signoff/pending``.
+   * - 13
+     - The ring rule put every n-well on vdd
+     - Not built: ``plan:layoutcheck``.
+   * - 14
+     - Device stress of the bootstrap at track start, and at 1.26 V
+     - Not built: ``plan:dead-zone:bootstrap``.
+   * - 15
+     - A ``cap_mim_m3_2`` boost capacitor over the hold capacitor
+     - Not built: ``plan:dead-zone:bootstrap``.
+   * - 16
+     - The project cannot add ``out_of_reach`` to a locked row
+     - No project file adds it. The acquisition row stays in ``signoff/pending``, and the own row
+       ``acquisition_held_corners`` holds the four corners where it is met.
 
 Found while building the first cut
 ----------------------------------

@@ -81,11 +81,30 @@ Ports
      - met3, on the bottom plate
      - substrate, P-tap ring, bottom plate
 
-Both edges are 100 ps ramps in every bench. clkb's rising edge, which ends tracking for the PMOS,
-must lie between 1 ps before and 5 ps after clk's falling edge. The own rows ``pedestal_skew`` and
-``pedestal_spread_skew`` hold the cell to the pedestal limits at both ends of that window. A clkb
-made with one inverter from clk is about 50 ps late and does not meet the pedestal limits (+9.7 mV
-at ff_hot on the schematic), so clkb must come from a matched clock driver.
+clk and clkb come from outside the cell, so their edges are part of the cell's requirements. The
+edge time is taken from 0 to vdd on a linear ramp, and the skew between the 50 % points of clk's
+falling edge and clkb's rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock property
+     - Window
+   * - edge time of clk
+     - 50 ps to 150 ps
+   * - edge time of clkb
+     - 50 ps to 150 ps
+   * - difference between the two edge times
+     - at most 50 ps
+   * - skew of clkb's hold edge against clk's
+     - 1 ps early to 5 ps late
+
+The benches take ``edge_clk``, ``edge_clkb`` and ``skew`` as parameters, with 100 ps edges and no
+skew as the nominal case. The own rows ``pedestal_skew`` and ``pedestal_spread_skew`` judge the
+ends of the skew window, and the ``*_edges_*`` rows judge the corners of the edge window (see
+`Clock edge windows`_). A clkb made with one inverter from clk is about 50 ps late and does not meet
+the pedestal limits (+9.7 mV at ff_hot on the schematic), so clkb must come from a matched clock
+driver. The first cut does not meet the edge window at ff_hot, where those rows are open.
 
 Layout
 ------
@@ -149,8 +168,177 @@ at 0.6 V, 23.0 ns at 0.68 V and 8.54 ns at 0.76 V. This is the dead zone of the 
 where neither device is well on, and it is the one row the first cut misses. It stays in
 ``signoff/pending`` until the three attempts of the dead-zone study are recorded.
 
-With clkb 1 ps early the pedestal was 0.04 mV to 1.61 mV and the spread at most 1.56 mV (both at
-ff_hot). With clkb 5 ps late they were 0.54 mV to 2.40 mV and 1.86 mV (ff_hot).
+The four corners where acquisition is met are also judged by the own row
+``acquisition_held_corners``, because the pending key of the locked row covers every corner. In the
+run of `Clock edge windows`_ it gave at most 4.35 ns (tt).
+
+With clkb 1 ps early the pedestal was 0.14 mV to 1.71 mV and the spread at most 1.57 mV (both at
+ff_hot). With clkb 5 ps late they were 0.54 mV to 2.40 mV and 1.86 mV (ff_hot). These two figures
+come from the run of `Clock edge windows`_. The sweep deck now takes the tracked value where the
+first hold edge starts. In the first run it was taken at 6.00 ns, which with clkb 1 ps early lay
+1 ps into clkb's edge and read 0.12 mV to 0.25 mV of its feedthrough as tracked (0.04 mV to 1.61 mV
+then). The held values are the same in both runs.
+
+Clock edge windows
+------------------
+
+The windows of the two edge times and of their difference were found by a sweep on the extracted
+cell, ``signoff sim signoff/sample_hold.toml sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 -j 4 --at edge_clk=50p,75p,100p,125p,150p --at edge_clkb=50p,75p,100p,125p,150p --at
+skew=0`` on 2026-12-24, with the decks of the commit "Simulate through signoff sim, hold the met
+acquisition corners, clock edge windows". The spread is the row that sets the difference. Its
+worst corners are shown below (mV, limit 2.0).
+
+.. list-table:: Pedestal spread at ff_cold
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - clk down, clkb across (ps)
+     - 50
+     - 75
+     - 100
+     - 125
+     - 150
+   * - 50
+     - 1.45
+     - 1.35
+     - 1.71
+     - **2.17**
+     - **2.58**
+   * - 75
+     - 1.64
+     - 1.14
+     - 1.07
+     - 1.43
+     - **2.01**
+   * - 100
+     - 1.87
+     - 1.25
+     - 0.94
+     - 1.32
+     - 1.91
+   * - 125
+     - **2.09**
+     - 1.40
+     - 1.04
+     - 1.21
+     - 1.80
+   * - 150
+     - **2.31**
+     - 1.58
+     - 1.26
+     - 1.26
+     - 1.70
+
+.. list-table:: Pedestal spread at ff_hot
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - clk down, clkb across (ps)
+     - 50
+     - 75
+     - 100
+     - 125
+     - 150
+   * - 50
+     - **2.90**
+     - **2.73**
+     - **2.83**
+     - **3.26**
+     - **3.77**
+   * - 75
+     - **2.88**
+     - **2.24**
+     - **2.04**
+     - **2.50**
+     - **2.95**
+   * - 100
+     - **3.11**
+     - **2.16**
+     - 1.60
+     - 1.83
+     - **2.26**
+   * - 125
+     - **3.45**
+     - **2.30**
+     - 1.48
+     - 1.27
+     - 1.64
+   * - 150
+     - **3.82**
+     - **2.60**
+     - 1.55
+     - 0.90
+     - 1.16
+
+At tt, ss_cold, ss_hot and ff_cold every pair that differs by 50 ps or less meets the spread and
+pedestal limits, and ff_cold fails at a difference of 75 ps (2.17 mV). So the cell states a
+difference of at most 50 ps, found in steps of 25 ps. At ff_hot even equal edges miss below about
+100 ps (2.90 mV at 50 ps), and the pedestal reaches 4.24 mV at 1.0 V with clk at 100 ps and clkb
+at 50 ps. The sweep put the largest pedestal at tt, ss_cold, ss_hot and ff_cold at 2.54 mV for a
+difference of 50 ps. The edge window stays at 50 ps to 150 ps, so the ff_hot rows below are open.
+
+Acquisition changes by less than 0.04 ns over the window at every corner (acquire at 50, 100 and
+150 ps for each edge, the same day), and is slowest with both edges at 150 ps.
+
+The allowed region has six corners, (clk, clkb) = (50, 50), (50, 100), (100, 50), (100, 150),
+(150, 100) and (150, 150) ps. Three rows for each of pedestal and spread cover two corners each,
+and ``acquisition_slow_edges`` takes both edges at 150 ps. A row that misses at one corner is split
+so that only that corner is pending. The sign-off run of the same commit gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corners
+     - Worst
+     - Limit
+   * - pedestal_edges_clk50
+     - all five
+     - 3.25 mV (ff_hot, 50/50)
+     - -4 to +4 mV
+   * - pedestal_edges_clk100
+     - all but ff_hot
+     - 2.54 mV (ff_cold, 100/50)
+     - -4 to +4 mV
+   * - pedestal_edges_clk100_ff_hot
+     - ff_hot
+     - **4.24 mV** (100/50, 1.0 V)
+     - -4 to +4 mV
+   * - pedestal_edges_clk150
+     - all five
+     - 2.68 mV (ff_hot, 150/100)
+     - -4 to +4 mV
+   * - pedestal_spread_edges_clk50
+     - all but ff_hot
+     - 1.71 mV (ff_cold, 50/100)
+     - 2.0 mV
+   * - pedestal_spread_edges_clk50_ff_hot
+     - ff_hot
+     - **2.90 mV** (50/50)
+     - 2.0 mV
+   * - pedestal_spread_edges_clk100
+     - all but ff_hot
+     - 1.91 mV (ff_cold, 100/150)
+     - 2.0 mV
+   * - pedestal_spread_edges_clk100_ff_hot
+     - ff_hot
+     - **3.11 mV** (100/50)
+     - 2.0 mV
+   * - pedestal_spread_edges_clk150
+     - all five
+     - 1.70 mV (ff_cold, 150/150)
+     - 2.0 mV
+   * - acquisition_slow_edges
+     - all but ss_cold
+     - 4.37 ns (tt, 0.6 V)
+     - 5.0 ns
+   * - acquisition_slow_edges_ss_cold
+     - ss_cold
+     - **83.1 ns** (0.6 V)
+     - 5.0 ns
+
+The four open rows are in ``signoff/pending`` with these figures.
 
 Monte Carlo
 -----------
@@ -230,16 +418,17 @@ repeated after ``benches/droop.sp`` was added, gave on the extracted cell:
      - -21.4
      - -53.3
 
-Every input misses the limit of -1 mV to +1 mV. On the schematic, ``python -m fujsampleprims.sim
-benches/droop.sp --corner ff_hot`` gives +92.0 mV at 0.2 V and -50.4 mV at 1.0 V.
+Every input misses the limit of -1 mV to +1 mV. On the schematic, ``signoff sim
+signoff/sample_hold.toml droop --schematic --corner ff_hot --samples 0 -j 1`` gives +92.0 mV at
+0.2 V and -50.4 mV at 1.0 V.
 
 The leak is through the off main PMOS. In probe runs on 2026-12-24 (copies of the schematic at
 the kit's ff models and 125 C, nominal capacitance, not committed) the droop at 0.2 V was 82 mV
 with every device in place, 94 mV with the main NMOS removed, 91 mV with the dummies removed,
 and 0.05 mV with the main PMOS removed. ``benches/study_pmos_leak.sp`` biases one pfet_01v8_lvt as in the worst case
 (source on the input at 1.0 V, drain on out at 0.2 V, gate and n-well at 1.2 V).
-``python -m fujsampleprims.sim benches/study_pmos_leak.sp --corner ff_hot`` gives, per um of
-width:
+``signoff sim benches/studies.toml study_pmos_leak --schematic --corner ff_hot --samples 0 -j 1``
+gives, per um of width:
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +446,9 @@ width:
    * - nfet_01v8_lvt, L 0.15 um, gate at 0 V, source on out at 0.2 V
      - 0.0055
 
-At tt the same PMOS leaks 0.003 nA per um at L 0.35 um, so the leak is a fast, hot corner effect
+The same deck also holds the whole cell in hold at that bias, and its schematic leaks 226 nA into
+out, against 216 nA for 16 um of main PMOS. The rest comes from the NMOS, the dummies and the
+junctions. At tt the same PMOS leaks 0.003 nA per um at L 0.35 um, so the leak is a fast, hot corner effect
 that falls steeply with length. By hand, 16 um times 13.5 nA over the 99.85 ns from the input's
 mid-edge to 108 ns, onto 202 fF (the hold capacitor at the low corner), is 107 mV, against 92.0 mV
 simulated; ``test_droop_matches_the_leak_of_the_off_pmos`` holds the two within 25 %. The

@@ -1,14 +1,18 @@
-import shutil
-
 import pytest
 
 from fujsampleprims import design, kit
 
 
-def test_first_cut_loads(root):
-    point = design.load(root / "designs" / "sample_hold.toml")
+def test_design_point_loads(cases):
+    point = design.load(cases / "design_good.toml")
     assert (point.switch_n.w, point.switch_p.w, point.dummy_n.w, point.dummy_p.w) == (8.0, 16.0, 4.0, 7.5)
+    assert (point.switch_n.nf, point.switch_p.nf, point.dummy_n.nf, point.dummy_p.nf) == (4, 8, 2, 3)
     assert (point.switch_n.l, point.switch_p.l) == (0.15, 0.35)
+    assert point.hold.capacitance("low") == pytest.approx(202.1e-15, rel=1e-3)
+
+
+def test_live_design_point_loads(root):
+    point = design.load(root / "designs" / "sample_hold.toml")
     assert point.hold.capacitance("low") >= 200e-15
 
 

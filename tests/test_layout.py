@@ -59,8 +59,8 @@ def test_hold_capacitor_drawn_at_design_size(drawn):
     assert (capm.width(), capm.height()) == (round(point.hold.w * 1000), round(point.hold.l * 1000))
 
 
-def test_device_script_asks_for_no_generator_ring():
-    point = design.load(Path(__file__).parent.parent / "designs" / "sample_hold.toml")
+def test_device_script_asks_for_no_generator_ring(cases):
+    point = design.load(cases / "design_first_cut.toml")
     text = devices.script(sample_hold.requests(point), "/tmp/nowhere")
     assert text.count("magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt") == 2
     assert text.count("magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt") == 2

@@ -1,6 +1,6 @@
 * deck whose control script reads a vector that does not exist
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/sample_hold.spice
+.include bench_rc_1k.spice
 
 .param vdd=1.2
 .param vin=0.4

@@ -1,21 +1,0 @@
-* deck without a model library line
-.include ../cells/sample_hold.spice
-
-.param vdd=1.2
-.param vin=0.4
-
-xdut in out clk clkb vdd vss sample_hold
-
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-vsig in 0 {vin}
-vclk clk 0 {vdd}
-vclkb clkb 0 0
-
-.control
-set num_threads=1
-op
-echo "acq_ns = 1"
-.endc
-
-.end

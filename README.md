@@ -12,6 +12,16 @@ Both commands do the whole set-up on a fresh machine (virtual environment, netli
     make signoff    # renders the netlist, draws the layout, runs signoff run signoff/sample_hold.toml
     make test       # the same set-up, pytest, the sign-off run, then prints signoff/pending
 
+While designing, a bench runs on the schematic at one corner in a few seconds, one ngspice thread:
+
+    signoff sim signoff/sample_hold.toml sweep --schematic --corner ff_hot --samples 0 -j 1 --out build/sim/sweep
+
+The figures of every row are in `build/sim/sweep/spec/values.csv`, and each run's deck and log are in
+the folders beside it. `--at edge_clk=50p,150p` sweeps a deck parameter. The studies' own decks run
+the same way from `benches/studies.toml`, which adds them to the sign-off configuration, for example
+`signoff sim benches/studies.toml study_pmos_leak --schematic --corner ff_hot --samples 0 -j 1 --out build/sim/leak`.
+`fujsampleprims.runs` makes the same call from Python and reads `values.csv` and the run logs.
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which CI prints.
 
@@ -22,8 +32,8 @@ listed in `signoff/pending`, which CI prints.
 - Magic, Netgen, KLayout and ngspice on PATH, and the sky130A kit under `$PDK_ROOT`
 - Python 3.11 or later; `make` installs the Python packages (Jinja2, klayout, pytest) into `.venv`
 
-`.ci/run` is the CI entry. It runs `make test` with an empty HOME and fails on `SIGNOFF FAIL` or
-`SIGNOFF ERROR`.
+`.ci/run` is the CI entry. It installs make, python3 and python3-venv with apt-get, runs `make test`
+with an empty HOME and Debian's Python, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Layout of the repository
 
@@ -31,8 +41,8 @@ listed in `signoff/pending`, which CI prints.
 |---|---|
 | designs/ | design points (TOML) |
 | cells/ | schematic netlists rendered from the design points (generated, committed) |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and studies.toml for the decks of our own studies |
 | signoff/ | sign-off configuration, the locked limits, pending |
-| src/fujsampleprims/ | kit facts, design points, netlist templates, layout, bench runner |
-| tests/ | pytest, with our own inputs in tests/cases |
+| src/fujsampleprims/ | kit facts, design points, netlist templates, layout, `signoff sim` calls and readers |
+| tests/ | pytest, with our own inputs in tests/cases (stand-in cells and their configuration among them) |
 | doc/ | design review table and reports |
