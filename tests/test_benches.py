@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from fujsampleprims import design, figures, kit, runs
+from fujsampleprims import design, figures, kit, netlist, runs
 
 INPUTS = (0.2, 0.28, 0.36, 0.44, 0.52, 0.6, 0.68, 0.76, 0.84, 0.92, 1.0, 0.4)
 LABELS = ("0p20", "0p28", "0p36", "0p44", "0p52", "0p60", "0p68", "0p76", "0p84", "0p92", "1p00", "0p40")
@@ -19,7 +19,8 @@ COUPLING_F = 2e-15
 def stand_in(tmp_path, bench, cell, at=None, expect=None):
     """Figures of one bench on a stand-in cell at tt, through signoff sim."""
     at = at or {}
-    folder = runs.simulate(STANDIN, bench, tmp_path / bench, corners="tt", defines={"standin": cell}, at=at)
+    defines = {"standin": f"tests/cases/{cell}.spice"}
+    folder = runs.simulate(STANDIN, bench, tmp_path / bench, corners="tt", defines=defines, at=at)
     where = " ".join(["tt"] + [f"{name}={value}" for name, value in sorted(at.items())])
     return runs.log_figures(folder, bench, where, expect)
 
@@ -216,29 +217,32 @@ def test_deck_without_figures_fails(tmp_path):
 
 def test_hold_capacitor_low_corner_in_ngspice(tmp_path):
     """The MIM formula that the design point loader uses, against the kit's model at the low corner."""
-    folder = runs.simulate(STANDIN, "mim", tmp_path, corners="tt_low", defines={"standin": "bench_mim_10p6"})
+    defines = {"standin": "tests/cases/bench_mim_10p6.spice"}
+    folder = runs.simulate(STANDIN, "mim", tmp_path, corners="tt_low", defines=defines)
     simulated = runs.log_figures(folder, "mim", "tt_low", {"hold_fF": 1})["hold_fF"][0] * 1e-15
     assert simulated == pytest.approx(kit.mim_capacitance(10.6, 10.6, "low"), rel=0.005)
     assert simulated < kit.mim_capacitance(10.6, 10.6, "nom")
 
 
-def test_droop_matches_the_leak_of_the_off_pmos(root, tmp_path):
-    # Second simulation for the droop figure: the off main PMOS alone, biased as in the
-    # worst droop case (out at 0.2 V, input at 1.0 V), at the kit's ff_hot models. Its
+def test_droop_matches_the_leak_of_the_off_pmos(cases, tmp_path):
+    # Second simulation for the droop figure, on the first cut's netlist: the off main PMOS
+    # alone, biased as in the worst droop case (out at 0.2 V, input at 1.0 V), at ff_hot. Its
     # leak times the main PMOS width and the 99.85 ns from the input's mid-edge to 108 ns,
     # over the hold capacitor at the low corner, is the hand droop. The device and wiring
     # capacitance at out is left out and the leak falls as out rises, so the simulation
     # reads about 14 % below; 25 % still catches a factor of 2 or a swapped sense.
     # The whole cell in hold at the same bias leaks a few per cent more than its main PMOS.
-    point = design.load(root / "designs" / "sample_hold.toml")
-    study = runs.simulate("benches/studies.toml", "study_pmos_leak", tmp_path / "leak", corners="ff_hot")
-    found = runs.log_figures(study, "study_pmos_leak", "ff_hot", {"leak_nA_per_um": 4, "cell_leak_nA": 1})
+    point = design.load(cases / "design_first_cut.toml")
+    cell = tmp_path / "sample_hold.spice"
+    cell.write_text(netlist.render(point))
+    folder = runs.simulate(STANDIN, ["study_pmos_leak", "droop"], tmp_path / "run", corners="ff_hot",
+                           defines={"standin": str(cell)})
+
+    found = runs.log_figures(folder, "study_pmos_leak", "ff_hot", {"leak_nA_per_um": 4, "cell_leak_nA": 1})
     leak = found["leak_nA_per_um"]
     assert leak[0] > leak[1] > leak[2] > leak[3] > 0
     assert found["cell_leak_nA"][0] == pytest.approx(leak[0] * point.switch_p.w, rel=0.1)
     hand_mV = leak[0] * 1e-9 * point.switch_p.w * (108 - 8.15) * 1e-9 / point.hold.capacitance("low") * 1e3
 
-    run = runs.simulate("signoff/sample_hold.toml", "droop", tmp_path / "droop", corners="ff_hot")
-    droop = runs.row(runs.values(run), "droop", "ff_hot")
-    assert len(droop) == 12
+    droop = runs.log_figures(folder, "droop", "ff_hot", {"droop_mV": 12})["droop_mV"]
     assert droop[INPUTS.index(0.2)] == pytest.approx(hand_mV, rel=0.25)

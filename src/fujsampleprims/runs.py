@@ -122,7 +122,6 @@ def log_figures(folder, bench, where, expect=None):
         raise RunError(f"no {log}")
     try:
         found = figures.parse(log.read_text(errors="replace"), str(log))
-        figures.require(found, list(expect or {}))
         for name, count in (expect or {}).items():
             figures.require(found, [name], count)
     except figures.FigureError as error:

@@ -1,9 +1,9 @@
-# The project's decks on stand-in cells, for their hand checks. -D standin=NAME picks the cell.
+# The project's decks on stand-in cells, for their hand checks. -D standin=PATH picks the cell.
 kind = "analog"
 kit = "sky130"
 
 [vars]
-standin = "bench_rc_1k"
+standin = "tests/cases/bench_rc_1k.spice"
 
 [[corner]]
 name = "tt"
@@ -11,18 +11,21 @@ process = "tt"
 vdd = 1.2
 temp = 27
 
-# only to make the set of corners complete; the hand checks run at tt
 [[corner]]
 name = "ss_cold"
 process = "ss"
 vdd = 1.2
 temp = -40
+res = "high"
+cap = "high"
 
 [[corner]]
 name = "ff_hot"
 process = "ff"
 vdd = 1.2
 temp = 125
+res = "low"
+cap = "low"
 
 [[corner]]
 name = "tt_low"
@@ -38,7 +41,7 @@ init = ["set num_threads=1"]
 [[cell]]
 name = "sample_hold"
 layout = ""
-schematic = "tests/cases/$standin.spice"
+schematic = "$standin"
 ports = "in out clk clkb vdd vss"
 
 [[bench]]
@@ -59,6 +62,11 @@ cell = "sample_hold"
 [[bench]]
 name = "droop"
 deck = "benches/droop.sp"
+cell = "sample_hold"
+
+[[bench]]
+name = "study_pmos_leak"
+deck = "benches/study_pmos_leak.sp"
 cell = "sample_hold"
 
 [[bench]]
