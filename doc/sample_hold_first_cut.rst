@@ -284,7 +284,8 @@ Acquisition changes by less than 0.04 ns over the window at every corner (acquir
 The allowed region has six corners, (clk, clkb) = (50, 50), (50, 100), (100, 50), (100, 150),
 (150, 100) and (150, 150) ps. Three rows for each of pedestal and spread cover two corners each,
 and ``acquisition_slow_edges`` takes both edges at 150 ps. A row that misses at one corner is split
-so that only that corner is pending. The sign-off run of the same commit gave:
+so that only that corner is pending. ``signoff run signoff/sample_hold.toml`` on that commit gave
+the figures below, and ``.ci/run`` on a clean clone of it (see CI_) gave the same values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -476,9 +477,10 @@ The reason is not known yet and is listed in ``signoff/pending`` under ``plan:tr
 CI
 --
 
-``.ci/run`` on a clean clone of commit "Droop bench, off-PMOS leak study, layout label order and
-report of the first cut", with an empty HOME and held to two cores (``taskset -c 0,1``), on
-2026-12-24: pytest passed 70 of 70 in 24 s, the sign-off run ended ``SIGNOFF OPEN`` with drc,
-lvs, pex, lock and rebuilt passing and 22 of 23 spec items met (the acquisition row at ss_cold
-open, the droop stretch row missed), and the whole run took 409 s of wall time, of which the spec
-step took 373 s, against the 60 minute limit.
+``.ci/run`` on a clean clone of commit "Simulate through signoff sim, hold the met acquisition
+corners, clock edge windows", with an empty HOME and held to two cores (``taskset -c 0,1``) while
+another run used two more, on 2026-12-24: pytest passed 83 of 83 in 21 s, the sign-off run ended
+``SIGNOFF OPEN`` with drc, lvs, pex, lock and rebuilt passing and 30 of 35 spec items met (the five
+open items are rows of ``signoff/pending``, and the droop stretch row missed), and the whole run
+took 606 s of wall time, of which the spec step took 573 s, against the 60 minute limit. The first
+cut's run took 409 s, before the edge rows.

@@ -36,6 +36,7 @@ res = "low"
 cap = "low"
 
 [spice]
+options = "reltol=1e-4"
 init = ["set num_threads=1"]
 
 [[cell]]

@@ -12,12 +12,13 @@ Both commands do the whole set-up on a fresh machine (virtual environment, netli
     make signoff    # renders the netlist, draws the layout, runs signoff run signoff/sample_hold.toml
     make test       # the same set-up, pytest, the sign-off run, then prints signoff/pending
 
-While designing, a bench runs on the schematic at one corner in a few seconds, one ngspice thread:
+While designing, a bench runs on the schematic at one corner, one ngspice thread a run:
 
     signoff sim signoff/sample_hold.toml sweep --schematic --corner ff_hot --samples 0 -j 1 --out build/sim/sweep
 
-The figures of every row are in `build/sim/sweep/spec/values.csv`, and each run's deck and log are in
-the folders beside it. `--at edge_clk=50p,150p` sweeps a deck parameter. The studies' own decks run
+This runs the sweep deck once for each setting that a row of the bench asks for (nine runs, about
+16 s). The figures of every row are in `build/sim/sweep/spec/values.csv`, and each run's deck and
+log are in the folders beside it. `--at edge_clk=50p,150p` sweeps a deck parameter. The studies' own decks run
 the same way from `benches/studies.toml`, which adds them to the sign-off configuration, for example
 `signoff sim benches/studies.toml study_pmos_leak --schematic --corner ff_hot --samples 0 -j 1 --out build/sim/leak`.
 `fujsampleprims.runs` makes the same call from Python and reads `values.csv` and the run logs.
