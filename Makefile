@@ -9,7 +9,7 @@ SHELL := /bin/bash
 CELLS := sample_hold
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv netlists layout signoff test size clean
+.PHONY: all venv netlists layout signoff test size kit-params handcheck clean
 
 all: netlists layout
 
@@ -44,6 +44,14 @@ test: $(CELLS:%=build/cells/%.spice) layout
 	echo; echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	echo; echo "verdict: $$(tail -n 1 build/signoff.out)"; \
 	exit $$status
+
+# the hand model's parameter table, from signoff sim runs of benches/kit_params.sp at the five corners
+kit-params: $(VENV)/installed
+	$(PY) -m fujsampleprims.kitparams --out data/kit_params.toml --runs build/kit_params
+
+# the hand model against simulation at one corner: R_on, pedestal without dummies, feedthrough, kT/C
+handcheck: $(VENV)/installed
+	$(PY) -m fujsampleprims.handcheck designs/sample_hold.toml --corner tt --out build/handcheck
 
 clean:
 	rm -rf build

@@ -21,8 +21,10 @@ First review
      - ``benches/acquire.sp`` is its own deck and computes ``acq_ns`` from the vectors. The tests
        ``test_acquire_slow_point_prints_residual`` and ``test_acquire_either_side_of_the_run_end``
        run a point that never settles (199 and the residual). At sign-off the ss_cold run printed
-       83.1 ns at 0.6 V while sweep and noise at ss_cold were judged in full. The track deck is
-       ``plan:track-bench``.
+       83.1 ns at 0.6 V while sweep and noise at ss_cold were judged in full. The one-sample deck
+       ``benches/track.sp`` is written and configured without rows; the hand model's comparison
+       runs it on the cell without dummies (``doc/hand_model.rst``). The hand model gives no
+       square-law conduction from 0.44 V to 0.68 V at ss_cold, the same dead zone.
    * - 2
      - A max-min sizing loop widens the switch until pedestal and spread fail
      - Not built: ``plan:dead-zone:sizing``.
@@ -48,11 +50,18 @@ First review
    * - 7
      - ``onoise_total`` is already in V rms
      - ``benches/noise.sp`` prints ``onoise_total * 1e6``, and ``test_noise_is_kt_over_c`` holds
-       a 1 kohm and 200 fF cell to 143.9 uV.
+       a 1 kohm and 200 fF cell to 143.9 uV. On the first cut at tt and 0.4 V the hand kT/C of
+       the hold node is 128.6 uV against 119.2 uV from the noise bench (ratio 1.079;
+       ``doc/hand_model.rst``, run of 2026-12-25), and the ratio is 1.07 to 1.11 at all five
+       corners.
    * - 8
      - Half-width dummies miss pedestal and spread at the fast corners
      - The first cut uses a 7.5 um PMOS dummy (0.47 Wp). At sign-off the pedestal was 0.22 mV to
-       1.82 mV and the spread at most 1.60 mV, both at ff_hot.
+       1.82 mV and the spread at most 1.60 mV, both at ff_hot. The hand model shows why the fast
+       corners are hard to predict: at ff_hot and 0.4 V the PMOS is near its threshold, and the PMOS
+       alone gave +18.2 mV in simulation against +3.0 mV by hand, so the hand pedestal without
+       dummies is 5.2 times the simulated one there (``doc/hand_model.rst``, a listed miss). The
+       dummies are sized on the sweep bench, not by hand.
    * - 9
      - The kit's wrappers default the junction geometry to zero, and the native device has models
        only from 0.5 um to 0.908 um
@@ -147,4 +156,6 @@ The first extracted noise figure was 350 uV to 460 uV. The out label sat on the 
 vss label on the guard ring, so a few ohms of wiring lay in series with the hold capacitor, and its
 white noise up to 1 THz dominated the integral. Both labels are now on the capacitor's plates,
 which is where the port table puts out, and the extracted noise is 69 uV to 150 uV. Near mid-range
-the simulated noise is below kT/C of the capacitance seen at out, which is ``plan:trnoise``.
+the simulated noise is below kT/C of the capacitance seen at out, which is ``plan:trnoise``. On
+the schematic at 0.4 V the noise bench is 7 % to 10 % under the hand kT/C at every corner
+(``doc/hand_model.rst``).

@@ -11,8 +11,8 @@ def test_design_point_loads(cases):
     assert point.hold.capacitance("low") == pytest.approx(202.1e-15, rel=1e-3)
 
 
-def test_live_design_point_loads(root):
-    point = design.load(root / "designs" / "sample_hold.toml")
+def test_first_cut_point_loads(cases):
+    point = design.load(cases / "design_first_cut.toml")
     assert point.hold.capacitance("low") >= 200e-15
 
 

@@ -14,7 +14,7 @@ PORTS = {"in", "out", "clk", "clkb", "vdd", "vss"}
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
-    point = design.load(Path(__file__).parent.parent / "designs" / "sample_hold.toml")
+    point = design.load(Path(__file__).parent / "cases" / "design_first_cut.toml")
     gds = folder / "sample_hold.gds"
     box = sample_hold.build(point, gds, folder / "work")
     layout = db.Layout()

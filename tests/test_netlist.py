@@ -6,8 +6,9 @@ from fujsampleprims import design, netlist
 
 
 @pytest.fixture
-def live(root):
-    point = design.load(root / "designs" / "sample_hold.toml")
+def live(cases):
+    # the first cut's point from tests/cases; sign-off judges the live design point
+    point = design.load(cases / "design_first_cut.toml")
     return point, netlist.render(point)
 
 
@@ -84,3 +85,29 @@ def test_bad_design_leaves_netlist_alone(cases, tmp_path):
     assert netlist.main([str(cases / "design_nokit.toml"), "-o", str(output)]) == 1
     assert output.read_text() == "old\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["sample_hold.spice"]
+
+
+@pytest.mark.parametrize("omit", [("dummy_n", "dummy_p"), ("switch_p", "dummy_p"), ("switch_n",)])
+def test_omitted_roles_leave_out_their_devices(live, omit):
+    point, full = live
+    text = netlist.render(point, omit=omit)
+    prefixes = {"switch_n": "xmn", "switch_p": "xmp", "dummy_n": "xdn", "dummy_p": "xdp"}
+    names = [fields[0] for fields in instances(text)]
+    for role, prefix in prefixes.items():
+        count = sum(name.startswith(prefix) for name in names)
+        expected = 0 if role in omit else getattr(point, role).nf
+        assert count == expected, role
+    assert "xhold" in names
+    assert text.splitlines()[0].endswith(f", without {', '.join(omit)}")
+    assert full.splitlines()[0] != text.splitlines()[0]
+
+
+def test_nothing_omitted_is_the_plain_netlist(live):
+    point, full = live
+    assert netlist.render(point, omit=()) == full
+    assert "without" not in full.splitlines()[0]
+
+
+def test_unknown_role_is_rejected(live):
+    with pytest.raises(ValueError, match="unknown device roles: hold"):
+        netlist.render(live[0], omit=("switch_n", "hold"))

@@ -9,12 +9,12 @@ x{{ prefix }}{{ loop.index }} {{ left }} {{ gate }} {{ right }} {{ body }} {{ fe
 {%- endmacro %}
 
 * main switches
-{{- fets("mn", design.switch_n, "clk", "vss", ["in", "out"]) }}
-{{- fets("mp", design.switch_p, "clkb", "vdd", ["in", "out"]) }}
+{%- if "switch_n" not in omit %}{{ fets("mn", design.switch_n, "clk", "vss", ["in", "out"]) }}{% endif %}
+{%- if "switch_p" not in omit %}{{ fets("mp", design.switch_p, "clkb", "vdd", ["in", "out"]) }}{% endif %}
 
 * dummies, source and drain on out, gates on the opposite phase
-{{- fets("dn", design.dummy_n, "clkb", "vss", ["out", "out"]) }}
-{{- fets("dp", design.dummy_p, "clk", "vdd", ["out", "out"]) }}
+{%- if "dummy_n" not in omit %}{{ fets("dn", design.dummy_n, "clkb", "vss", ["out", "out"]) }}{% endif %}
+{%- if "dummy_p" not in omit %}{{ fets("dp", design.dummy_p, "clk", "vdd", ["out", "out"]) }}{% endif %}
 
 * hold capacitor, top plate first
 xhold out vss {{ mim }} w={{ fmt(design.hold.w) }} l={{ fmt(design.hold.l) }}
