@@ -6,6 +6,9 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 SHELL := /bin/bash
 
+# this tree's sources come first, also in a copy of the project whose .venv points at another tree
+export PYTHONPATH := $(CURDIR)/src
+
 CELLS := sample_hold
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 

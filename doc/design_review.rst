@@ -61,7 +61,11 @@ First review
        corners are hard to predict: at ff_hot and 0.4 V the PMOS is near its threshold, and the PMOS
        alone gave +18.2 mV in simulation against +3.0 mV by hand, so the hand pedestal without
        dummies is 5.2 times the simulated one there (``doc/hand_model.rst``, a listed miss). The
-       dummies are sized on the sweep bench, not by hand.
+       dummies are sized on the sweep bench, not by hand. Two planted faults guard the sizing:
+       with the dummies deleted (``tests/faults/no_dummies.patch``) the extracted pedestal
+       reaches 62.9 mV at ff_hot, and with the main switch doubled in width
+       (``tests/faults/wide_switch.patch``) 44.1 mV, so both fail ``spec:pedestal``
+       (``signoff run signoff/sample_hold.toml --only faults``, 2026-12-25).
    * - 9
      - The kit's wrappers default the junction geometry to zero, and the native device has models
        only from 0.5 um to 0.908 um

@@ -1,8 +1,9 @@
+import dataclasses
 import re
 
 import pytest
 
-from fujsampleprims import design, netlist
+from fujsampleprims import design, netlist, runs
 
 
 @pytest.fixture
@@ -31,7 +32,7 @@ def test_ports_in_order(live):
 
 def test_every_fet_has_junction_geometry(live):
     point, rendered = live
-    fets = [fields for fields in instances(rendered) if "fet" in fields[5]]
+    fets = [fields for fields in instances(rendered) if len(fields) > 5 and "fet" in fields[5]]
     assert len(fets) == sum(transistor.nf for transistor in point.transistors())
     for fields in fets:
         keys = {field.split("=")[0] for field in fields[6:]}
@@ -50,12 +51,30 @@ def test_junction_geometry_by_hand(rendered):
 
 
 def test_no_multiplier_and_no_ideal_element(live):
-    for line in live[1].splitlines():
+    text = live[1]
+    ours = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE))
+    assert ours == {"sample_hold", "sample_hold_tgate", "sample_hold_cap"}
+    for line in text.splitlines():
         if not line.strip() or line.startswith(("*", ".")):
             continue
-        assert line[0].lower() == "x", f"not a kit device: {line}"
-        assert "sky130_fd_pr__" in line, f"not a kit device: {line}"
+        assert line[0].lower() == "x", f"not a subcircuit instance: {line}"
+        fields = line.split()
+        model = next(field for field in fields[1:] if field.startswith("sky130_fd_pr__") or field in ours)
+        assert model.startswith("sky130_fd_pr__") or model in ours, line
         assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
+
+
+def test_cell_is_the_gate_and_the_capacitor(live):
+    text = live[1]
+    body = text[text.index(".subckt sample_hold in"):]
+    lines = [line.split() for line in body.splitlines()[1:] if line and not line.startswith(".")]
+    assert lines == [
+        ["xgate", "in", "out", "clk", "clkb", "vdd", "vss", "sample_hold_tgate"],
+        ["xhold", "out", "vss", "sample_hold_cap"],
+    ]
+    assert ".subckt sample_hold_tgate in out clk clkb vdd vss" in text
+    assert ".subckt sample_hold_cap top bottom" in text
+    assert "xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6" in text
 
 
 def test_fingers_alternate(rendered):
@@ -109,5 +128,61 @@ def test_nothing_omitted_is_the_plain_netlist(live):
 
 
 def test_unknown_role_is_rejected(live):
-    with pytest.raises(ValueError, match="unknown device roles: hold"):
+    with pytest.raises(netlist.NetlistError, match="unknown device roles: hold"):
         netlist.render(live[0], omit=("switch_n", "hold"))
+
+
+def devices_of(point):
+    return {role: getattr(point, role) for role in netlist.ROLES}
+
+
+def test_gate_rejects_a_finger_under_the_kit_minimum(live):
+    point = live[0]
+    narrow = dataclasses.replace(point.dummy_n, w=0.41, nf=1)
+    with pytest.raises(netlist.NetlistError, match="dummy_n has 0.41 um a finger, under the kit's minimum of 0.42 um"):
+        netlist.transmission_gate("gate", {**devices_of(point), "dummy_n": narrow})
+    inside = dataclasses.replace(point.dummy_n, w=0.42, nf=1)
+    assert "w=0.42" in netlist.transmission_gate("gate", {**devices_of(point), "dummy_n": inside})
+
+
+def test_gate_rejects_a_missing_parameter(live):
+    devices = devices_of(live[0])
+    del devices["dummy_p"]
+    with pytest.raises(netlist.NetlistError, match="gate: missing parameter dummy_p"):
+        netlist.transmission_gate("gate", devices)
+
+
+def test_gate_rejects_a_short_pmos(live):
+    point = live[0]
+    short = dataclasses.replace(point.switch_p, l=0.15)
+    with pytest.raises(netlist.NetlistError, match="switch_p has l 0.15 um, outside 0.35"):
+        netlist.transmission_gate("gate", {**devices_of(point), "switch_p": short})
+
+
+def test_each_dummy_width_is_its_own(live):
+    point = live[0]
+    wide = dataclasses.replace(point.dummy_p, w=9.0, nf=3)
+    text = netlist.transmission_gate("gate", {**devices_of(point), "dummy_p": wide})
+    widths = {line.split()[0]: line.split()[6] for line in text.splitlines() if line.startswith("xd")}
+    assert widths == {"xdn1": "w=4", "xdp1": "w=3", "xdp2": "w=3", "xdp3": "w=3"}
+
+
+def test_capacitor_under_200_fF_at_the_low_corner_is_rejected():
+    with pytest.raises(netlist.NetlistError, match="cap: 199.8 fF at the low-capacitance corner, under 200 fF"):
+        netlist.hold_capacitor("cap", design.HoldCap(10.54, 10.54))
+    assert "w=10.55 l=10.55" in netlist.hold_capacitor("cap", design.HoldCap(10.55, 10.55))
+
+
+def test_capacitor_side_outside_the_kit_range_is_rejected():
+    with pytest.raises(netlist.NetlistError, match="cap: l is 31 um, outside 2.0 to 30.0 um"):
+        netlist.hold_capacitor("cap", design.HoldCap(8.0, 31.0))
+
+
+def test_rendered_netlist_runs_in_ngspice(live, tmp_path):
+    # the ron deck through signoff sim on the rendered netlist prints a resistance for each input
+    schematic = tmp_path / "sample_hold.spice"
+    schematic.write_text(live[1])
+    where = runs.simulate("benches/studies.toml", "ron", tmp_path / "run", corners="tt", defines={"schematic": schematic})
+    found = runs.log_figures(where, "ron", "tt")
+    assert len(found["ron_ohm"]) == 12
+    assert all(100 < value < 1e5 for value in found["ron_ohm"])

@@ -32,6 +32,14 @@ The hand model (`doc/hand_model.rst`) takes its parameters from `data/kit_params
     python -m fujsampleprims.handmodel designs/sample_hold.toml --corner ss_cold   # hand figures at the twelve inputs
     make handcheck      # hand figures against signoff sim runs at tt, each with both values and their ratio
 
+The behavioural loop (`doc/behaviour_loop.rst`) predicts the held values of eight staircase samples
+from R_on and the pedestal at each input and compares them with `benches/staircase.sp`:
+
+    python -m fujsampleprims.behaviour designs/sample_hold.toml --corner tt --out build/behaviour
+
+Planted faults are patches in `tests/faults/`, each a `[[fault]]` of `signoff/sample_hold.toml` that
+`signoff run` applies to a copy of the project and must see caught.
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which CI prints.
 
@@ -55,5 +63,5 @@ with an empty HOME and Debian's Python, and fails on `SIGNOFF FAIL` or `SIGNOFF 
 | benches/ | ngspice decks, and studies.toml for the decks of our own studies |
 | signoff/ | sign-off configuration, the locked limits, pending |
 | src/fujsampleprims/ | kit facts, design points, netlist templates, layout, `signoff sim` calls and readers |
-| tests/ | pytest, with our own inputs in tests/cases (stand-in cells and their configuration among them) |
+| tests/ | pytest, with our own inputs in tests/cases (stand-in cells and their configuration among them) and the planted faults in tests/faults |
 | doc/ | design review table and reports |
