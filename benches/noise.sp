@@ -27,6 +27,11 @@ foreach level 0.2 0.28 0.36 0.44 0.52 0.6 0.68 0.76 0.84 0.92 1.0 0.4
   * onoise_total is already in V rms
   let sampled = onoise_total * 1e6
   echo "sampled_noise_uV = $&sampled"
+
+  * output density at the lowest frequency, below the RC corner
+  setplot previous
+  let density = onoise_spectrum[0] * 1e9
+  echo "noise_density_nV = $&density"
   destroy all
 end
 .endc

@@ -50,7 +50,9 @@ First review
    * - 7
      - ``onoise_total`` is already in V rms
      - ``benches/noise.sp`` prints ``onoise_total * 1e6``, and ``test_noise_is_kt_over_c`` holds
-       a 1 kohm and 200 fF cell to 143.9 uV. On the first cut at tt and 0.4 V the hand kT/C of
+       a 1 kohm and 200 fF cell to 143.9 uV. A transient run with a source sized from ``.noise``
+       gives the same rms in track and in 200 held samples within their statistical tolerances
+       (``doc/noise.rst``). On the first cut at tt and 0.4 V the hand kT/C of
        the hold node is 128.6 uV against 119.2 uV from the noise bench (ratio 1.079;
        ``doc/hand_model.rst``, run of 2026-12-25), and the ratio is 1.07 to 1.11 at all five
        corners.
@@ -160,6 +162,8 @@ The first extracted noise figure was 350 uV to 460 uV. The out label sat on the 
 vss label on the guard ring, so a few ohms of wiring lay in series with the hold capacitor, and its
 white noise up to 1 THz dominated the integral. Both labels are now on the capacitor's plates,
 which is where the port table puts out, and the extracted noise is 69 uV to 150 uV. Near mid-range
-the simulated noise is below kT/C of the capacitance seen at out, which is ``plan:trnoise``. On
-the schematic at 0.4 V the noise bench is 7 % to 10 % under the hand kT/C at every corner
-(``doc/hand_model.rst``).
+the simulated noise is below kT/C of the capacitance seen at out. On the schematic at 0.4 V the
+noise bench is 7 % to 10 % under the hand kT/C at every corner (``doc/hand_model.rst``). The
+cause is the kit's transistor noise model, whose density at ``V_DS = 0`` is 0.35 to 0.88 of
+``4 k T R_on`` (``doc/noise.rst``). The largest kT/C of the hold node, 157.9 uV at ff_hot, still
+meets the 200 uV limit.

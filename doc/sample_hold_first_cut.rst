@@ -471,7 +471,8 @@ capacitor's plates, so the figure is the noise across the hold capacitor. In an 
 run of the same day, with the labels on the wiring instead, a few ohms of wire in series with the capacitor added a white floor that the
 integral to 1 THz turned into 350 uV to 460 uV. Near mid-range the simulated noise lies below
 kT/C of the capacitance seen at out (69 uV at ss_cold, 0.6 V, against about 106 uV for 285 fF).
-The reason is not known yet and is listed in ``signoff/pending`` under ``plan:trnoise``.
+The kit's transistor noise model gives less than ``4 k T R_on`` at ``V_DS = 0``, most of all near
+the thresholds, which ``doc/noise.rst`` shows at every corner.
 
 
 CI

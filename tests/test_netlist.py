@@ -186,3 +186,15 @@ def test_rendered_netlist_runs_in_ngspice(live, tmp_path):
     found = runs.log_figures(where, "ron", "tt")
     assert len(found["ron_ohm"]) == 12
     assert all(100 < value < 1e5 for value in found["ron_ohm"])
+
+
+def test_well_on_a_node_of_its_own(live):
+    point, full = live
+    text = netlist.render(point, well="nwell")
+    assert ".global nwell" in text
+    assert text.splitlines()[0].endswith(", PMOS n-well on nwell")
+    fets = [fields for fields in instances(text) if len(fields) > 5 and "fet" in fields[5]]
+    bodies = {fields[0]: fields[4] for fields in fets}
+    assert all(bodies[name] == "nwell" for name in bodies if name.startswith(("xmp", "xdp")))
+    assert all(bodies[name] == "vss" for name in bodies if name.startswith(("xmn", "xdn")))
+    assert ".global" not in full

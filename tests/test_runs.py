@@ -114,3 +114,30 @@ def test_missing_signoff_fails(monkeypatch, tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(runs.RunError, match="signoff sim acquire exited with code"):
         runs.simulate("tests/cases/bench_standin.toml", "acquire", tmp_path / "run", corners="nocorner")
+
+
+# exit code 1 of signoff sim: missed rows against failed runs
+
+@pytest.mark.parametrize(
+    "case, whole",
+    [
+        ("runs_sim_missed.txt", True),
+        ("runs_sim_error.txt", False),
+        ("runs_sim_missed_nan.txt", False),
+        ("runs_sim_clean.txt", False),
+    ],
+)
+def test_only_missed_rows_leave_a_run_whole(cases, case, whole):
+    assert runs.only_missed((cases / case).read_text()) is whole
+
+
+def test_a_missed_row_is_read_only_when_asked(tmp_path):
+    # a 1 Mohm stand-in in the sign-off configuration misses the acquisition row at tt
+    standin = {"schematic": "tests/cases/bench_rc_1meg.spice"}
+    with pytest.raises(runs.RunError, match="exited with code 1"):
+        runs.simulate("benches/studies.toml", "acquire", tmp_path / "strict", corners="tt", defines=standin)
+    folder = runs.simulate(
+        "benches/studies.toml", "acquire", tmp_path / "lenient", corners="tt", defines=standin, misses=True
+    )
+    assert "row acquisition, missed" in (folder / "sim.out").read_text()
+    assert len(runs.log_figures(folder, "acquire", "tt")["acq_ns"]) == 12

@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -32,10 +33,35 @@ def _setting(name, values):
     return f"{name}={values}"
 
 
-def simulate(config, benches, folder, corners=None, schematic=True, samples=0, defines=None, at=None):
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_SUMMARY = re.compile(rf"^\S+ [^:]*: \w+={_NUMBER}(?:\.\.{_NUMBER})?(?:, \w+={_NUMBER}(?:\.\.{_NUMBER})?)*$")
+
+
+def only_missed(output):
+    """True when signoff sim's output holds missed rows and nothing else that went wrong.
+
+    signoff sim also exits with code 1 when a row misses its limit. Such a run is whole, so a study
+    may read it. Every line must be a figure summary, a missed row or the closing line; any other
+    line (an ngspice error, a failed measure) means that a run failed.
+    """
+    missed = False
+    for line in output.splitlines():
+        line = line.strip()
+        if not line or line.startswith("Not a sign-off."):
+            continue
+        if line.startswith("row ") and ", missed" in line:
+            missed = True
+            continue
+        if not _SUMMARY.match(line):
+            return False
+    return missed
+
+
+def simulate(config, benches, folder, corners=None, schematic=True, samples=0, defines=None, at=None, misses=False):
     """Run benches of a configuration with `signoff sim` on one core, and return the run folder.
 
-    at maps a deck parameter (or vdd, temp) to one value or a list to sweep.
+    at maps a deck parameter (or vdd, temp) to one value or a list to sweep. With misses, a run
+    whose only fault is a row that misses its limit is returned like a clean one.
     """
     if shutil.which("signoff") is None:
         raise RunError("signoff is not on PATH")
@@ -54,6 +80,8 @@ def simulate(config, benches, folder, corners=None, schematic=True, samples=0, d
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.out").write_text(done.stdout + done.stderr)
+    if done.returncode == 1 and misses and only_missed(done.stdout + done.stderr):
+        return folder
     if done.returncode != 0:
         lines = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
         raise RunError(f"signoff sim {' '.join(benches)} exited with code {done.returncode}: {lines[-1]}")

@@ -1,7 +1,10 @@
 * {{ header }}
 * {{ design.name }}: transmission-gate sampler with dummies onto a cap_mim_m3_1 hold capacitor
 
-{{ gate }}
+{% if well != "vdd" %}* the PMOS n-well on a node of its own, driven by the testbench
+.global {{ well }}
+
+{% endif %}{{ gate }}
 
 {{ capacitor }}
 

@@ -9,9 +9,9 @@ x{{ prefix }}{{ loop.index }} {{ left }} {{ gate }} {{ right }} {{ body }} {{ fe
 
 * main switches
 {%- if "switch_n" not in omit %}{{ fets("mn", switch_n, "clk", "vss", ["in", "out"]) }}{% endif %}
-{%- if "switch_p" not in omit %}{{ fets("mp", switch_p, "clkb", "vdd", ["in", "out"]) }}{% endif %}
+{%- if "switch_p" not in omit %}{{ fets("mp", switch_p, "clkb", well, ["in", "out"]) }}{% endif %}
 
 * dummies
 {%- if "dummy_n" not in omit %}{{ fets("dn", dummy_n, "clkb", "vss", ["out", "out"]) }}{% endif %}
-{%- if "dummy_p" not in omit %}{{ fets("dp", dummy_p, "clk", "vdd", ["out", "out"]) }}{% endif %}
+{%- if "dummy_p" not in omit %}{{ fets("dp", dummy_p, "clk", well, ["out", "out"]) }}{% endif %}
 .ends {{ name }}

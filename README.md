@@ -37,6 +37,16 @@ from R_on and the pedestal at each input and compares them with `benches/stairca
 
     python -m fujsampleprims.behaviour designs/sample_hold.toml --corner tt --out build/behaviour
 
+The transient noise study (`doc/noise.rst`) sizes a trnoise source from the noise bench and
+compares the track-mode and held rms with `.noise`:
+
+    python -m fujsampleprims.trnoise designs/sample_hold.toml --out build/trnoise
+
+The body-bias study puts the PMOS n-well on a node of its own (`netlist.render(point, well="nwell")`)
+and runs `benches/study_nwell_acquire.sp` and `benches/study_nwell_hold.sp` from vdd down to 1.0 V:
+
+    python -m fujsampleprims.bodybias designs/sample_hold.toml --out build/bodybias
+
 Planted faults are patches in `tests/faults/`, each a `[[fault]]` of `signoff/sample_hold.toml` that
 `signoff run` applies to a copy of the project and must see caught.
 
