@@ -48,6 +48,10 @@ test: $(CELLS:%=build/cells/%.spice) layout
 	echo; echo "verdict: $$(tail -n 1 build/signoff.out)"; \
 	exit $$status
 
+# the sizing study of the transmission gate; it writes the chosen point over the design point
+size: $(VENV)/installed
+	$(PY) -m fujsampleprims.sizing --trials 60 --seed 2026 --out build/size --write designs/sample_hold.toml
+
 # the hand model's parameter table, from signoff sim runs of benches/kit_params.sp at the five corners
 kit-params: $(VENV)/installed
 	$(PY) -m fujsampleprims.kitparams --out data/kit_params.toml --runs build/kit_params

@@ -27,10 +27,14 @@ First review
        square-law conduction from 0.44 V to 0.68 V at ss_cold, the same dead zone.
    * - 2
      - A max-min sizing loop widens the switch until pedestal and spread fail
-     - Not built: ``plan:dead-zone:sizing``.
+     - ``fujsampleprims.sizing`` maximises the ss_cold acquisition margin only among points that
+       meet the pedestal, spread, acquisition and area constraints at tt and ff_hot
+       (``doc/dead_zone.rst``). In the study of 60 trials every trial faster than the first cut at
+       ss_cold missed pedestal_spread by 10.1 mV or more, which confirms the finding.
    * - 3
      - A switched p-well couples into the hold node and forward-biases its junction
-     - Dropped from the plan. The PMOS n-well attempt is ``plan:dead-zone:body-bias``.
+     - Dropped from the plan. The PMOS n-well attempt (attempt 2) keeps the NMOS body on vss and
+       is recorded in ``doc/dead_zone.rst``: 44.9 ns at ss_cold with the well at 1.0 V.
    * - 4
      - A half-pitch centroid tolerance passes most random orders, and a deleted ring was not missed
      - Not built: ``plan:layoutcheck``, ``plan:faults:no-ring`` and

@@ -122,6 +122,8 @@ def test_unknown_corner_fails(tmp_path):
     "case, whole",
     [
         ("runs_sim_missed.txt", True),
+        ("runs_sim_met_and_missed.txt", True),
+        ("runs_sim_not_measured.txt", False),
         ("runs_sim_error.txt", False),
         ("runs_sim_missed_nan.txt", False),
         ("runs_sim_clean.txt", False),

@@ -34,6 +34,7 @@ def _setting(name, values):
 
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_JUDGED = re.compile(r"^row \S+, (met|missed) on the (?:schematic|layout|extracted netlist)\b")
 _SUMMARY = re.compile(rf"^\S+ [^:]*: \w+={_NUMBER}(?:\.\.{_NUMBER})?(?:, \w+={_NUMBER}(?:\.\.{_NUMBER})?)*$")
 
 
@@ -41,16 +42,17 @@ def only_missed(output):
     """True when signoff sim's output holds missed rows and nothing else that went wrong.
 
     signoff sim also exits with code 1 when a row misses its limit. Such a run is whole, so a study
-    may read it. Every line must be a figure summary, a missed row or the closing line; any other
-    line (an ngspice error, a failed measure) means that a run failed.
+    may read it. Every line must be a figure summary, a met or missed row or the closing line; any
+    other line (an ngspice error, a row not measured) means that a run failed.
     """
     missed = False
     for line in output.splitlines():
         line = line.strip()
         if not line or line.startswith("Not a sign-off."):
             continue
-        if line.startswith("row ") and ", missed" in line:
-            missed = True
+        judged = _JUDGED.match(line)
+        if judged:
+            missed = missed or judged.group(1) == "missed"
             continue
         if not _SUMMARY.match(line):
             return False

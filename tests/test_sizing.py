@@ -1,0 +1,480 @@
+import dataclasses
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from fujsampleprims import design, handcheck, handmodel, runs, sizing
+from fujsampleprims.layout import sample_hold
+
+CASES = Path(__file__).parent / "cases"
+STANDIN = CASES / "sizing_standin.toml"
+CORNERS = sizing.CORNERS
+FIRST_CUT = {"switch_n": 2.0, "switch_p": 2.0, "dummy_n": 4.0, "dummy_p": 2.5}
+
+
+@pytest.fixture(scope="module")
+def base():
+    return design.load(CASES / "design_first_cut.toml")
+
+
+@pytest.fixture(scope="module")
+def standin_rules():
+    return sizing.rules(STANDIN)
+
+
+def standin_cell(point):
+    """A 200 fF hold node behind a switch whose resistance and clock coupling follow the widths.
+
+    The resistor's temperature coefficient makes ss_cold the slow corner. The main NMOS and the
+    PMOS dummy couple clk, which falls into hold; the main PMOS and the NMOS dummy couple clkb.
+    """
+    ron = 20e3 / (point.switch_n.w + point.switch_p.w / 2)
+    clk = 0.05 * (point.switch_n.w + 2 * point.dummy_p.w)
+    clkb = 0.05 * (point.switch_p.w + 2 * point.dummy_n.w)
+    return (
+        "* Stand-in for sample_hold in the sizing tests, rendered by tests/test_sizing.py\n"
+        ".subckt sample_hold in out clk clkb vdd vss\n"
+        "s1 in mid clk vss closed\n"
+        f"r1 mid out {ron:.6g} tc1=-4m\n"
+        "c1 out vss 200f\n"
+        f"cclk clk out {clk:.6g}f\n"
+        f"cclkb clkb out {clkb:.6g}f\n"
+        ".model closed sw vt=0.6 vh=0 ron=1 roff=1e12\n"
+        ".ends sample_hold\n"
+    )
+
+
+def broken_cell(point):
+    return "* Stand-in that ngspice cannot read\n.subckt sample_hold in out clk clkb vdd vss\nr1 in out\n.ends sample_hold\n"
+
+
+# grid and area
+
+def test_grids_hold_the_first_cut_and_are_drawable():
+    for grid in sizing.GRIDS:
+        values = grid.values()
+        assert FIRST_CUT[grid.role] in values
+        assert values[0] == grid.low and values[-1] == grid.high
+        assert all(round(value / 0.005) * 0.005 == pytest.approx(value) for value in values)
+
+
+def test_candidate_keeps_finger_counts_and_lengths(base):
+    point = sizing.candidate(base, FIRST_CUT | {"switch_n": 3.25})
+    assert point.switch_n.w == 13.0 and point.switch_n.nf == 4 and point.switch_n.l == 0.15
+    assert point.dummy_p == base.dummy_p
+    assert sizing.fingers_of(sizing.candidate(base, FIRST_CUT)) == FIRST_CUT
+
+
+@pytest.mark.parametrize(
+    "role, finger, message",
+    [
+        ("switch_n", 2.1, "off the 0.25 um grid"),
+        ("switch_n", 1.25, "outside 1.5 to 8.0"),
+        ("dummy_p", 8.25, "outside 0.5 to 8.0"),
+    ],
+)
+def test_candidate_off_the_grid_fails(base, role, finger, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.candidate(base, FIRST_CUT | {role: finger})
+
+
+def test_area_estimate_of_the_first_cut(base):
+    # 14.2 um wide, and the rows 4.0 + 2.5 + 7.67 um high, as drawn
+    assert sizing.area_um2(base) == pytest.approx(14.2 * 14.17)
+
+
+@pytest.mark.parametrize(
+    "dummy_p, inside",
+    [(4.25, True), (4.5, False)],
+)
+def test_area_just_past_the_limit(base, standin_rules, dummy_p, inside):
+    # a 16 um NMOS dummy and 4.5 um PMOS dummy fingers give 400.01 um^2
+    point = sizing.candidate(base, FIRST_CUT | {"dummy_n": 16.0, "dummy_p": dummy_p})
+    _, area_rule = standin_rules
+    assert (area_rule.margin(sizing.area_um2(point)) >= 0) is inside
+
+
+@pytest.mark.parametrize(
+    "fingers",
+    [FIRST_CUT, {"switch_n": 8.0, "switch_p": 0.5, "dummy_n": 16.0, "dummy_p": 8.0}, {"switch_n": 1.5, "switch_p": 8.0, "dummy_n": 1.5, "dummy_p": 0.5}],
+)
+def test_area_estimate_against_the_drawn_layout(base, tmp_path, fingers):
+    point = sizing.candidate(base, fingers)
+    box = sample_hold.build(point, tmp_path / "sample_hold.gds", tmp_path / "work")
+    drawn = box.width() * box.height() / 1e6
+    assert sizing.area_um2(point) == pytest.approx(drawn, rel=0.01)
+
+
+# rows
+
+def test_rules_follow_the_include(standin_rules):
+    judged, area_rule = standin_rules
+    names = {rule.name: rule for rule in judged}
+    assert set(names) == {
+        "acquisition", "pedestal", "pedestal_spread", "pedestal_spread_skew", "acquisition_held_corners",
+    }
+    assert (names["pedestal"].low, names["pedestal"].high) == (-4.0, 4.0)
+    assert names["pedestal_spread_skew"].variants == 2 and names["pedestal_spread_skew"].corners == ("ff_hot",)
+    assert area_rule.high == 400.0
+
+
+def test_rules_of_the_signoff_configuration():
+    judged, _ = sizing.rules(sizing.CONFIG)
+    names = {rule.name: rule for rule in judged}
+    assert names["pedestal_edges_clk100_ff_hot"].variants == 2
+    assert names["acquisition_slow_edges_ss_cold"].corners == ("ss_cold",)
+    assert not any(name.startswith("pedestal_mc") for name in names)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "cannot read"),
+        ("kind = [", "not valid TOML"),
+        ('kind = "analog"\n[[spec]]\nname = "area"\nfigure = "sample_hold.area_um2"\nmax = 400.0\n', "no row judges"),
+        ('[[spec]]\nname = "pedestal"\nfigure = "sweep.pedestal_mV"\nmax = "4"\n', "not a number"),
+    ],
+)
+def test_bad_configuration_fails(tmp_path, text, message):
+    config = tmp_path / "config.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.rules(config)
+
+
+@pytest.mark.parametrize(
+    "low, high, value, margin",
+    [(-4.0, 4.0, 4.01, -0.01), (-4.0, 4.0, -4.01, -0.01), (-4.0, 4.0, 3.0, 1.0), (None, 2.0, 2.01, -0.01), (None, 5.0, 1.0, 4.0)],
+)
+def test_margin_to_the_nearer_limit(low, high, value, margin):
+    rule = sizing.Rule("row", "sweep.pedestal_mV", low, high, None)
+    assert rule.margin(value) == pytest.approx(margin)
+
+
+# judging a run
+
+WHERE = {"pedestal_spread_skew": ("skew=-1p", "skew=5p")}
+
+
+def good_values(rules, corners=CORNERS, pedestal=1.0, spread=1.0, acquisition=2.0):
+    """values.csv lines for every row at every corner, as signoff sim writes them."""
+    found = []
+    for rule in rules:
+        level = {"sweep.pedestal_mV": pedestal, "sweep.pedestal_spread_mV": spread, "acquire.acq_ns": acquisition}[rule.figure]
+        for corner in corners:
+            for variant in WHERE.get(rule.name, ("",)):
+                where = f"{corner} {variant}".strip()
+                for _ in range(sizing.COUNTS[rule.figure]):
+                    found.append(runs.Value(rule.name, where, level, "", "schematic"))
+    return found
+
+
+def replace(found, row, where, value, index=0):
+    """Set the index-th value of a row at one place."""
+    result, seen = [], 0
+    for item in found:
+        if item.row == row and item.where == where:
+            if seen == index:
+                item = dataclasses.replace(item, value=value)
+            seen += 1
+        result.append(item)
+    return result
+
+
+def judged_run(standin_rules, found, area=200.0):
+    judged, area_rule = standin_rules
+    return sizing.judge(found, judged, area_rule, area)
+
+
+def test_good_run_is_feasible_and_scored_at_ss_cold(standin_rules):
+    verdict = judged_run(standin_rules, good_values(standin_rules[0]))
+    assert verdict.feasible
+    assert verdict.objective == pytest.approx(3.0)
+    assert {check.corner for check in verdict.target} == {"ss_cold"}
+
+
+@pytest.mark.parametrize(
+    "row, where, inside, outside",
+    [
+        ("pedestal", "tt", 3.99, 4.01),
+        ("pedestal", "ff_hot", -3.99, -4.01),
+        ("pedestal", "ss_cold", 3.99, 4.01),
+        ("pedestal_spread", "ff_hot", 1.99, 2.01),
+        ("acquisition", "tt", 4.99, 5.01),
+        ("acquisition", "ff_hot", 4.99, 5.01),
+        ("acquisition_held_corners", "ff_hot", 4.99, 5.01),
+        ("pedestal_spread_skew", "ff_hot skew=-1p", 1.99, 2.01),
+        ("pedestal_spread_skew", "ff_hot skew=5p", 1.99, 2.01),
+    ],
+)
+def test_constraint_just_past_each_limit(standin_rules, row, where, inside, outside):
+    found = good_values(standin_rules[0])
+    assert judged_run(standin_rules, replace(found, row, where, inside)).feasible
+    verdict = judged_run(standin_rules, replace(found, row, where, outside))
+    assert not verdict.feasible
+    assert verdict.tightest().key == f"{row}@{where.split()[0]}"
+    assert verdict.violation > 0
+
+
+def test_area_just_past_its_limit_is_infeasible(standin_rules):
+    found = good_values(standin_rules[0])
+    assert judged_run(standin_rules, found, area=399.9).feasible
+    verdict = judged_run(standin_rules, found, area=400.1)
+    assert not verdict.feasible and verdict.tightest().key == "area@layout"
+
+
+@pytest.mark.parametrize(
+    "row, where",
+    [("pedestal_spread_skew", "ss_cold skew=5p"), ("acquisition_held_corners", "ss_cold"), ("pedestal_spread_skew", "tt skew=-1p")],
+)
+def test_rows_are_judged_only_at_their_corners(standin_rules, row, where):
+    found = replace(good_values(standin_rules[0]), row, where, 99.0)
+    assert judged_run(standin_rules, found).feasible
+
+
+def test_equal_values_written_once_are_judged(standin_rules):
+    # signoff writes one line where every input printed the same number
+    found = [item for item in good_values(standin_rules[0]) if not (item.row == "acquisition" and item.where == "ss_cold")]
+    found.append(runs.Value("acquisition", "ss_cold", 199.0, "ns", "schematic"))
+    verdict = judged_run(standin_rules, found)
+    assert verdict.objective == pytest.approx(5.0 - 199.0)
+    assert sizing.worst(verdict.target).index == -1
+
+
+def test_acquisition_at_ss_cold_is_the_objective_not_a_constraint(standin_rules):
+    found = replace(good_values(standin_rules[0]), "acquisition", "ss_cold", 83.1, index=5)
+    verdict = judged_run(standin_rules, found)
+    assert verdict.feasible
+    assert verdict.objective == pytest.approx(5.0 - 83.1)
+    assert handmodel.INPUTS[sizing.worst(verdict.target).index] == 0.6
+
+
+@pytest.mark.parametrize("order", [(4.5, 3.0), (3.0, 4.5)])
+def test_worst_input_in_both_orders(standin_rules, order):
+    found = good_values(standin_rules[0])
+    found = replace(found, "pedestal", "tt", order[0], index=2)
+    found = replace(found, "pedestal", "tt", order[1], index=7)
+    check = [item for item in judged_run(standin_rules, found).constraints if item.key == "pedestal@tt"][0]
+    assert check.value == 4.5 and check.index == (2 if order[0] == 4.5 else 7)
+
+
+@pytest.mark.parametrize("order", [(2.5, 1.5), (1.5, 2.5)])
+def test_worst_window_end_in_both_orders(standin_rules, order):
+    found = good_values(standin_rules[0])
+    found = replace(found, "pedestal_spread_skew", "ff_hot skew=-1p", order[0])
+    found = replace(found, "pedestal_spread_skew", "ff_hot skew=5p", order[1])
+    check = [item for item in judged_run(standin_rules, found).constraints if item.key == "pedestal_spread_skew@ff_hot"][0]
+    assert check.value == 2.5
+    assert check.where == ("ff_hot skew=-1p" if order[0] == 2.5 else "ff_hot skew=5p")
+
+
+@pytest.mark.parametrize("order", [(30.0, 60.0), (60.0, 30.0)])
+def test_worst_ss_cold_row_is_the_objective_in_both_orders(tmp_path, order):
+    # two acquisition rows apply at ss_cold; the slower one sets the objective
+    config = tmp_path / "config.toml"
+    config.write_text(
+        STANDIN.read_text().replace("tests/cases", str(CASES))
+        + '\n[[spec]]\nname = "acquisition_ss_cold_only"\nfigure = "acquire.acq_ns"\nmax = 5.0\n'
+        + 'reason = "test"\ncell = "sample_hold"\ncorners = ["ss_cold"]\n'
+    )
+    judged, area_rule = sizing.rules(config)
+    found = good_values(judged)
+    found = replace(found, "acquisition", "ss_cold", order[0])
+    found = replace(found, "acquisition_ss_cold_only", "ss_cold", order[1])
+    verdict = sizing.judge(found, judged, area_rule, 200.0)
+    assert verdict.objective == pytest.approx(5.0 - 60.0)
+    assert sizing.worst(verdict.target).row == ("acquisition" if order[0] == 60.0 else "acquisition_ss_cold_only")
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ("drop_corner", "row pedestal at ff_hot: 0 runs where 1 were expected"),
+        ("drop_variant", "row pedestal_spread_skew at ff_hot: 1 runs where 2 were expected"),
+        ("extra_value", "row acquisition at tt: 13 values, more than 12"),
+        ("extra_spread", "row pedestal_spread at ss_cold: 2 values, more than 1"),
+    ],
+)
+def test_missing_or_miscounted_values_fail(standin_rules, change, message):
+    found = good_values(standin_rules[0])
+    if change == "drop_corner":
+        found = [item for item in found if not (item.row == "pedestal" and item.where == "ff_hot")]
+    elif change == "drop_variant":
+        found = [item for item in found if not (item.row == "pedestal_spread_skew" and item.where == "ff_hot skew=5p")]
+    elif change == "extra_value":
+        found.append(runs.Value("acquisition", "tt", 0.5, "ns", "schematic"))
+    else:
+        found.append(runs.Value("pedestal_spread", "ss_cold", 0.5, "mV", "schematic"))
+    with pytest.raises(sizing.SizingError, match=message):
+        judged_run(standin_rules, found)
+
+
+# picking the chosen trial
+
+def record(number, objective, violation=0.0, state="complete"):
+    if state != "complete":
+        return sizing.Record(number, state, dict(FIRST_CUT), error="run failed")
+    target = sizing.Check("acquisition", "ss_cold", objective, 5.0, 5.0 - objective, "ss_cold", 5)
+    margin = -4.0 * violation
+    check = sizing.Check("pedestal", "tt", margin, 4.0, 4.0 - margin, "tt", 0)
+    return sizing.Record(number, state, dict(FIRST_CUT), sizing.Verdict((check,), (target,)))
+
+
+@pytest.mark.parametrize("order", [(-70.0, -40.0), (-40.0, -70.0)])
+def test_best_feasible_trial_in_both_orders(order):
+    records = [record(0, order[0]), record(1, order[1]), record(2, 10.0, violation=0.5)]
+    chosen = sizing.choose(records)
+    assert chosen.verdict.objective == -40.0 and chosen.number == (0 if order[0] == -40.0 else 1)
+
+
+def test_equal_feasible_trials_give_the_lower_number():
+    assert sizing.choose([record(3, -40.0), record(1, -40.0), record(2, -40.0)]).number == 1
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.9), (0.9, 0.2)])
+def test_least_violation_when_no_trial_is_feasible(order):
+    records = [record(0, -10.0, violation=order[0]), record(1, 4.0, violation=order[1])]
+    chosen = sizing.choose(records)
+    assert chosen.verdict.violation == pytest.approx(0.2)
+    assert not chosen.feasible
+
+
+def test_failed_trials_are_never_chosen():
+    records = [record(0, 0.0, state="failed"), record(1, -90.0, violation=0.7)]
+    assert sizing.choose(records).number == 1
+    with pytest.raises(sizing.SizingError, match="no trial completed"):
+        sizing.choose([record(0, 0.0, state="failed")])
+
+
+def test_binding_counts_the_misses_of_better_trials():
+    chosen = record(0, -70.0)
+    records = [chosen, record(1, -40.0, violation=0.3), record(2, -20.0, violation=0.1), record(3, -80.0, violation=0.5)]
+    assert sizing.binding(records, chosen) == [("pedestal@tt", 2)]
+
+
+# one trial
+
+@pytest.fixture
+def study(base, tmp_path):
+    return sizing.Study(base, tmp_path / "size", render=standin_cell, config=STANDIN, jobs=2)
+
+
+@pytest.mark.parametrize("case", [None, "sizing_values_garbled.csv", "sizing_values_short.csv"])
+def test_bad_values_mark_the_trial_failed(study, monkeypatch, tmp_path, case):
+    def simulated(config, benches, folder, **options):
+        folder = Path(folder)
+        (folder / "spec").mkdir(parents=True)
+        if case:
+            shutil.copy(CASES / case, folder / "spec" / "values.csv")
+        return folder
+
+    monkeypatch.setattr(runs, "simulate", simulated)
+    result = study.trial(0, FIRST_CUT)
+    assert result.state == "failed" and result.verdict is None
+    assert json.loads((study.out / "trial_000" / "trial.json").read_text())["state"] == "failed"
+
+
+def test_failed_run_marks_the_trial_failed(base, tmp_path):
+    study = sizing.Study(base, tmp_path / "size", render=broken_cell, config=STANDIN, jobs=1)
+    result = study.trial(4, FIRST_CUT)
+    assert result.state == "failed" and "exited with code" in result.error
+    assert not result.feasible
+
+
+def test_failed_trial_is_told_as_failed(study, monkeypatch):
+    import optuna
+
+    told = []
+
+    def trial(number, fingers):
+        if number == 1:
+            return sizing.Record(number, "failed", fingers, error="run failed")
+        return dataclasses.replace(record(number, -50.0), fingers=fingers)
+
+    original = optuna.study.Study.tell
+
+    def tell(self, trial, values=None, state=None, skip_if_finished=False):
+        told.append((trial.number, values, state))
+        return original(self, trial, values, state, skip_if_finished)
+
+    monkeypatch.setattr(study, "trial", trial)
+    monkeypatch.setattr(optuna.study.Study, "tell", tell)
+    records = study.run(3, seed=1)
+    assert [item.state for item in records] == ["complete", "failed", "complete"]
+    assert told[1] == (1, None, optuna.trial.TrialState.FAIL)
+    assert told[0][1] == -50.0
+    assert sizing.choose(records).number == 0
+
+
+# reduced study on the stand-in
+
+@pytest.fixture(scope="module")
+def reduced(tmp_path_factory):
+    base = design.load(CASES / "design_first_cut.toml")
+    studies = []
+    for name in ("first", "rerun"):
+        study = sizing.Study(base, tmp_path_factory.mktemp(name), render=standin_cell, config=STANDIN, jobs=2)
+        studies.append(study.run(8, seed=7))
+    return studies
+
+
+def test_reduced_study_starts_from_the_design_point(reduced):
+    first, _ = reduced
+    assert len(first) == 8
+    assert first[0].fingers == FIRST_CUT
+    assert all(item.state == "complete" for item in first)
+    assert any(item.feasible for item in first) and not all(item.feasible for item in first)
+
+
+def test_reduced_study_repeats_with_its_seed(reduced):
+    first, rerun = reduced
+    assert [item.fingers for item in first] == [item.fingers for item in rerun]
+    chosen, again = sizing.choose(first), sizing.choose(rerun)
+    assert chosen.number == again.number and chosen.fingers == again.fingers
+    assert chosen.verdict.objective == pytest.approx(again.verdict.objective, abs=1e-9)
+
+
+def test_chosen_point_writes_and_loads(reduced, base, tmp_path):
+    chosen = sizing.choose(reduced[0])
+    path = tmp_path / "sample_hold.toml"
+    sizing.write_point(sizing.candidate(base, chosen.fingers), path, "test")
+    assert path.read_text().startswith("# Generated by fujsampleprims.sizing")
+    assert sizing.fingers_of(design.load(path)) == chosen.fingers
+
+
+# hand model at the chosen point
+
+def test_tau_comparison_fails_at_a_factor_of_two(base):
+    params = handmodel.corner("tt", handmodel.TABLE, handmodel.LIMITS)
+    hand = handmodel.evaluate(base, params, 0.4)
+    noise = handmodel.BOLTZMANN * (params.temp + 273.15) / (hand.c_hold * 1e-15)
+    found = {
+        "cell": {"ron": {"ron_ohm": [hand.r_on] * 12}, "noise": {"sampled_noise_uV": [noise**0.5 * 1e6] * 12}},
+        "no_dummies": {"track": {"pedestal_mV": [-10.0]}},
+        "nmos_only": {"feedthrough": {"feedthrough_top_mV": [-10.0], "feedthrough_bottom_mV": [-10.0]}},
+        "pmos_only": {"feedthrough": {"feedthrough_top_mV": [1.6], "feedthrough_bottom_mV": [1.6]}},
+    }
+    assert sizing.hand_comparisons(base, params, found)[0].ratio == pytest.approx(1.0, rel=1e-6)
+    for scale in (2.0, 0.5, -1.0):
+        found["cell"]["ron"]["ron_ohm"] = [hand.r_on * scale] * 12
+        assert not sizing.hand_comparisons(base, params, found)[0].passed
+
+
+@pytest.fixture(scope="module")
+def chosen_at_tt(tmp_path_factory):
+    point = design.load(CASES / "sizing_chosen.toml")
+    params = handmodel.corner("tt", handmodel.TABLE, handmodel.LIMITS)
+    found = handcheck.simulate(point, "tt", tmp_path_factory.mktemp("chosen_tt"))
+    return {item.name: item for item in sizing.hand_comparisons(point, params, found)}
+
+
+@pytest.mark.parametrize(
+    "name", ["tau_0p40", "pedestal_no_dummies", "feedthrough_nmos", "feedthrough_pmos", "ktc_0p40"]
+)
+def test_hand_model_at_the_chosen_point(chosen_at_tt, name):
+    item = chosen_at_tt[name]
+    print(item.line())
+    assert item.passed, item.line()

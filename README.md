@@ -42,6 +42,11 @@ compares the track-mode and held rms with `.noise`:
 
     python -m fujsampleprims.trnoise designs/sample_hold.toml --out build/trnoise
 
+The sizing loop (`doc/dead_zone.rst`) searches the four widths with Optuna and writes the chosen
+point over `designs/sample_hold.toml` (60 trials, about 30 minutes with five side by side):
+
+    make size
+
 The body-bias study puts the PMOS n-well on a node of its own (`netlist.render(point, well="nwell")`)
 and runs `benches/study_nwell_acquire.sp` and `benches/study_nwell_hold.sp` from vdd down to 1.0 V:
 
