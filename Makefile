@@ -10,9 +10,14 @@ SHELL := /bin/bash
 export PYTHONPATH := $(CURDIR)/src
 
 CELLS := sample_hold
+# cells with a schematic netlist and a sign-off configuration, drawn or not yet
+SCHEMATICS := sample_hold sample_hold_boot
+CONFIGS := sample_hold sample_hold_boot primitives
+# layout primitives signed off on their own
+PRIMITIVES := tg_switch mim_array
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv netlists layout signoff test size kit-params handcheck clean
+.PHONY: all venv netlists layout primitives check-layout signoff test size kit-params handcheck clean
 
 all: netlists layout
 
@@ -28,7 +33,7 @@ $(VENV)/installed: pyproject.toml
 build/cells/%.spice: designs/%.toml $(SOURCES) $(VENV)/installed
 	$(PY) -m fujsampleprims.netlist $< -o $@
 
-netlists: $(CELLS:%=build/cells/%.spice)
+netlists: $(SCHEMATICS:%=build/cells/%.spice)
 	cp $^ cells/
 
 build/gds/%.gds: designs/%.toml $(SOURCES) $(VENV)/installed
@@ -36,16 +41,31 @@ build/gds/%.gds: designs/%.toml $(SOURCES) $(VENV)/installed
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-signoff: $(CELLS:%=build/cells/%.spice) layout
-	$(SIGNOFF) run signoff/sample_hold.toml
+# both standalone primitives and their netlists come from one run of the generator
+$(PRIMITIVES:%=build/gds/%.gds) $(PRIMITIVES:%=build/cells/%.spice) &: $(SOURCES) $(VENV)/installed
+	$(PY) -m fujsampleprims.layout.standalone --gds build/gds --netlists build/cells
+
+primitives: $(PRIMITIVES:%=build/gds/%.gds) $(PRIMITIVES:%=build/cells/%.spice)
+	cp $(PRIMITIVES:%=build/cells/%.spice) cells/
+
+# the own ring and centroid checks on every built GDS
+check-layout: layout primitives
+	$(PY) -m fujsampleprims.layoutcheck rings build/gds/*.gds
+	$(PY) -m fujsampleprims.layoutcheck centroid build/gds/*.placement.csv
+
+signoff: $(SCHEMATICS:%=build/cells/%.spice) layout primitives
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
 
 # the verdict and the open list come last, and FAIL or ERROR fails the target
-test: $(CELLS:%=build/cells/%.spice) layout
+test: $(SCHEMATICS:%=build/cells/%.spice) layout primitives
 	$(PY) -m pytest -q
-	set -o pipefail; $(SIGNOFF) run signoff/sample_hold.toml 2>&1 | tee build/signoff.out; \
-	status=$$?; \
+	$(MAKE) check-layout
+	status=0; \
+	for config in $(CONFIGS); do \
+	  set -o pipefail; $(SIGNOFF) run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.out || status=1; \
+	done; \
 	echo; echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
-	echo; echo "verdict: $$(tail -n 1 build/signoff.out)"; \
+	for config in $(CONFIGS); do echo "verdict: $$(tail -n 1 build/signoff-$$config.out)"; done; \
 	exit $$status
 
 # the sizing study of the transmission gate; it writes the chosen point over the design point

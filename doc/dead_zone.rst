@@ -6,7 +6,8 @@ device is well on, so at ss_cold the cell is slow to acquire there. The first cu
 2026-12-24 gave 83.1 ns at ss_cold and 0.6 V on the extracted netlist against the 5 ns row, with
 0.44 V to 0.76 V all over 5 ns. Before the acquisition row may be declared out of reach, three
 attempts are recorded here: sizing, body bias of the PMOS, and the bootstrapped NMOS switch
-(``sample_hold_boot``).
+(``sample_hold_boot``). The first two leave the row far out of reach, and the third meets it on
+the schematic.
 
 Attempt 1: sizing
 -----------------
@@ -326,5 +327,101 @@ devices. A well below 1.0 V would start to forward-bias those strips and is not 
 Attempt 3: bootstrapped NMOS switch
 -----------------------------------
 
-The bootstrapped variant ``sample_hold_boot`` is not built yet (``plan:dead-zone:bootstrap`` in
-``signoff/pending``).
+``sample_hold_boot`` replaces the transmission gate with one 1.1 um ``nfet_01v8_lvt`` whose gate is
+driven from a boost capacitor charged to vdd in hold, with a 0.55 um dummy on clkb. The circuit,
+its device stress and the choice of the plain dummy over a bootstrapped one are in
+``doc/bootstrap.rst``. Both variants were run on the schematic at all five corners and over the
+40-sample Monte Carlo at tt, against every row of the table.
+
+- Transmission gate: ``signoff sim signoff/sample_hold.toml acquire sweep noise droop --schematic
+  -j 3 --out build/side/tg``, 2026-12-25.
+- Bootstrapped switch: ``signoff run signoff/sample_hold_boot.toml``, 2026-12-25, which judges every
+  row on the schematic while the variant has no layout.
+- Both at 1.14 V: ``signoff sim CONFIG acquire sweep --schematic --corner ss_cold,ff_hot --samples 0
+  --at vdd=1.14``, 2026-12-25.
+
+Each entry is the worst value over the corners (or samples) that the row names, with where it
+occurred.
+
+.. list-table:: Schematic level, worst value of each row
+   :header-rows: 1
+
+   * - row (limit)
+     - transmission gate
+     - bootstrapped switch
+   * - acquisition (5 ns)
+     - 77.2 ns, ss_cold (misses)
+     - 4.70 ns, ss_hot
+   * - acquisition_slow_edges_ss_cold (5 ns)
+     - 77.2 ns (misses)
+     - 3.28 ns
+   * - acquisition_mc (5 ns)
+     - 4.17 ns
+     - 3.05 ns
+   * - pedestal (-4 mV to 4 mV)
+     - +1.35 mV, ff_hot
+     - -2.85 mV, ff_hot
+   * - pedestal_mc, 3 sigma over 40 samples (-4 mV to 4 mV)
+     - -1.13 mV to +2.88 mV
+     - -2.51 mV to -0.69 mV
+   * - pedestal_spread (2 mV)
+     - 1.50 mV, ff_hot
+     - 1.85 mV, ff_hot
+   * - pedestal_spread_mc (2 mV)
+     - 1.84 mV
+     - 1.61 mV
+   * - pedestal edge rows, ff_hot (4 mV)
+     - +4.00 mV with clk at 100 ps and clkb at 50 ps (misses on the extracted cell)
+     - -2.88 mV
+   * - spread edge rows, ff_hot (2 mV)
+     - 3.18 mV (misses)
+     - 1.89 mV
+   * - pedestal_skew and pedestal_spread_skew (4 mV, 2 mV)
+     - +1.77 mV, 1.56 mV
+     - -2.85 mV, 1.85 mV
+   * - sampled_noise (200 uV)
+     - 147.6 uV, ff_hot
+     - not measured (see below)
+   * - droop, stretch row (1 mV)
+     - +92.0 mV, ff_hot (misses)
+     - -0.016 mV
+   * - device_stress, own row (1.8 V)
+     - not applicable (no boosted node)
+     - 1.651 V, ss_cold
+   * - device_stress_high_supply, at 1.26 V (1.8 V)
+     - not applicable
+     - 1.721 V, ss_cold
+   * - acquisition at 1.14 V, ss_cold (5 ns)
+     - 187.5 ns (misses)
+     - 3.83 ns
+   * - pedestal and spread at 1.14 V, ff_hot
+     - +1.44 mV and 1.52 mV, with the edge rows missed (up to 4.23 mV and 3.59 mV)
+     - -2.74 mV and 1.79 mV, every edge row met
+   * - area (400 um^2)
+     - 201.2 um^2 (drawn)
+     - no layout yet (about 300 um^2 by the plan's estimate)
+
+The bootstrapped switch meets every row that could be measured at every corner, over the Monte
+Carlo and at 1.14 V. The transmission gate misses acquisition at ss_cold by a factor of 15 at
+1.2 V and 37 at 1.14 V, and misses the clock edge rows at ff_hot. Its margins on spread are larger
+at nominal edges, while the bootstrapped switch is close to the spread limit at ff_hot (1.85 mV
+against 2 mV), which its own sizing must widen.
+
+The noise rows could not be measured on the bootstrapped switch. The noise bench holds clk high at
+DC, where the boost capacitor holds no charge, so ``.noise`` would see the switch off. The variant's
+own deck prints no figure in that case, and the row stays open until a transient noise bench is
+written (``plan:boot:noise``). By kT/C the figure should match the transmission gate's, because the
+hold capacitor is the same.
+
+Decision
+~~~~~~~~
+
+The bootstrapped switch goes forward. It is the only variant that meets the acquisition row, and
+at schematic level it meets every other row that could be measured. It will be laid out, signed off
+as ``sample_hold_boot`` and become the sampler inside cap_frontend. The transmission gate stays in
+the library as the reference switch, with its layout and sign-off, and its acquisition row stays
+open with the three records of this study and its best figure (77.2 ns on the schematic, 83.1 ns
+extracted at ss_cold). The decision is reopened if the noise bench or the extracted layout of the
+bootstrapped switch misses a row. Still to come for the variant: its layout (``plan:boot:layout``),
+its noise bench, its faults, and the sizing loop over switch width, dummy width and boost capacitor
+with the stress rows as constraints (``plan:boot:sizing``).

@@ -37,8 +37,11 @@ First review
        is recorded in ``doc/dead_zone.rst``: 44.9 ns at ss_cold with the well at 1.0 V.
    * - 4
      - A half-pitch centroid tolerance passes most random orders, and a deleted ring was not missed
-     - Not built: ``plan:layoutcheck``, ``plan:faults:no-ring`` and
-       ``plan:faults:scrambled-centroid``.
+     - ``fujsampleprims.layoutcheck`` (``make check-layout``) holds each matched net's centroid to
+       1 % of a unit pitch, so a single swapped pair fails it, and requires a closed tap ring on the
+       devices' bulk net around every NMOS and PMOS well. The faults ``tests/faults/no_ring.patch``
+       and ``tests/faults/swapped_pair.patch`` are caught by those checks (``signoff run
+       signoff/primitives.toml``, 2026-12-25; ``doc/layout_primitives.rst``).
    * - 5
      - The droop bench with a DC input sees almost no leakage
      - ``benches/droop.sp`` steps the input to the far end at 8.1 ns, and
@@ -110,8 +113,9 @@ Second review
        ``plan:clock-skew``.
    * - 2
      - The bootstrapped switch sat in a release that could never be cut
-     - It is now attempt 3 of this release, to be compared at schematic level at ss_cold before
-       the front end or views are laid out: ``plan:dead-zone:bootstrap``.
+     - It is attempt 3 of this release. At schematic level it meets every measured row at all
+       five corners, over the Monte Carlo and at 1.14 V, and goes forward to layout
+       (``doc/dead_zone.rst``, "Decision").
    * - 3
      - Front-end settling was judged only for a rising output
      - The front end is not built. The rule (both +10 % and -10 % in one settle run) is in
@@ -138,13 +142,19 @@ Review of the plan change after the first cut
        50 ps), and the four rows that miss are in ``signoff/pending``.
    * - 13
      - The ring rule put every n-well on vdd
-     - Not built: ``plan:layoutcheck``.
+     - The ring check takes each well's net from the schematic's bulk net, not from vdd. The first
+       cut's layout fails it on all 11 PMOS fingers when its schematic puts the well on a net of its
+       own (``tests/test_primitives.py``).
    * - 14
      - Device stress of the bootstrap at track start, and at 1.26 V
-     - Not built: ``plan:dead-zone:bootstrap``.
+     - ``benches/stress.sp`` prints ``stress_V`` and two own rows hold it at or below 1.8 V at every
+       corner and at 1.26 V. The gate rises in two steps (298 ps to 624 ps from 10 % to 90 % at
+       1.0 V), which keeps the schematic at 1.651 V and 1.721 V (ss_cold). A gate rising in 98 ps
+       reaches 1.94 V at 1.26 V, as the review found (``doc/bootstrap.rst``).
    * - 15
      - A ``cap_mim_m3_2`` boost capacitor over the hold capacitor
-     - Not built: ``plan:dead-zone:bootstrap``.
+     - The boost capacitor is a ``cap_mim_m3_1`` of about 72 um^2 in the schematic, to be placed
+       beside the hold capacitor; the layout is ``plan:boot:layout``.
    * - 16
      - The project cannot add ``out_of_reach`` to a locked row
      - No project file adds it. The acquisition row stays in ``signoff/pending``, and the own row

@@ -175,3 +175,182 @@ def load(path):
         hold=hold,
         source=path,
     )
+
+
+# bootstrapped variant
+
+# role: (kind, drain, gate, source, bulk) of each device that switches the boost capacitor. In
+# hold the capacitor sits between top and vss and charges to vdd; in track it sits between in and
+# the switch gate.
+BOOTSTRAP = {
+    "bottom_reset": ("nfet_01v8_lvt", "bottom", "clkb", "vss", "vss"),
+    "bottom_pass": ("nfet_01v8_lvt", "bottom", "gate", "in", "vss"),
+    "top_charge": ("pfet_01v8_lvt", "top", "gate", "vdd", "top"),
+    "gate_pass": ("pfet_01v8_lvt", "gate", "control", "top", "top"),
+    "control_up": ("pfet_01v8_lvt", "control", "clk", "vdd", "vdd"),
+    "control_down": ("nfet_01v8_lvt", "control", "gate", "bottom", "vss"),
+    "control_start": ("nfet_01v8_lvt", "control", "clk", "bottom", "vss"),
+    "gate_cascode": ("nfet_01v8_lvt", "gate", "vdd", "middle", "vss"),
+    "gate_reset": ("nfet_01v8_lvt", "middle", "clkb", "vss", "vss"),
+}
+
+DUMMY_DRIVES = ("clkb", "bootstrap")
+
+
+@dataclass(frozen=True)
+class Bootstrap:
+    devices: dict
+    boost: HoldCap
+
+
+@dataclass(frozen=True)
+class BootSampleHold:
+    name: str
+    kit: str
+    switch: Transistor
+    dummy: Transistor
+    dummy_drive: str
+    bootstrap: Bootstrap
+    dummy_bootstrap: Bootstrap | None
+    boost_ratio: float
+    hold: HoldCap
+    source: Path
+
+    def transistors(self):
+        found = [self.switch, self.dummy, *self.bootstrap.devices.values()]
+        if self.dummy_bootstrap:
+            found += list(self.dummy_bootstrap.devices.values())
+        return found
+
+
+def _device(section, kind, place):
+    if not isinstance(section, dict):
+        raise DesignError(f"missing key '{place}'")
+    device = kit.DEVICES[kind]
+    w = _number(section, "w", place)
+    l = _number(section, "l", place)
+    nf = _number(section, "nf", place, integer=True)
+    if nf < 1:
+        raise DesignError(f"{place}: key 'nf' must be at least 1, not {nf}")
+    finger = w / nf
+    if finger < device.w_min - 1e-9:
+        raise DesignError(
+            f"{place}: key 'w' gives {finger:g} um a finger, under the kit's minimum of {device.w_min} um"
+        )
+    if not _on_grid(finger):
+        raise DesignError(f"{place}: key 'w' gives {finger:g} um a finger, off the {kit.GRID_UM} um grid")
+    if not device.l_min - 1e-9 <= l <= device.l_max + 1e-9:
+        raise DesignError(f"{place}: key 'l' is {l} um, outside the kit's {device.l_min} to {device.l_max} um")
+    return float(w), float(l), nf
+
+
+def _capacitor(section, place):
+    if not isinstance(section, dict):
+        raise DesignError(f"missing key '{place}'")
+    capacitor = HoldCap(float(_number(section, "w", place)), float(_number(section, "l", place)))
+    for side in ("w", "l"):
+        value = getattr(capacitor, side)
+        if not kit.MIM_SIDE_MIN <= value <= kit.MIM_SIDE_MAX:
+            raise DesignError(f"{place}: key '{side}' is {value} um, outside {kit.MIM_SIDE_MIN} to {kit.MIM_SIDE_MAX} um")
+    return capacitor
+
+
+def _fix_place(error, where):
+    # "[switch.nmos]: ..." and "missing key ..." read the same as the transmission gate's messages
+    text = str(error)
+    return DesignError(f"{where}: {text}" if text.startswith("missing key") else f"{where} [{text.replace(':', ']:', 1)}")
+
+
+def load_boot(path, table=None):
+    """The bootstrapped variant's design point, checked against the kit and the boost ratio it states."""
+    path = Path(path)
+    where = str(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{where}: cannot read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{where}: not valid TOML ({error})") from None
+
+    for key in ("kit", "cell", "variant"):
+        if key not in data:
+            raise DesignError(f"{where}: missing key '{key}'")
+    try:
+        kit.check_kit(data["kit"])
+    except kit.KitError as error:
+        raise DesignError(f"{where}: key 'kit': {error}") from None
+    if data["cell"] != "sample_hold":
+        raise DesignError(f"{where}: key 'cell' is '{data['cell']}', expected 'sample_hold'")
+    if data["variant"] != "bootstrap":
+        raise DesignError(f"{where}: key 'variant' is '{data['variant']}', expected 'bootstrap'")
+
+    def fet(group, kind):
+        section = data.get(group, {}).get("nmos")
+        try:
+            w, l, nf = _device(section, kind, f"{group}.nmos")
+        except DesignError as error:
+            raise _fix_place(error, where) from None
+        return Transistor(f"{group}_nmos", kind, w, l, nf)
+
+    switch = fet("switch", "nfet_01v8_lvt")
+    dummy = fet("dummy", "nfet_01v8_lvt")
+    drive = data["dummy"]["nmos"].get("drive", "clkb")
+    if drive not in DUMMY_DRIVES:
+        raise DesignError(f"{where} [dummy.nmos]: key 'drive' is {drive!r}, not one of {', '.join(DUMMY_DRIVES)}")
+
+    try:
+        hold = _capacitor(data.get("hold"), "hold")
+        bootstrap = _bootstrap(data, "bootstrap")
+        dummy_bootstrap = _bootstrap(data, "dummy_bootstrap") if drive == "bootstrap" else None
+    except DesignError as error:
+        raise _fix_place(error, where) from None
+    low = hold.capacitance("low")
+    if low < HOLD_MIN_F:
+        raise DesignError(
+            f"{where} [hold]: keys 'w' and 'l' give {low * 1e15:.1f} fF at the low-capacitance corner, under 200 fF"
+        )
+
+    ratio = _number(data.get("bootstrap", {}), "ratio", f"{where} [bootstrap]")
+    if ratio <= 0:
+        raise DesignError(f"{where} [bootstrap]: key 'ratio' must be positive, not {ratio}")
+    point = BootSampleHold(data["cell"], data["kit"], switch, dummy, drive, bootstrap, dummy_bootstrap,
+                           float(ratio), hold, path)
+
+    # the boost capacitor against the gate load, at the worst corner of the kit table; imported
+    # here because the hand figures import this module
+    from . import bootstrap as boot
+
+    for group, circuit, driven in (("bootstrap", bootstrap, switch), ("dummy_bootstrap", dummy_bootstrap, dummy)):
+        if circuit is None:
+            continue
+        found, corner = boot.least_ratio(circuit, driven, table)
+        if found < ratio:
+            raise DesignError(
+                f"{where} [{group}.boost]: keys 'w' and 'l' give {found:.2f} times the gate load at {corner}, "
+                f"under the stated ratio of {ratio:g}"
+            )
+    return point
+
+
+def _bootstrap(data, group):
+    section = data.get(group)
+    if not isinstance(section, dict):
+        raise DesignError(f"missing key '{group}'")
+    devices = {}
+    for role, (kind, *_) in BOOTSTRAP.items():
+        w, l, nf = _device(section.get(role), kind, f"{group}.{role}")
+        devices[role] = Transistor(role, kind, w, l, nf)
+    return Bootstrap(devices, _capacitor(section.get("boost"), f"{group}.boost"))
+
+
+def load_any(path):
+    """A design point of either variant, told apart by its 'variant' key."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError):
+        return load(path)
+    if data.get("variant", "transmission_gate") == "transmission_gate":
+        return load(path)
+    return load_boot(path)

@@ -223,3 +223,20 @@ def import_gds(layout, path, name):
     cell = layout.create_cell(name)
     cell.copy_tree(tops[0])
     return cell
+
+
+def guard_ring(canvas, inner, kind, net, well_enclosure=180):
+    """A closed tap ring on net around the box inner, labelled on its met1.
+
+    kind "p" draws a P-tap ring on the substrate, kind "n" an N-tap ring in an n-well that covers
+    the ring and everything inside it. Returns the ring's outer box and the met1 ring's outer box.
+    """
+    if kind not in ("p", "n"):
+        raise LayoutError(f"guard ring kind must be p or n, not {kind}")
+    ring, met1 = tap_ring(canvas, inner, kind)
+    if kind == "n":
+        well = ring.enlarged(well_enclosure, well_enclosure)
+        canvas.box("nwell", well.left, well.bottom, well.right, well.top)
+    middle = snap(met1.center().x)
+    canvas.label("met1", net, db.Box(middle - 100, met1.top - 230, middle + 100, met1.top))
+    return ring, met1

@@ -1,0 +1,397 @@
+sample_hold_boot: bootstrapped switch
+=====================================
+
+The bootstrapped variant replaces the transmission gate with one ``nfet_01v8_lvt`` whose gate is
+lifted to about in plus vdd while the cell tracks, so that its on-resistance hardly depends on the
+input. It keeps the cell name ``sample_hold``, the six ports and the hold capacitor of the
+transmission gate. It is attempt 3 of the dead-zone study and exists at schematic level only. The
+design point is ``designs/sample_hold_boot.toml``, and the netlist is rendered with::
+
+    python -m fujsampleprims.netlist designs/sample_hold_boot.toml -o cells/sample_hold_boot.spice
+
+Every figure below was simulated on 2026-12-25 on the schematic, with the command named beside it.
+
+Operation
+---------
+
+In hold (clk low) the bottom plate of the boost capacitor is pulled to vss and its top plate is
+charged to vdd, while the switch gate is pulled to vss. In track the top plate is connected to
+the switch gate and the bottom plate to in, so the gate sits about one boost voltage above the
+input. We use the usual 1.8 V arrangement with a cascode in the gate pull-down, because a single
+NMOS from the gate to vss would see the whole boosted gate across its drain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Drain, gate, source, bulk
+     - Task
+   * - mn (switch)
+     - nfet_01v8_lvt
+     - 1.1
+     - 0.15
+     - in, gate, out, vss
+     - samples in onto out
+   * - dn (dummy)
+     - nfet_01v8_lvt
+     - 0.55
+     - 0.15
+     - out, clkb, out, vss
+     - takes back channel charge at the hold edge
+   * - bottom_reset
+     - nfet_01v8_lvt
+     - 1.0
+     - 0.15
+     - bottom, clkb, vss, vss
+     - bottom plate to vss in hold
+   * - bottom_pass
+     - nfet_01v8_lvt
+     - 0.42
+     - 0.5
+     - bottom, gate, in, vss
+     - bottom plate to in in track
+   * - top_charge
+     - pfet_01v8_lvt
+     - 0.84
+     - 0.35
+     - top, gate, vdd, top
+     - top plate to vdd in hold
+   * - gate_pass
+     - pfet_01v8_lvt
+     - 1.0
+     - 0.35
+     - gate, control, top, top
+     - top plate to the switch gate in track
+   * - control_up
+     - pfet_01v8_lvt
+     - 0.42
+     - 0.35
+     - control, clk, vdd, vdd
+     - turns gate_pass off in hold
+   * - control_down
+     - nfet_01v8_lvt
+     - 0.42
+     - 0.15
+     - control, gate, bottom, vss
+     - holds gate_pass on in track
+   * - control_start
+     - nfet_01v8_lvt
+     - 0.42
+     - 0.15
+     - control, clk, bottom, vss
+     - starts gate_pass at the track edge
+   * - gate_cascode
+     - nfet_01v8_lvt
+     - 1.0
+     - 0.15
+     - gate, vdd, middle, vss
+     - limits the pull-down's drain voltage
+   * - gate_reset
+     - nfet_01v8_lvt
+     - 1.0
+     - 0.5
+     - middle, clkb, vss, vss
+     - switch gate to vss in hold
+   * - boost
+     - cap_mim_m3_1
+     - 8.5
+     - 8.5
+     - top, bottom
+     - boost capacitor, beside the hold capacitor
+   * - hold
+     - cap_mim_m3_1
+     - 10.6
+     - 10.6
+     - out, vss
+     - hold capacitor, as in sample_hold
+
+Both PMOS devices on the top plate have their n-well on top, because a well on vdd would be
+forward-biased by up to 1 V once top rises above vdd. gate_reset is 0.5 um long because at 0.15 um
+its leak at ff_hot drained the boosted gate by about 5 mV/ns. That is harmless in a 5 ns window,
+but the acquire bench tracks for 200 ns and read 199 ns at 1.0 V. Every finger carries its
+junction geometry, and the dummy keeps its separate devices as in the transmission gate.
+
+Boost ratio
+-----------
+
+The loader requires the boost capacitor to be at least ``ratio`` times the switch-gate load at
+every corner (5 in the design point) and refuses the point otherwise. The gate load is counted
+from ``data/kit_params.toml``. It holds the full W L Cox plus both overlaps of every gate on the
+node and the junctions of the drains on it. The hand boost is the charge that the capacitor and
+the top plate's junctions hold in hold, shared with that load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate load (fF)
+     - C_boost (fF)
+     - Ratio
+     - Boost at 1.0 V, by hand (V)
+     - Gate at 1.0 V, simulated (V)
+   * - tt
+     - 6.82
+     - 149.6
+     - 21.9
+     - 1.099
+     - 2.131
+   * - ss_cold
+     - 7.00
+     - 170.5
+     - 24.4
+     - 1.109
+     - 2.143
+   * - ss_hot
+     - 6.53
+     - 170.5
+     - 26.1
+     - 1.114
+     - 2.136
+   * - ff_cold
+     - 6.88
+     - 130.3
+     - 18.9
+     - 1.084
+     - 2.124
+   * - ff_hot
+     - 5.73
+     - 130.3
+     - 22.7
+     - 1.102
+     - 2.088
+
+The simulated gate level is ``gate_final_V`` of
+``signoff sim benches/boot_studies.toml study_boot_edge --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.2,1.26 --samples 0 -j 2``,
+and lies within 3 % of vin plus the hand boost. The ratio is well above the five to ten of the
+plan, because the switch is small (see the dummy question) and a higher V_GS is what brings
+acquisition at ss_hot, 1.0 V, under 5 ns. The boost capacitor is about 72 um^2.
+
+Device stress
+-------------
+
+``benches/stress.sp`` tracks from an empty hold node at 1.05 ns, holds from 6.05 ns and runs to
+10 ns, at each of the twelve inputs. It lists every transistor with its four nets and prints
+``stress_V``, the largest |V_GS|, |V_GD| or |V_DS| over the run, together with |V_GB| while the
+device's channel is off at both ends (its gate less than 0.3 V past either end). The own rows
+``device_stress`` and ``device_stress_high_supply`` hold it at or below 1.8 V at every corner, the
+second with vdd at 1.26 V. A pytest case checks that the deck lists exactly the devices of the
+rendered netlist.
+
+The hard case is acquisition of 1.0 V from 0 V. The gate is lifted in two steps. gate_pass first
+brings it to about vdd while the bottom plate is still at vss, and the switch starts to charge
+out. bottom_pass then lifts the bottom plate to in, which carries the gate to in plus the boost.
+bottom_pass is deliberately weak (0.42 um by 0.5 um), so the second step takes about as long as out
+needs to follow. The gate's 10 % to 90 % rise time at 1.0 V is 300 ps to 620 ps across the corners,
+and out is at about 0.38 V when the switch's gate-to-out voltage peaks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stress_V at vdd 1.2 V
+     - stress_V at 1.26 V
+     - Gate rise, 10 % to 90 % (ps)
+   * - tt
+     - 1.610
+     - 1.675
+     - 424
+   * - ss_cold
+     - 1.651
+     - 1.721
+     - 482
+   * - ss_hot
+     - 1.608
+     - 1.670
+     - 624
+   * - ff_cold
+     - 1.604
+     - 1.671
+     - 298
+   * - ff_hot
+     - 1.531
+     - 1.592
+     - 394
+
+The worst is always the switch between gate and out at 1.0 V. At the lower inputs the largest
+value is control_start, at 1.49 V to 1.62 V and the same at every input. The stress figures come from
+``signoff run signoff/sample_hold_boot.toml -j 2`` (``device_stress/schematic`` and
+``device_stress_high_supply/schematic``), and the rise times from the study_boot_edge run above.
+
+Hand comparison. With a fast gate (``tests/cases/boot_fast_gate.toml``, bottom_pass 4 um by
+0.15 um and gate_pass 8 um) the gate rises in 98 ps at tt, and out has only reached 0.13 V when
+the switch peaks. The hand figure is vin plus the boosted V_GS, 1.0 V + 1.007 V = 2.007 V. The
+stress deck gives ``gate_V`` = 2.014 V and ``stress_V`` = 1.828 V at tt, which is 91 % of the hand
+figure, and the difference is the 0.13 V that out has already moved. That point misses the row
+at tt, ss_cold and ss_hot, and at ff_cold with vdd at 1.26 V (1.88 V at ss_cold, 1.94 V there at
+1.26 V), in line with the 1.90 V
+and 1.95 V that the review of the plan change saw with a 100 ps gate edge. ``tests/test_bootstrap.py``
+repeats this comparison through ``signoff sim tests/cases/boot_standin.toml stress``.
+
+The dummy question
+------------------
+
+A half-width dummy with its gate on clkb is off once out is above about vdd minus its threshold.
+It therefore takes back channel charge only in the lower part of the range, so the pedestal grows
+more negative with the input. Both answers were simulated with the bootstrap of the design point,
+using ``signoff sim benches/boot_studies.toml acquire sweep --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 -D schematic=NETLIST``,
+where NETLIST is rendered from the design point with the switch and dummy widths changed, or from
+``tests/cases/boot_dummy_bootstrap.toml`` for the bootstrapped dummy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummy gate
+     - Switch W (um)
+     - Worst pedestal (mV)
+     - Worst spread (mV)
+     - Worst acquisition (ns)
+   * - clkb
+     - 1.0
+     - -2.56
+     - 1.71
+     - 5.17 (ss_hot, missed)
+   * - clkb
+     - 1.1
+     - -2.85
+     - 1.85
+     - 4.70
+   * - clkb
+     - 1.2
+     - -3.15
+     - 1.98
+     - 4.33
+   * - clkb
+     - 1.4
+     - -3.75
+     - 2.23 (missed)
+     - 3.77
+   * - clkb
+     - 2.0
+     - -5.55 (missed)
+     - 2.88 (missed)
+     - 2.86
+   * - own bootstrap on the opposite phase, referenced to out
+     - 1.1
+     - -21.03 (missed)
+     - 17.69 (missed)
+     - 4.71
+
+The worst pedestal and spread are at ff_hot in every case, and the worst acquisition at ss_hot.
+With the plain dummy at 2 um the pedestal at tt runs from -2.10 mV at 0.2 V to -4.60 mV at 1.0 V.
+
+The bootstrapped dummy fails by a wide margin, because in hold its bottom plate and its gate
+load are lifted from vss to out, and that charge comes from the hold node. By hand the load on
+the dummy's gate node is 3.5 fF, the top plate 0.45 fF and the bottom plate 0.81 fF at tt, which
+take 15.5 mV per volt of out from 231 fF once the dummy's own channel is set aside (18.4 mV with
+it). The simulated pedestal at tt falls by 12.9 mV per volt, from -7.61 mV at 0.2 V to -17.93 mV
+at 1.0 V. A second bootstrap also adds nine devices and a capacitor.
+
+We chose a small main switch with the plain half-width dummy: 1.1 um, dummy 0.55 um. The choice is
+bounded on both sides. At 1.0 um acquisition at ss_hot misses, and from 1.2 um the spread at
+ff_hot reaches the 2 mV limit.
+
+Results on the schematic
+------------------------
+
+``signoff run signoff/sample_hold_boot.toml -j 2`` on 2026-12-25 (279 s on two cores) gives these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+   * - acquisition
+     - 4.70 ns
+     - ss_hot, 1.0 V
+   * - acquisition_mc
+     - 3.05 ns
+     - tt, 40 samples
+   * - pedestal
+     - -2.85 mV
+     - ff_hot, 1.0 V
+   * - pedestal_mc_1p00 (3 sigma)
+     - -2.51 mV
+     - tt
+   * - pedestal_spread
+     - 1.85 mV
+     - ff_hot
+   * - pedestal_spread_mc
+     - 1.61 mV
+     - tt, 40 samples
+   * - pedestal_spread_edges_clk100_ff_hot
+     - 1.89 mV
+     - ff_hot, clk 100 ps, clkb 50 ps
+   * - device_stress
+     - 1.651 V
+     - ss_cold, 1.0 V
+   * - device_stress_high_supply
+     - 1.721 V
+     - ss_cold, 1.0 V, vdd 1.26 V
+   * - droop (stretch)
+     - -0.016 mV
+     - ff_hot
+
+The spread has about 0.1 mV to 0.15 mV of margin at ff_hot. The sizing loop will move the switch,
+dummy and boost capacitor against these rows.
+
+Noise is not judged yet. The noise deck holds clk high at DC, and at that operating point the
+boost capacitor holds no charge, so the switch gate sits at vdd and the switch is off in the
+upper part of the range. The shared ``benches/noise.sp`` printed 7.5 uV on this cell at ss_cold
+and 1.0 V, which would have passed the row. ``benches/noise_boot.sp`` checks the gate at
+the operating point and prints no figure unless it is boosted at every input, so the noise rows
+fail until a transient noise bench for this variant exists.
+
+Open items
+----------
+
+These rows are proposed for ``signoff/pending``. Each ``sample_hold_boot:spec:ROW`` covers only
+the layout item, so the ``ROW/schematic`` items stay judged.
+
+.. code-block:: text
+
+    sample_hold_boot:spec:acquisition                          no layout of the bootstrapped variant yet (schematic only); the schematic meets it, 4.70 ns at ss_hot
+    sample_hold_boot:spec:acquisition_mc                       no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal                             no layout yet; the schematic meets it, -2.85 mV at ff_hot
+    sample_hold_boot:spec:pedestal_mc_0p20                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p28                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p36                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p40                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p44                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p52                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p60                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p68                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p76                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p84                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_0p92                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_mc_1p00                     no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_spread                      no layout yet; the schematic meets it, 1.85 mV at ff_hot
+    sample_hold_boot:spec:pedestal_spread_mc                   no layout yet; the schematic meets it
+    sample_hold_boot:spec:sampled_noise                        no layout yet
+    sample_hold_boot:spec:sampled_noise_mc                     no layout yet
+    sample_hold_boot:spec:sampled_noise/schematic              not measured: with clk held high the boost capacitor holds no charge at the DC operating point, so .noise would see the switch off (gate at vdd, 0.84 V above in at 0.36 V, tt); noise_boot.sp prints nothing until a transient noise bench exists
+    sample_hold_boot:spec:sampled_noise_mc/schematic           not measured, as sampled_noise/schematic
+    sample_hold_boot:spec:device_stress                        no layout yet, and the probed inner nets (gate, top, bottom, control, middle) must be labelled in it; the schematic meets it, 1.651 V at ss_cold
+    sample_hold_boot:spec:device_stress_high_supply            no layout yet, as device_stress; the schematic meets it, 1.721 V at ss_cold and vdd 1.26 V
+    sample_hold_boot:spec:pedestal_skew                        no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_spread_skew                 no layout yet; the schematic meets it
+    sample_hold_boot:spec:acquisition_held_corners             no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_edges_clk50                 no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_edges_clk100                no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_edges_clk100_ff_hot         no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_edges_clk150                no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_spread_edges_clk50          no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_spread_edges_clk50_ff_hot   no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_spread_edges_clk100         no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_spread_edges_clk100_ff_hot  no layout yet; the schematic meets it
+    sample_hold_boot:spec:pedestal_spread_edges_clk150         no layout yet; the schematic meets it
+    sample_hold_boot:spec:acquisition_slow_edges               no layout yet; the schematic meets it
+    sample_hold_boot:spec:acquisition_slow_edges_ss_cold       no layout yet; the schematic meets it
+    plan:boot:layout                                           the layout of sample_hold_boot (build/gds/sample_hold_boot.gds, boost capacitor beside the hold capacitor, top-plate n-well on its own N-tap loop, inner nets labelled) is not drawn, so area, drc, lvs and pex are not judged
+    plan:boot:noise                                            a transient noise bench for the bootstrapped variant is not written
+    plan:boot:faults                                           no planted fault of the bootstrapped variant is listed in signoff/sample_hold_boot.toml
+    plan:boot:sizing                                           the sizing loop over switch width, dummy width and boost capacitor with the stress rows as constraints is not run; the spread margin at ff_hot is 0.15 mV
+    plan:boot:side-by-side                                     the side-by-side table against the transmission gate is not written

@@ -1,0 +1,187 @@
+Layout primitives and own layout checks
+=======================================
+
+The layout of our cells is built from three primitives in ``fujsampleprims.layout``. Each draws
+one cell from its parameters, with the devices from Magic's sky130 generators (a generated Tcl
+script run by ``devices.draw``) and the placement and wiring in ``klayout.db``. Two of them are
+also built as cells of their own and signed off in ``signoff/primitives.toml``, so that DRC and
+LVS judge them outside sample_hold as well as inside it. ``fujsampleprims.layoutcheck`` checks
+what sign-off cannot see, the guard rings that the devices need and the order of a
+common-centroid array.
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Module
+     - What it draws
+   * - ``guard_ring``
+     - ``layout/primitives.py``
+     - A closed P-tap ring, or an N-well with a closed N-tap ring, around a box. The ring is tap,
+       licon, li, mcon and met1, with contacts along every side, and its met1 is labelled with
+       the net that the caller names.
+   * - ``tg_switch``
+     - ``layout/switch.py``
+     - The main NMOS and PMOS with their dummies, the NMOS row in a P-tap ring on vss and the
+       PMOS row in an N-tap ring on vdd. Out lies on the inner side of both rows and leaves on
+       the right, and both clocks go round the rows on the left, as in sample_hold. The gates are
+       strapped in met1 with the straps 0.3 um off the pads.
+   * - ``mim_array``
+     - ``layout/mim.py``
+     - ``cap_mim_m3_1`` units in a grid with a complete ring of dummy units on vss. Each inner
+       unit is assigned to one of two nets by a common-centroid order (ABBA over BAAB for 2 by 4).
+       Every bottom plate sits on one met3 sheet on vss, and the top plates of each net are
+       joined in met4 through the channels between rows. The placement (unit, row, column, net)
+       is written beside the GDS as ``NAME.placement.csv``.
+
+The met4 routing of ``mim_array`` takes exactly two inner rows. In the upper row the first net
+goes up and the second net down into the middle channel, and in the lower row the first net goes
+up into the middle channel and the second net down. The first net's two tracks meet in the
+leftmost column gap and the second net's in the rightmost, so no two tracks cross, whatever the
+order of the units.
+
+Standalone cells
+----------------
+
+``python -m fujsampleprims.layout.standalone`` writes both cells to ``build/gds`` and their
+schematic netlists to ``build/cells``. The committed copies in ``cells/`` must equal them (two
+``[[rebuilt]]`` entries). Every transistor finger has its own line with ad, as, pd and ps, and no
+line uses ``m=``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports
+     - Area
+   * - tg_switch
+     - the first cut's switch: NMOS 8/0.15 um in 4 fingers, PMOS 16/0.35 um in 8 fingers, NMOS
+       dummy 4/0.15 um in 1 finger, PMOS dummy 7.5/0.35 um in 3 fingers
+     - in out clk clkb vdd vss
+     - 149.47 um\ :sup:`2`
+   * - mim_array
+     - 2 by 4 matched units of 4 um by 4 um on a and b inside 16 dummy units, 4 rows by 6 columns
+     - a b vss
+     - 947.78 um\ :sup:`2`
+
+Sign-off needs at least one binding spec row for an analog configuration. The switch has two.
+Its area must stay within 200 um\ :sup:`2`, half of sample_hold's budget. The extracted
+capacitance from clkb to out and from clk to out may differ by at most 0.25 fF
+(``benches/coupling.py`` reads them from the netlist that sign-off extracts). The first cut had
+1.87 fF against 0.79 fF, and the pedestal moved by about 4.3 mV per fF of difference, so 0.25 fF
+is about 1 mV. The standalone switch has 0.83 fF and 0.76 fF, a difference of 0.07 fF.
+
+Ring check
+----------
+
+``python -m fujsampleprims.layoutcheck rings GDS ...`` reads each GDS with the schematic
+``cells/NAME.spice`` (or ``--schematic``). It flattens the layout, extracts every transistor
+finger with its gate and source and drain nets (named by the labels on met1 to met4), and finds
+the schematic transistor with the same kind, gate and ends. That transistor's bulk terminal is
+the net that the ring around the finger must be on. The rules are:
+
+* every NMOS finger lies inside a closed P-tap loop, and every PMOS finger inside a closed N-tap
+  loop that lies in the finger's own n-well. The innermost loop counts;
+* the loop's net, found through licon, li, mcon and the metals, carries the label of the bulk
+  net. A loop that reaches no labelled metal is on an unnamed net and fails;
+* no inner side of the loop has a stretch longer than 1.0 um without a licon, counted from the
+  inner corners;
+* a finger that matches no schematic transistor, or matches transistors on different bulk nets,
+  fails, since its ring cannot be decided. So does a layout with no transistor at all when the
+  schematic has some.
+
+Because the required rings come from the devices, a deleted ring leaves its devices without one
+and fails. Because the net comes from the schematic's bulk terminal, a bootstrap's pass PMOS may
+have its well on the boosted node, and a well tied to vdd there fails. The first cut of
+sample_hold passes with its rings as drawn today, and the same layout fails on all 11 PMOS
+fingers against a schematic that puts the n-well on a node of its own (``well="vbody"``).
+
+A failure names the ring by kind, net and box, or the device by kind, place and gate, for
+example::
+
+   FAIL: NMOS at (0.385, 1.000) um with gate clk: no closed P-tap ring around it (bulk vss)
+
+Centroid check
+--------------
+
+``python -m fujsampleprims.layoutcheck centroid NAME.placement.csv ...`` reads the placement.
+Rows and columns count in unit pitches from the bottom left. The rules are:
+
+* the grid has no empty place and no place holds two units;
+* every unit of the outer ring is on the dummy net (vss unless ``--dummy`` says otherwise);
+* all nets inside the ring other than the dummy net have the same count of units;
+* the centroid of each of those nets lies within 1 % of a pitch of the array centre, in rows and
+  in columns separately. The worst net is reported.
+
+A true common-centroid order is exact, so the case just past the limit is a single swapped pair.
+In the 2 by 4 array, swapping the first two units of the lower matched row (grid row 1) puts a at
+grid columns 2 and 4 in row 1 and 2 and 3 in row 2. Its mean column is 11/4 = 2.75 against a
+centre of (6 - 1)/2 = 2.5, so a is a quarter of a pitch off, and the check reports::
+
+   FAIL: array mim_array: centroid of a is 0.2500 pitch from the centre (rows +0.0000, columns +0.2500), limit 0.01
+
+The limit itself is tested on a 2 by 100 array, where one swap of neighbours moves a net by
+exactly 1 % of a pitch (passes) and two such swaps by 2 % (fails).
+
+Tests
+-----
+
+``tests/test_layoutcheck.py`` draws its ring cases into ``tmp_path`` with one-finger devices and
+rings drawn by hand or by ``guard_ring``, and writes its placements from
+``mim.placement``. It covers a contact gap of exactly 1.000 um (passes) and 1.005 um (fails), the
+widest gap and the worst centroid named in both orders, unequal counts both ways, a broken dummy
+ring, an empty place, a missing and a garbled GDS, schematic and placement, an open ring, a ring
+on another net, a PMOS whose ring is in another well, a well on a net of its own, and an
+undecided bulk. ``tests/test_primitives.py`` builds both standalone cells and the first cut of
+sample_hold with Magic and checks that they pass.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result on 2026-12-25
+   * - no_ring
+     - ``tests/faults/no_ring.patch``, the P-tap ring of tg_switch not drawn
+     - ``layoutcheck rings``, printing "no closed P-tap ring"
+     - caught, exit 1
+   * - swapped_pair
+     - ``tests/faults/swapped_pair.patch``, the first two units of the lower matched row swapped
+     - ``layoutcheck centroid``, printing "centroid of a is 0.2500 pitch"
+     - caught, exit 1
+   * - open_gate
+     - ``tests/faults/open_gate.patch``, the clk wire stopping short of the main NMOS gate
+     - lvs of tg_switch
+     - caught: port clk lacks 1 nfet_01v8_lvt gate
+
+Sign-off run
+------------
+
+``signoff run signoff/primitives.toml`` on 2026-12-25 ended with::
+
+   PASS  faults       3 of 3 items passed, 5 s
+   figures: mim_array.area_um2=947.78 tg_switch.area_um2=149.47
+   SIGNOFF PASS primitives: 7 passed; not applicable: lef, goals
+
+It took 11.7 s of wall time. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction,
+the two spec rows and the faults all passed.
+
+Not done
+--------
+
+* sample_hold is not redrawn from the primitives. It keeps its own drawing, and ``tg_switch``
+  borrows its placement helpers and distances so that the two stay alike.
+* ``mim_array`` routes two nets on two inner rows only. Larger arrays or more nets need another
+  router, and the common-centroid order refuses them.
+* The front end's unit size is not fixed yet, so the standalone array uses 4 um by 4 um units,
+  and no spec row judges its matching.
+* The Makefile has no ``primitives`` or ``check-layout`` target yet, so the fault entries call
+  Python directly.

@@ -9,8 +9,8 @@ block is `sample_hold`, a transmission gate with dummies onto a MIM hold capacit
 
 Both commands do the whole set-up on a fresh machine (virtual environment, netlists, layout):
 
-    make signoff    # renders the netlist, draws the layout, runs signoff run signoff/sample_hold.toml
-    make test       # the same set-up, pytest, the sign-off run, then prints signoff/pending
+    make signoff    # renders the netlists, draws the layouts, runs signoff run on each configuration
+    make test       # the same set-up, pytest, the layout checks, the three sign-off runs, then signoff/pending
 
 While designing, a bench runs on the schematic at one corner, one ngspice thread a run:
 
@@ -51,6 +51,16 @@ The body-bias study puts the PMOS n-well on a node of its own (`netlist.render(p
 and runs `benches/study_nwell_acquire.sp` and `benches/study_nwell_hold.sp` from vdd down to 1.0 V:
 
     python -m fujsampleprims.bodybias designs/sample_hold.toml --out build/bodybias
+
+The layout primitives (`doc/layout_primitives.rst`) are signed off on their own, and the own layout
+checks run on every built GDS:
+
+    make primitives       # tg_switch and mim_array with their netlists
+    make check-layout     # rings required from the devices, common-centroid placement
+    signoff run signoff/primitives.toml
+
+The bootstrapped variant (`doc/bootstrap.rst`) has a schematic only so far; `signoff run
+signoff/sample_hold_boot.toml` judges every row on it.
 
 Planted faults are patches in `tests/faults/`, each a `[[fault]]` of `signoff/sample_hold.toml` that
 `signoff run` applies to a copy of the project and must see caught.
