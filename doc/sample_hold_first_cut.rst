@@ -478,10 +478,12 @@ the thresholds, which ``doc/noise.rst`` shows at every corner.
 CI
 --
 
-``.ci/run`` on a clean clone of commit "Simulate through signoff sim, hold the met acquisition
-corners, clock edge windows", with an empty HOME and held to two cores (``taskset -c 0,1``) while
-another run used two more, on 2026-12-24: pytest passed 83 of 83 in 21 s, the sign-off run ended
-``SIGNOFF OPEN`` with drc, lvs, pex, lock and rebuilt passing and 30 of 35 spec items met (the five
-open items are rows of ``signoff/pending``, and the droop stretch row missed), and the whole run
-took 606 s of wall time, of which the spec step took 573 s, against the 60 minute limit. The first
-cut's run took 409 s, before the edge rows.
+``.ci/run`` on a clean clone of commit "Bootstrapped switch at schematic level with its stress
+bench and side-by-side decision, layout primitives with ring and centroid checks and their
+faults", with an empty HOME and held to two cores (``taskset -c 0,1``) while other runs used the
+remaining cores, on 2026-12-25: pytest passed 430 with the 2 listed misses (xfail) in 202 s, and
+the three sign-off runs ended ``SIGNOFF OPEN`` (sample_hold, 30 of 35 spec items met, the four
+faults caught), ``SIGNOFF OPEN`` (sample_hold_boot, schematic only) and ``SIGNOFF PASS``
+(primitives). The whole run took 1414 s of wall time against the 60 minute limit. Earlier runs of
+the same day took 982 s to 1153 s, and the first cut's run of 2026-12-24 took 606 s, before the
+faults, the noise and sizing studies and the two new configurations.

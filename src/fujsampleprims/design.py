@@ -104,37 +104,25 @@ def _transistor(data, group, polarity, where):
     if not isinstance(section, dict):
         raise DesignError(f"{where}: missing key '{group}.{polarity}'")
     kind = _TRANSISTORS[(group, polarity)]
-    device = kit.DEVICES[kind]
-    w = _number(section, "w", place)
-    l = _number(section, "l", place)
-    nf = _number(section, "nf", place, integer=True)
-    if nf < 1:
-        raise DesignError(f"{place}: key 'nf' must be at least 1, not {nf}")
-    finger = w / nf
-    if finger < device.w_min - 1e-9:
-        raise DesignError(
-            f"{place}: key 'w' gives {finger:g} um a finger, under the kit's minimum of {device.w_min} um"
-        )
-    if not _on_grid(finger):
-        raise DesignError(f"{place}: key 'w' gives {finger:g} um a finger, off the {kit.GRID_UM} um grid")
-    if not device.l_min - 1e-9 <= l <= device.l_max + 1e-9:
-        raise DesignError(
-            f"{place}: key 'l' is {l} um, outside the kit's {device.l_min} to {device.l_max} um"
-        )
-    return Transistor(f"{group}_{polarity}", kind, float(w), float(l), nf)
+    w, l, nf = _device(section, kind, place)
+    return Transistor(f"{group}_{polarity}", kind, w, l, nf)
 
 
-def load(path):
-    path = Path(path)
+def _read(path):
     where = str(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise DesignError(f"{where}: cannot read ({error.strerror})") from None
     try:
-        data = tomllib.loads(text)
+        return where, tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{where}: not valid TOML ({error})") from None
+
+
+def load(path):
+    path = Path(path)
+    where, data = _read(path)
 
     for key in ("kit", "cell"):
         if key not in data:
@@ -264,15 +252,7 @@ def _fix_place(error, where):
 def load_boot(path, table=None):
     """The bootstrapped variant's design point, checked against the kit and the boost ratio it states."""
     path = Path(path)
-    where = str(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{where}: cannot read ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{where}: not valid TOML ({error})") from None
+    where, data = _read(path)
 
     for key in ("kit", "cell", "variant"):
         if key not in data:
