@@ -17,7 +17,7 @@ CONFIGS := sample_hold sample_hold_boot primitives
 PRIMITIVES := tg_switch mim_array
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv netlists layout primitives check-layout signoff test size kit-params handcheck clean
+.PHONY: all venv netlists layout primitives check-layout signoff test size size-boot kit-params handcheck clean
 
 all: netlists layout
 
@@ -71,6 +71,10 @@ test: $(SCHEMATICS:%=build/cells/%.spice) layout primitives
 # the sizing study of the transmission gate; it writes the chosen point over the design point
 size: $(VENV)/installed
 	$(PY) -m fujsampleprims.sizing --trials 60 --seed 2026 --out build/size --write designs/sample_hold.toml
+
+# the bootstrapped variant's study; its chosen point is written beside the design point, not over it
+size-boot: $(VENV)/installed
+	$(PY) -m fujsampleprims.sizing --variant boot --trials 60 --seed 2026 --out build/size_boot --write build/size_boot/chosen.toml
 
 # the hand model's parameter table, from signoff sim runs of benches/kit_params.sp at the five corners
 kit-params: $(VENV)/installed

@@ -345,6 +345,155 @@ and 1.0 V, which would have passed the row. ``benches/noise_boot.sp`` checks the
 the operating point and prints no figure unless it is boosted at every input, so the noise rows
 fail until a transient noise bench for this variant exists.
 
+Sizing
+------
+
+The switch, the dummy and the boost capacitor are sized with the loop that sized the
+transmission gate (``src/fujsampleprims/sizing.py``, see doc/dead_zone.rst), run on this
+variant with::
+
+    python -m fujsampleprims.sizing --variant boot --trials 60 --seed 2026 --out build/size_boot --write build/size_boot/chosen.toml
+
+An Optuna TPE sampler with seed 2026 proposes 60 points in batches of five, and the design point
+above is enqueued as trial 0. Each trial renders its netlist into its own folder under
+``build/size_boot``, runs acquire, sweep and stress through ``signoff sim`` at tt, ss_cold, ss_hot
+and ff_hot (one ngspice thread a run, five trials side by side), and is judged against the rows
+of ``signoff/sample_hold_boot.toml``. A run that fails is recorded as failed and never scored.
+ff_cold is left out because it was the worst corner of no row in the studies above, and the
+sign-off run at the end covers it. One trial takes about 150 s, and the study took 1626 s.
+
+Every other device, the hold capacitor and the boost ratio of 5 are kept. The grids are on the
+kit's 0.005 um grid, with one finger per device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Grid (um)
+     - Design point (um)
+     - Chosen (um)
+   * - switch W
+     - 0.8 to 2.0 in steps of 0.05
+     - 1.1
+     - 1.25
+   * - dummy W
+     - 0.42 (kit minimum) to 1.5 in steps of 0.01
+     - 0.55
+     - 0.42
+   * - boost capacitor side (square)
+     - 4.0 to 16.0 in steps of 0.25
+     - 8.5
+     - 7.75
+
+A boost side that gives less than five times the gate load at some corner is refused as the
+loader refuses it, and its trial is recorded as failed without a run (one trial, at 4.25 um).
+
+Every acquisition, pedestal, pedestal spread and device stress row that is not a Monte Carlo or
+stretch row is a constraint at every corner it applies to, so the skew and edge rows and both
+stress supplies are included. A trial is feasible when every margin is zero or more. Among the
+feasible trials we maximise the least margin of the spread and acquisition rows, each divided
+by its limit (2 mV or 5 ns). We chose that objective because the spread at ff_hot had the thin
+margin, and a wider switch buys it back only by giving up acquisition at ss_hot. Pedestal and
+stress are constraints only. If no trial were feasible, the one nearest to feasibility (the least
+sum of relative shortfalls) would be chosen.
+
+18 trials were feasible. Trial 47 was chosen, and the table compares it with trial 0, the
+previous design point, from the study's own runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Design point (trial 0)
+     - Chosen (trial 47)
+     - Where
+   * - objective (least relative margin)
+     - 0.056
+     - 0.121
+     - pedestal_spread_edges_clk100_ff_hot
+   * - worst acquisition
+     - 4.71 ns
+     - 4.26 ns
+     - ss_hot, both edges 150 ps, 1.0 V
+   * - worst pedestal spread
+     - 1.887 mV
+     - 1.758 mV
+     - ff_hot, clk 100 ps, clkb 50 ps
+   * - worst pedestal
+     - -2.88 mV
+     - -3.84 mV
+     - ff_hot, both edges 150 ps, 1.0 V
+   * - worst device stress
+     - 1.721 V
+     - 1.660 V
+     - ss_cold, vdd 1.26 V, 1.0 V
+
+The chosen point doubles the spread margin (0.11 mV to 0.24 mV) and adds 0.45 ns of acquisition
+margin at ss_hot. The stress margin grows too, because the smaller boost capacitor lifts the gate
+less. The price is the pedestal at ff_hot, whose margin falls from 1.12 mV to 0.16 mV, so that
+the pedestal row is now the tightest constraint (0.040 of its limit, against 0.044 for the
+stress row at the design point). A smaller dummy takes back less charge at the low inputs, which
+pulls the low end of the pedestal down towards the high end and narrows the spread, but it also
+lets the whole curve sink towards -4 mV. The dummy sits at the kit's minimum width, so the loop
+cannot move it further down.
+
+The feasible trials lie in a narrow region: switch 1.0 um to 1.3 um, dummy 0.42 um to 0.55 um
+and boost side 7 um to 13.75 um. The 41 infeasible trials show where its edges are.
+
+* With a switch of 1.15 um or more, every dummy of 0.56 um or more misses the spread at ff_hot.
+* A switch of 1.05 um or less misses acquisition at ss_hot unless the boost side is 12.75 um or
+  more, and under 1 um it misses even then.
+* A wider switch with a small dummy misses the pedestal at ff_hot (trials 36, 39, 48, 55 and 59,
+  from 1.25 um).
+* Every switch of 0.95 um or less with a boost side of 11.25 um or more misses the stress row at
+  ss_cold with vdd at 1.26 V (trials 2, 8, 10, 15 and 22).
+
+``build/size_boot/trials.csv`` lists every trial with its worst figures.
+
+Decision on the chosen point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design point stays at switch 1.1 um, dummy 0.55 um and boost side 8.5 um, and every table
+above holds for it. Over every constraint, not only the spread and acquisition rows of the
+objective, the least relative margin of trial 47 (0.040, the pedestal at ff_hot) is below that of
+the design point (0.044, the stress row at 1.26 V). The chosen point moves the thin margin from
+the spread to the pedestal rather than widening it, and ff_cold, which the study does not run,
+comes within 0.1 mV of ff_hot on its pedestal. A second study with ff_cold among its corners and
+the least margin over every row as its objective is still to run (``plan:boot:sizing``).
+
+For the record, ``signoff run signoff/sample_hold_boot.toml -j 5 --out build/signoff_boot_sized``
+on 2026-12-25 (125 s on five cores), run while trial 47 stood in ``designs/sample_hold_boot.toml``, gave
+these figures over all five corners. Every row held on the schematic was met except the two noise
+rows, which print no figure on this variant (see above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst at trial 47
+     - Where
+   * - acquisition
+     - 4.25 ns
+     - ss_hot, 1.0 V
+   * - pedestal
+     - -3.82 mV
+     - ff_hot, 1.0 V
+   * - pedestal_edges_clk150
+     - -3.84 mV
+     - ff_hot, both edges 150 ps
+   * - pedestal_edges_clk100
+     - -3.75 mV
+     - ff_cold, clk 100 ps, clkb 150 ps
+   * - pedestal_mc_1p00 (3 sigma)
+     - -3.31 mV
+     - tt
+   * - pedestal_spread
+     - 1.72 mV
+     - ff_hot
+   * - device_stress_high_supply
+     - 1.660 V
+     - ss_cold, 1.0 V, vdd 1.26 V
+
 Open items
 ----------
 

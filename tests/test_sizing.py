@@ -478,3 +478,245 @@ def test_hand_model_at_the_chosen_point(chosen_at_tt, name):
     item = chosen_at_tt[name]
     print(item.line())
     assert item.passed, item.line()
+
+
+# bootstrapped variant
+
+BOOT_ROWS = CASES / "sizing_boot_rows.toml"
+BOOT_START = {"switch": 1.1, "dummy": 0.55, "boost": 8.5}
+BOOT_WHERE = {
+    "device_stress_high_supply": ("vdd=1.26",),
+    "pedestal_spread_edges_clk100_ff_hot": ("edge_clk=100p edge_clkb=50p", "edge_clk=100p edge_clkb=150p"),
+}
+
+
+@pytest.fixture(scope="module")
+def boot_base():
+    return design.load_boot(CASES / "boot_good.toml")
+
+
+@pytest.fixture(scope="module")
+def boot_rules():
+    judged, _ = sizing.rules(BOOT_ROWS, sizing.BOOT_COUNTS)
+    return judged
+
+
+def boot_values(judged, pedestal=-1.0, spread=1.0, acquisition=2.5, stress=0.9):
+    """values.csv lines for every row at the variant's corners; every margin is half its limit."""
+    levels = {
+        "sweep.pedestal_mV": pedestal, "sweep.pedestal_spread_mV": spread,
+        "acquire.acq_ns": acquisition, "stress.stress_V": stress,
+    }
+    found = []
+    for rule in judged:
+        for corner in sizing.BOOT_CORNERS:
+            for variant in BOOT_WHERE.get(rule.name, ("",)):
+                where = f"{corner} {variant}".strip()
+                for _ in range(sizing.BOOT_COUNTS[rule.figure]):
+                    found.append(runs.Value(rule.name, where, levels[rule.figure], "", "schematic"))
+    return found
+
+
+def test_boot_grids_hold_the_design_point_and_are_drawable(boot_base):
+    assert sizing.boot_sizes(boot_base) == BOOT_START
+    for grid in sizing.BOOT_GRIDS:
+        values = grid.values()
+        assert BOOT_START[grid.role] in values
+        assert values[0] == grid.low and values[-1] == grid.high
+        assert all(round(value / 0.005) * 0.005 == pytest.approx(value) for value in values)
+    assert min(sizing.BOOT_GRIDS[0].values() + sizing.BOOT_GRIDS[1].values()) >= 0.42
+    assert 2.0 <= sizing.BOOT_GRIDS[2].low and sizing.BOOT_GRIDS[2].high <= 30.0
+
+
+def test_boot_candidate_changes_only_its_three_sizes(boot_base):
+    point = sizing.boot_candidate(boot_base, {"switch": 1.45, "dummy": 0.7, "boost": 10.25})
+    assert (point.switch.w, point.switch.l, point.switch.nf) == (1.45, 0.15, 1)
+    assert (point.dummy.w, point.dummy.l, point.dummy_drive) == (0.7, 0.15, "clkb")
+    assert (point.bootstrap.boost.w, point.bootstrap.boost.l) == (10.25, 10.25)
+    assert point.bootstrap.devices == boot_base.bootstrap.devices
+    assert point.hold == boot_base.hold and point.boost_ratio == boot_base.boost_ratio
+    assert sizing.boot_sizes(point) == {"switch": 1.45, "dummy": 0.7, "boost": 10.25}
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({"switch": 1.12}, "off the 0.05 um grid"),
+        ({"switch": 2.05}, "outside 0.8 to 2.0"),
+        ({"dummy": 0.41}, "outside 0.42 to 1.5"),
+        ({"dummy": 0.555}, "off the 0.01 um grid"),
+        ({"boost": 16.25}, "outside 4.0 to 16.0"),
+        ({"switch": 2.0, "boost": 4.5}, "under 5"),
+    ],
+)
+def test_boot_candidate_off_the_grid_or_under_the_ratio_fails(boot_base, change, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.boot_candidate(boot_base, BOOT_START | change)
+
+
+def test_boot_boost_just_past_the_ratio(boot_base):
+    # at 2 um the switch gate needs a side of 4.75 um for five times its load at ff_cold
+    sizing.boot_candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.75})
+    with pytest.raises(sizing.SizingError, match="at ff_cold, under 5"):
+        sizing.boot_candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.5})
+
+
+def test_boot_rules_hold_the_stress_rows(boot_rules):
+    names = {rule.name: rule for rule in boot_rules}
+    assert {"device_stress", "device_stress_high_supply", "acquisition", "pedestal", "pedestal_spread"} <= set(names)
+    assert names["device_stress_high_supply"].high == 1.8
+    assert names["pedestal_spread_edges_clk100_ff_hot"].variants == 2
+
+
+def test_boot_rules_of_the_signoff_configuration():
+    judged, _ = sizing.rules(sizing.BOOT_CONFIG, sizing.BOOT_COUNTS)
+    names = {rule.name for rule in judged}
+    assert {"device_stress", "device_stress_high_supply", "pedestal_skew", "acquisition_slow_edges_ss_cold"} <= names
+    assert not any(name.startswith("sampled_noise") or name.endswith("_mc") for name in names)
+
+
+def test_boot_rows_without_a_stress_row_fail(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(STANDIN.read_text().replace("tests/cases", str(CASES)))
+    with pytest.raises(sizing.SizingError, match="no row judges stress.stress_V"):
+        sizing.rules(config, sizing.BOOT_COUNTS)
+
+
+def test_boot_good_run_is_feasible(boot_rules):
+    verdict = sizing.judge_boot(boot_values(boot_rules), boot_rules)
+    assert verdict.feasible
+    assert verdict.objective == pytest.approx(0.5)
+    assert all(check.row.startswith(("acquisition", "pedestal_spread")) for check in verdict.target)
+
+
+@pytest.mark.parametrize(
+    "row, where, inside, outside",
+    [
+        ("acquisition", "ss_hot", 4.99, 5.01),
+        ("acquisition_held_corners", "tt", 4.99, 5.01),
+        ("pedestal", "ff_hot", -3.99, -4.01),
+        ("pedestal", "tt", 3.99, 4.01),
+        ("pedestal", "ss_cold", -3.99, -4.01),
+        ("pedestal_spread", "ff_hot", 1.99, 2.01),
+        ("pedestal_spread_edges_clk100_ff_hot", "ff_hot edge_clk=100p edge_clkb=50p", 1.99, 2.01),
+        ("pedestal_spread_edges_clk100_ff_hot", "ff_hot edge_clk=100p edge_clkb=150p", 1.99, 2.01),
+        ("device_stress", "ss_cold", 1.79, 1.81),
+        ("device_stress_high_supply", "ss_cold vdd=1.26", 1.79, 1.81),
+    ],
+)
+def test_boot_constraint_just_past_each_limit(boot_rules, row, where, inside, outside):
+    found = boot_values(boot_rules)
+    assert sizing.judge_boot(replace(found, row, where, inside), boot_rules).feasible
+    verdict = sizing.judge_boot(replace(found, row, where, outside), boot_rules)
+    assert not verdict.feasible
+    assert verdict.tightest().key == f"{row}@{where.split()[0]}"
+    assert verdict.violation > 0
+
+
+@pytest.mark.parametrize("order", [(1.8, 4.0), (1.6, 4.6)])
+def test_boot_objective_is_the_least_relative_margin_in_both_orders(boot_rules, order):
+    # 1.8 mV of 2 mV leaves 0.1, and 4.6 ns of 5 ns leaves 0.08
+    spread, acquisition = order
+    found = replace(boot_values(boot_rules), "pedestal_spread", "ff_hot", spread)
+    found = replace(found, "acquisition", "ss_hot", acquisition, index=10)
+    verdict = sizing.judge_boot(found, boot_rules)
+    goal = sizing.worst(verdict.target, relative=True)
+    if spread == 1.8:
+        assert verdict.objective == pytest.approx(0.1) and goal.key == "pedestal_spread@ff_hot"
+    else:
+        assert verdict.objective == pytest.approx(0.08) and goal.key == "acquisition@ss_hot" and goal.index == 10
+
+
+def test_boot_stress_and_pedestal_are_constraints_only(boot_rules):
+    found = replace(boot_values(boot_rules), "device_stress_high_supply", "ss_cold vdd=1.26", 1.75)
+    found = replace(found, "pedestal", "ff_hot", -3.9)
+    verdict = sizing.judge_boot(found, boot_rules)
+    assert verdict.feasible and verdict.objective == pytest.approx(0.5)
+    assert verdict.tightest().key == "pedestal@ff_hot"
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.1), (0.1, 0.3)])
+def test_boot_best_feasible_trial_in_both_orders(boot_rules, order):
+    records = []
+    for number, spread in enumerate(order):
+        found = replace(boot_values(boot_rules), "pedestal_spread", "tt", 2.0 * (1 - spread))
+        records.append(sizing.Record(number, "complete", dict(BOOT_START), sizing.judge_boot(found, boot_rules)))
+    infeasible = replace(boot_values(boot_rules), "device_stress", "tt", 1.85)
+    records.append(sizing.Record(2, "complete", dict(BOOT_START), sizing.judge_boot(infeasible, boot_rules)))
+    chosen = sizing.choose(records)
+    assert chosen.verdict.objective == pytest.approx(0.3) and chosen.number == order.index(0.3)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ("drop_supply", "row device_stress_high_supply at ss_cold: 0 runs where 1 were expected"),
+        ("drop_window_end", "row pedestal_spread_edges_clk100_ff_hot at ff_hot: 1 runs where 2 were expected"),
+        ("extra_stress", "row device_stress at tt: 13 values, more than 12"),
+    ],
+)
+def test_boot_missing_or_miscounted_values_fail(boot_rules, change, message):
+    found = boot_values(boot_rules)
+    if change == "drop_supply":
+        found = [item for item in found if item.where != "ss_cold vdd=1.26"]
+    elif change == "drop_window_end":
+        found = [item for item in found if item.where != "ff_hot edge_clk=100p edge_clkb=150p"]
+    else:
+        found.append(runs.Value("device_stress", "tt", 1.0, "V", "schematic"))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.judge_boot(found, boot_rules)
+
+
+def test_boot_point_writes_and_loads(boot_base, tmp_path):
+    point = sizing.boot_candidate(boot_base, {"switch": 1.3, "dummy": 0.48, "boost": 9.75})
+    path = tmp_path / "sample_hold_boot.toml"
+    sizing.write_point(point, path, "test", sizing.BOOT)
+    assert path.read_text().startswith("# Generated by fujsampleprims.sizing")
+    loaded = design.load_boot(path)
+    assert sizing.boot_sizes(loaded) == {"switch": 1.3, "dummy": 0.48, "boost": 9.75}
+    assert loaded.transistors() == point.transistors() and loaded.boost_ratio == 5.0
+
+
+def test_boot_point_with_its_own_dummy_bootstrap_is_not_written(tmp_path):
+    point = design.load_boot(CASES / "boot_dummy_bootstrap.toml")
+    with pytest.raises(sizing.SizingError, match="only the plain dummy"):
+        sizing.write_point(point, tmp_path / "sample_hold_boot.toml", "test", sizing.BOOT)
+    assert not (tmp_path / "sample_hold_boot.toml").exists()
+
+
+@pytest.fixture
+def boot_study(boot_base, tmp_path):
+    return sizing.Study(boot_base, tmp_path / "size_boot", config=BOOT_ROWS, jobs=1, variant=sizing.BOOT)
+
+
+def test_boot_study_takes_the_variant_defaults(boot_study, base, tmp_path):
+    assert boot_study.corners == sizing.BOOT_CORNERS and boot_study.render is sizing.netlist.render_boot
+    plain = sizing.Study(base, tmp_path / "size")
+    assert plain.corners == sizing.CORNERS and plain.config == sizing.CONFIG and plain.render is sizing.netlist.render
+
+
+def test_boot_refused_candidate_runs_nothing(boot_study, monkeypatch):
+    def simulated(*args, **options):
+        raise AssertionError("a refused candidate must not run")
+
+    monkeypatch.setattr(runs, "simulate", simulated)
+    result = boot_study.trial(3, {"switch": 2.0, "dummy": 1.0, "boost": 4.0})
+    assert result.state == "failed" and "under 5" in result.error
+
+
+@pytest.mark.parametrize("case", ["sizing_values_garbled.csv", "sizing_values_short.csv"])
+def test_boot_bad_values_mark_the_trial_failed(boot_study, monkeypatch, case):
+    benches = []
+
+    def simulated(config, names, folder, **options):
+        benches.append(tuple(names))
+        folder = Path(folder)
+        (folder / "spec").mkdir(parents=True)
+        shutil.copy(CASES / case, folder / "spec" / "values.csv")
+        return folder
+
+    monkeypatch.setattr(runs, "simulate", simulated)
+    result = boot_study.trial(0, dict(BOOT_START))
+    assert result.state == "failed" and result.verdict is None
+    assert benches == [("acquire", "sweep", "stress")]
+    assert (boot_study.out / "trial_000" / "sample_hold.spice").read_text().startswith("* Generated by fujsampleprims.netlist")

@@ -1,10 +1,11 @@
-"""Sizing loop of the transmission-gate sample-and-hold.
+"""Sizing loop of the sample-and-hold variants.
 
-An Optuna study (TPE, fixed seed, a trial count) moves the finger widths of the two main devices
-and the two dummies. Each trial renders its netlist, runs acquire and sweep at tt, ss_cold and
-ff_hot through signoff sim, and is judged against the rows of the sign-off configuration: every
-pedestal, spread and acquisition row outside ss_cold and the area estimate are constraints, and
-among the points that meet them the worst acquisition margin at ss_cold is maximised.
+An Optuna study (TPE, fixed seed, a trial count) moves the sizes of one variant. Each trial renders
+its netlist, runs the variant's benches through signoff sim, and is judged against the rows of its
+sign-off configuration. For the transmission gate every pedestal, spread and acquisition row
+outside ss_cold and the area estimate are constraints, and the worst acquisition margin at ss_cold
+is maximised. For the bootstrapped switch every row is a constraint, and the least relative margin
+of the spread and acquisition rows is maximised.
 """
 
 import argparse
@@ -21,7 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_points
-from . import handcheck, handmodel, kit, netlist, runs
+from . import bootstrap, handcheck, handmodel, kit, netlist, runs
 from .runs import ROOT
 
 CONFIG = ROOT / "signoff" / "sample_hold.toml"
@@ -43,6 +44,14 @@ AREA = "sample_hold.area_um2"
 
 class SizingError(Exception):
     pass
+
+
+def _on_grid(value, grid):
+    if not grid.low - 1e-9 <= value <= grid.high + 1e-9:
+        raise SizingError(f"{grid.role}: {value} um is outside {grid.low} to {grid.high} um")
+    steps = (value - grid.low) / grid.step
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizingError(f"{grid.role}: {value} um is off the {grid.step} um grid")
 
 
 # search grid
@@ -165,14 +174,14 @@ def _variants(at):
     return math.prod(counts)
 
 
-def rules(config=CONFIG):
+def rules(config=CONFIG, counts=COUNTS):
     """(rows that the loop judges, area row) from a configuration and its includes."""
     judged, area = [], None
     for spec in _read(config, set()):
         if spec.get("stretch") or spec.get("samples"):
             continue
         figure = spec.get("figure", "")
-        if figure not in COUNTS and figure != AREA:
+        if figure not in counts and figure != AREA:
             continue
         rule = Rule(
             spec["name"],
@@ -188,7 +197,7 @@ def rules(config=CONFIG):
             area = rule
         else:
             judged.append(rule)
-    missing = sorted(set(COUNTS) - {rule.figure for rule in judged})
+    missing = sorted(set(counts) - {rule.figure for rule in judged})
     if missing:
         raise SizingError(f"{config}: no row judges {', '.join(missing)}")
     if area is None:
@@ -198,9 +207,9 @@ def rules(config=CONFIG):
 
 # judging one run
 
-def simulate(config, folder, corners, schematic):
-    """Run acquire and sweep on one candidate, and return the run folder; a missed row keeps the run."""
-    return runs.simulate(config, BENCHES, folder, corners=corners, defines={"schematic": schematic}, misses=True)
+def simulate(config, folder, corners, schematic, benches=BENCHES):
+    """Run the benches on one candidate, and return the run folder; a missed row keeps the run."""
+    return runs.simulate(config, benches, folder, corners=corners, defines={"schematic": schematic}, misses=True)
 
 
 @dataclass(frozen=True)
@@ -226,6 +235,7 @@ class Check:
 class Verdict:
     constraints: tuple
     target: tuple
+    relative: bool = False
 
     @property
     def feasible(self):
@@ -233,7 +243,9 @@ class Verdict:
 
     @property
     def objective(self):
-        """Worst acquisition margin at the target corner, in ns."""
+        """Least margin of the target checks, in their unit or over their limits."""
+        if self.relative:
+            return worst(self.target, relative=True).relative
         return worst(self.target).margin
 
     @property
@@ -252,7 +264,7 @@ def worst(checks, relative=False):
     return min(checks, key=lambda check: check.relative if relative else check.margin)
 
 
-def _judge_rule(found, rule, corner):
+def _judge_rule(found, rule, corner, counts=COUNTS):
     items = [item for item in found if item.row == rule.name and item.where.split()[0] == corner]
     places = list(dict.fromkeys(item.where for item in items))
     if len(places) != rule.variants:
@@ -261,9 +273,9 @@ def _judge_rule(found, rule, corner):
     for where in places:
         # signoff writes a value once where several inputs print the same number
         values = [item.value for item in items if item.where == where]
-        if len(values) > COUNTS[rule.figure]:
-            raise SizingError(f"row {rule.name} at {where}: {len(values)} values, more than {COUNTS[rule.figure]}")
-        full = len(values) == COUNTS[rule.figure]
+        if len(values) > counts[rule.figure]:
+            raise SizingError(f"row {rule.name} at {where}: {len(values)} values, more than {counts[rule.figure]}")
+        full = len(values) == counts[rule.figure]
         for index, value in enumerate(values):
             check = Check(rule.name, corner, rule.margin(value), rule.scale, value, where, index if full else -1)
             if picked is None or check.margin < picked.margin:
@@ -335,33 +347,137 @@ def binding(records, chosen):
     return sorted(counts.items(), key=lambda item: (-item[1], item[0]))
 
 
+# bootstrapped variant
+
+BOOT_CONFIG = ROOT / "signoff" / "sample_hold_boot.toml"
+BOOT_DESIGN = ROOT / "designs" / "sample_hold_boot.toml"
+BOOT_BENCHES = ("acquire", "sweep", "stress")
+
+# ss_hot binds acquisition, ff_hot the pedestal spread and ss_cold the device stress. ff_cold is
+# the worst corner of none of them in doc/bootstrap.rst, so it is left to the sign-off run.
+BOOT_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+BOOT_COUNTS = COUNTS | {"stress.stress_V": len(handmodel.INPUTS)}
+STRESS = "stress.stress_V"
+SPREAD = "sweep.pedestal_spread_mV"
+
+# Widths in um of one finger each, and the side in um of the square boost capacitor. A side that
+# gives less than the point's boost ratio (under about 4.3 um to 4.8 um here) is refused as the
+# loader refuses it, and its trial is recorded as failed.
+BOOT_GRIDS = (
+    Grid("switch", 0.8, 2.0, 0.05),
+    Grid("dummy", 0.42, 1.5, 0.01),
+    Grid("boost", 4.0, 16.0, 0.25),
+)
+
+
+def boot_candidate(base, sizes, table=None):
+    """The bootstrapped point with a new switch, dummy and boost side {role: um}, the rest kept.
+
+    A boost capacitor under the point's ratio times the gate load is refused, as the loader
+    refuses it.
+    """
+    for grid in BOOT_GRIDS:
+        _on_grid(sizes[grid.role], grid)
+    switch = dataclasses.replace(base.switch, w=round(sizes["switch"] * base.switch.nf, 6))
+    dummy = dataclasses.replace(base.dummy, w=round(sizes["dummy"] * base.dummy.nf, 6))
+    side = sizes["boost"]
+    circuit = dataclasses.replace(base.bootstrap, boost=design_points.HoldCap(side, side))
+    ratio, corner = bootstrap.least_ratio(circuit, switch, table)
+    if ratio < base.boost_ratio:
+        raise SizingError(f"boost: a {side} um side gives {ratio:.2f} times the gate load at {corner}, under {base.boost_ratio:g}")
+    return dataclasses.replace(base, switch=switch, dummy=dummy, bootstrap=circuit)
+
+
+def boot_sizes(point):
+    boost = point.bootstrap.boost
+    if boost.w != boost.l:
+        raise SizingError(f"boost: {boost.w} by {boost.l} um is not square")
+    return {"switch": point.switch.finger_w, "dummy": point.dummy.finger_w, "boost": boost.w}
+
+
+def judge_boot(found, judged, corners=BOOT_CORNERS, counts=BOOT_COUNTS):
+    """Checks of one trial of the bootstrapped variant; a row without all its values fails.
+
+    Every row is a constraint. The spread and acquisition rows are the target too, so that the
+    objective is the least of their margins over their limits.
+    """
+    constraints, goal = [], []
+    for rule in judged:
+        for corner in corners:
+            if not rule.applies(corner):
+                continue
+            check = _judge_rule(found, rule, corner, counts)
+            constraints.append(check)
+            if rule.figure in (SPREAD, ACQUISITION):
+                goal.append(check)
+    if not goal:
+        raise SizingError("no spread or acquisition row applies")
+    return Verdict(tuple(constraints), tuple(goal), relative=True)
+
+
+# variants
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    config: Path
+    design: Path
+    benches: tuple
+    corners: tuple
+    grids: tuple
+    counts: dict
+    load: object
+    render: object
+    candidate: object
+    sizes: object
+
+
+TGATE = Variant("tgate", CONFIG, DESIGN, BENCHES, CORNERS, GRIDS, COUNTS, design_points.load, netlist.render, candidate, fingers_of)
+BOOT = Variant(
+    "boot", BOOT_CONFIG, BOOT_DESIGN, BOOT_BENCHES, BOOT_CORNERS, BOOT_GRIDS, BOOT_COUNTS,
+    design_points.load_boot, netlist.render_boot, boot_candidate, boot_sizes,
+)
+VARIANTS = {variant.name: variant for variant in (TGATE, BOOT)}
+
+
 @dataclass
 class Study:
     base: object
     out: Path
-    render: object = netlist.render
-    config: Path = CONFIG
-    corners: tuple = CORNERS
+    render: object = None
+    config: Path = None
+    corners: tuple = None
     target: str = TARGET
     jobs: int = JOBS
+    variant: Variant = TGATE
 
     def __post_init__(self):
         self.out = Path(self.out)
-        self.judged, self.area_rule = rules(self.config)
+        self.render = self.render or self.variant.render
+        self.config = Path(self.config or self.variant.config)
+        self.corners = tuple(self.corners or self.variant.corners)
+        self.judged, self.area_rule = rules(self.config, self.variant.counts)
 
-    def trial(self, number, fingers):
+    def _judge(self, run, point):
+        found = runs.values(run)
+        if self.variant is BOOT:
+            return judge_boot(found, self.judged, self.corners, self.variant.counts), None
+        verdict = judge(found, self.judged, self.area_rule, area_um2(point), self.corners, self.target)
+        return verdict, worst_input(run, worst(verdict.target).where)
+
+    def trial(self, number, sizes):
         """Run and judge one candidate in its own folder; a failed run gives a failed record."""
         folder = self.out / f"trial_{number:03d}"
         folder.mkdir(parents=True, exist_ok=True)
         try:
-            point = candidate(self.base, fingers)
+            point = self.variant.candidate(self.base, sizes)
             schematic = folder / "sample_hold.spice"
             schematic.write_text(self.render(point))
-            run = simulate(self.config, folder / "run", self.corners, schematic)
-            verdict = judge(runs.values(run), self.judged, self.area_rule, area_um2(point), self.corners, self.target)
-            record = Record(number, "complete", fingers, verdict, vin=worst_input(run, worst(verdict.target).where))
+            run = simulate(self.config, folder / "run", self.corners, schematic, self.variant.benches)
+            verdict, vin = self._judge(run, point)
+            record = Record(number, "complete", sizes, verdict, vin=vin)
         except (runs.RunError, SizingError, design_points.DesignError, netlist.NetlistError, kit.KitError) as error:
-            record = Record(number, "failed", fingers, error=str(error))
+            record = Record(number, "failed", sizes, error=str(error))
         (folder / "trial.json").write_text(json.dumps(describe(record), indent=1) + "\n")
         return record
 
@@ -375,7 +491,7 @@ class Study:
             multivariate=True,
         )
         study = optuna.create_study(direction="maximize", sampler=sampler)
-        study.enqueue_trial(fingers_of(self.base))
+        study.enqueue_trial(self.variant.sizes(self.base))
 
         # Trials are asked for in batches of self.jobs and told in order, so that the sampler sees
         # the same history on every run and a fixed seed repeats the study.
@@ -384,7 +500,7 @@ class Study:
             while len(records) < trials:
                 batch = [study.ask() for _ in range(min(self.jobs, trials - len(records)))]
                 asked = [
-                    {grid.role: trial.suggest_float(grid.role, grid.low, grid.high, step=grid.step) for grid in GRIDS}
+                    {grid.role: round(trial.suggest_float(grid.role, grid.low, grid.high, step=grid.step), 6) for grid in self.variant.grids}
                     for trial in batch
                 ]
                 done = list(pool.map(self.trial, [trial.number for trial in batch], asked))
@@ -409,7 +525,7 @@ def describe(record):
         verdict = record.verdict
         data.update(
             feasible=verdict.feasible,
-            objective_ns=verdict.objective,
+            **{"objective" if verdict.relative else "objective_ns": verdict.objective},
             violation=verdict.violation,
             checks=[dataclasses.asdict(check) | {"target": check in verdict.target} for check in verdict.target + verdict.constraints],
         )
@@ -453,12 +569,56 @@ def table_row(record, base):
     return row
 
 
-def write_table(records, base, path):
+BOOT_FIELDS = (
+    "trial", "state", "switch_um", "dummy_um", "boost_um", "feasible", "violation", "objective",
+    "acq_worst_ns", "acq_worst_at", "spread_worst_mV", "spread_worst_at", "stress_worst_V", "stress_worst_at",
+    "tightest", "tightest_margin", "error",
+)
+
+
+def _greatest(checks, prefix):
+    picked = [check for check in checks if check.row.startswith(prefix)]
+    return max(picked, key=lambda check: check.value) if picked else None
+
+
+def boot_table_row(record):
+    row = {
+        "trial": record.number,
+        "state": record.state,
+        "switch_um": record.fingers["switch"],
+        "dummy_um": record.fingers["dummy"],
+        "boost_um": record.fingers["boost"],
+        "error": record.error,
+    }
+    if record.verdict is not None:
+        verdict = record.verdict
+        acquisition = max((check for check in verdict.target if check.row.startswith("acquisition")), key=lambda check: check.value)
+        spread = _greatest(verdict.target, "pedestal_spread")
+        stress = _greatest(verdict.constraints, "device_stress")
+        tightest = verdict.tightest()
+        row.update(
+            feasible=int(verdict.feasible),
+            violation=f"{verdict.violation:.5g}",
+            objective=f"{verdict.objective:.5g}",
+            acq_worst_ns=f"{acquisition.value:.5g}",
+            acq_worst_at=acquisition.where,
+            spread_worst_mV=f"{spread.value:.5g}" if spread else "",
+            spread_worst_at=spread.where if spread else "",
+            stress_worst_V=f"{stress.value:.5g}" if stress else "",
+            stress_worst_at=stress.where if stress else "",
+            tightest=tightest.key,
+            tightest_margin=f"{tightest.margin:.5g}",
+        )
+    return row
+
+
+def write_table(records, base, path, variant=TGATE):
+    fields = BOOT_FIELDS if variant is BOOT else FIELDS
     with Path(path).open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
         for record in records:
-            writer.writerow(table_row(record, base))
+            writer.writerow(boot_table_row(record) if variant is BOOT else table_row(record, base))
 
 
 def point_text(point, note):
@@ -476,15 +636,60 @@ def point_text(point, note):
     return "\n".join(parts) + "\n"
 
 
-def write_point(point, path, note):
+def _fet_lines(section, fet, extra=()):
+    return [f"[{section}]", f"w = {fet.w:g}", f"l = {fet.l:g}", f"nf = {fet.nf}", *extra, ""]
+
+
+# comments of designs/sample_hold_boot.toml, kept with their devices
+BOOT_NOTES = {
+    "bottom_pass": [
+        "# Weak on purpose. It sets how fast the bottom plate follows in, and so the gate's second step",
+        "# from about vdd to vin plus vdd, which out must follow to keep the switch within 1.8 V.",
+    ],
+    "gate_reset": ["# long, because at 0.15 um its leak at ff_hot drains the boosted gate over a 200 ns track"],
+}
+
+
+def boot_point_text(point, note):
+    if point.dummy_drive != "clkb":
+        raise SizingError(f"dummy drive {point.dummy_drive!r}: only the plain dummy on clkb is sized")
+    parts = [
+        f"# Generated by fujsampleprims.sizing (python -m fujsampleprims.sizing --variant boot): {note}",
+        "# Bootstrapped NMOS sample-and-hold, schematic only",
+        f'kit = "{point.kit}"',
+        f'cell = "{point.name}"',
+        'variant = "bootstrap"',
+        "",
+        "# widths are totals in um, split evenly over nf fingers",
+        *_fet_lines("switch.nmos", point.switch),
+        "# plain dummy with its gate on clkb (see doc/bootstrap.rst); drive = \"bootstrap\" puts the gate",
+        "# on a bootstrap of its own from a [dummy_bootstrap] table",
+        *_fet_lines("dummy.nmos", point.dummy, ['drive = "clkb"']),
+        "# the boost capacitor must be at least ratio times the load on the switch gate at every corner",
+        "[bootstrap]",
+        f"ratio = {point.boost_ratio:g}",
+        "",
+        "[bootstrap.boost]",
+        f"w = {point.bootstrap.boost.w:g}",
+        f"l = {point.bootstrap.boost.l:g}",
+        "",
+    ]
+    for role in design_points.BOOTSTRAP:
+        parts += BOOT_NOTES.get(role, [])
+        parts += _fet_lines(f"bootstrap.{role}", point.bootstrap.devices[role])
+    parts += ["# cap_mim_m3_1, square; at least 200 fF at the low-capacitance corner", "[hold]", f"w = {point.hold.w:g}", f"l = {point.hold.l:g}"]
+    return "\n".join(parts) + "\n"
+
+
+def write_point(point, path, note, variant=TGATE):
     """Write a design point and read it back through the loader before it replaces the old one."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
-    partial.write_text(point_text(point, note))
-    loaded = design_points.load(partial)
-    if fingers_of(loaded) != fingers_of(point):
-        raise SizingError(f"{partial}: reads back as {fingers_of(loaded)}")
+    partial.write_text((boot_point_text if variant is BOOT else point_text)(point, note))
+    loaded = variant.load(partial)
+    if variant.sizes(loaded) != variant.sizes(point) or loaded.transistors() != point.transistors():
+        raise SizingError(f"{partial}: reads back as {variant.sizes(loaded)}")
     partial.replace(path)
 
 
@@ -534,18 +739,88 @@ def _check_only(path, folder):
     return 0 if all(comparison.passed for comparison in comparisons) else 1
 
 
+def margins(verdict):
+    """{row@corner: margin over its limit} of every check."""
+    return {check.key: round(check.relative, 5) for check in verdict.constraints}
+
+
+def _boot_main(args, started):
+    try:
+        base = design_points.load_boot(args.design)
+        study = Study(base, Path(args.out), config=Path(args.config), jobs=args.jobs, variant=BOOT)
+        records = study.run(args.trials, args.seed)
+        write_table(records, base, study.out / "trials.csv", BOOT)
+        chosen = choose(records)
+        point = boot_candidate(base, chosen.fingers)
+    except (SizingError, runs.RunError, design_points.DesignError, bootstrap.StressError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    wall = time.monotonic() - started
+
+    start = records[0]
+    feasible = sum(record.feasible for record in records)
+    failed = sum(record.state == "failed" for record in records)
+    verdict = chosen.verdict
+    summary = {
+        "variant": "boot",
+        "seed": args.seed,
+        "trials": args.trials,
+        "jobs": args.jobs,
+        "wall_s": round(wall, 1),
+        "feasible": feasible,
+        "failed": failed,
+        "chosen": chosen.number,
+        "chosen_feasible": chosen.feasible,
+        "sizes_um": chosen.fingers,
+        "objective": verdict.objective,
+        "objective_check": dataclasses.asdict(worst(verdict.target, relative=True)),
+        "tightest": dataclasses.asdict(verdict.tightest()),
+        "margins": margins(verdict),
+        "start_sizes_um": start.fingers,
+        "start_objective": start.verdict.objective if start.state == "complete" else None,
+        "start_margins": margins(start.verdict) if start.state == "complete" else None,
+        "missed_by_better_trials": binding(records, chosen),
+    }
+    (study.out / "study.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    state = "feasible" if chosen.feasible else f"infeasible, least violation {verdict.violation:.4g}"
+    print(f"seed {args.seed}, {args.trials} trials ({feasible} feasible, {failed} failed), {wall:.0f} s")
+    print(f"chosen trial {chosen.number} ({state}): " + ", ".join(f"{role} {size:g} um" for role, size in chosen.fingers.items()))
+    goal = worst(verdict.target, relative=True)
+    print(f"least spread or acquisition margin {goal.relative:.4g} of the limit, {goal.key} at {goal.where}")
+    if start.state == "complete":
+        first = worst(start.verdict.target, relative=True)
+        print(f"design point (trial 0): {first.relative:.4g} of the limit, {first.key} at {first.where}")
+    tightest = verdict.tightest()
+    print(f"tightest constraint {tightest.key}: {tightest.value:.4g} at {tightest.where}, margin {tightest.margin:.4g}")
+    if not feasible:
+        print("no trial meets every constraint")
+    if args.write:
+        note = f"trial {chosen.number} of {args.trials}, seed {args.seed}"
+        write_point(point, args.write, note, BOOT)
+        print(f"wrote {args.write}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fujsampleprims.sizing")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="tgate", help="cell variant to size")
     parser.add_argument("--trials", type=int)
     parser.add_argument("--seed", type=int)
     parser.add_argument("--check", help="compare the hand model with simulation at this design point, and run no study")
-    parser.add_argument("--out", default="build/size", help="folder for the trials")
+    parser.add_argument("--out", help="folder for the trials (build/size, or build/size_boot)")
     parser.add_argument("--write", help="design point to write the chosen trial to")
-    parser.add_argument("--design", default=str(DESIGN), help="starting point, enqueued as trial 0")
-    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--design", help="starting point, enqueued as trial 0 (the variant's design point)")
+    parser.add_argument("--config", help="sign-off configuration (the variant's own)")
     parser.add_argument("--jobs", type=int, default=JOBS, help="trials side by side; part of the study's definition")
     args = parser.parse_args(argv)
+    variant = VARIANTS[args.variant]
+    args.out = args.out or ("build/size" if variant is TGATE else "build/size_boot")
+    args.design = args.design or str(variant.design)
+    args.config = args.config or str(variant.config)
     if args.check:
+        if variant is not TGATE:
+            parser.error("--check compares the transmission gate's hand model")
         return _check_only(args.check, Path(args.out) / "handcheck")
     if args.trials is None or args.seed is None:
         parser.error("--trials and --seed are required for a study")
@@ -553,6 +828,8 @@ def main(argv=None):
         parser.error("--trials and --jobs must be at least 1")
 
     started = time.monotonic()
+    if variant is BOOT:
+        return _boot_main(args, started)
     try:
         base = design_points.load(args.design)
         study = Study(base, Path(args.out), config=Path(args.config), jobs=args.jobs)
