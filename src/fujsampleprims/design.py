@@ -120,11 +120,8 @@ def _read(path):
         raise DesignError(f"{where}: not valid TOML ({error})") from None
 
 
-def load(path):
-    path = Path(path)
-    where, data = _read(path)
-
-    for key in ("kit", "cell"):
+def _header(where, data, keys):
+    for key in keys:
         if key not in data:
             raise DesignError(f"{where}: missing key '{key}'")
     try:
@@ -133,6 +130,13 @@ def load(path):
         raise DesignError(f"{where}: key 'kit': {error}") from None
     if data["cell"] != "sample_hold":
         raise DesignError(f"{where}: key 'cell' is '{data['cell']}', expected 'sample_hold'")
+
+
+def load(path):
+    path = Path(path)
+    where, data = _read(path)
+
+    _header(where, data, ("kit", "cell"))
 
     hold_data = data.get("hold")
     if not isinstance(hold_data, dict):
@@ -254,15 +258,7 @@ def load_boot(path, table=None):
     path = Path(path)
     where, data = _read(path)
 
-    for key in ("kit", "cell", "variant"):
-        if key not in data:
-            raise DesignError(f"{where}: missing key '{key}'")
-    try:
-        kit.check_kit(data["kit"])
-    except kit.KitError as error:
-        raise DesignError(f"{where}: key 'kit': {error}") from None
-    if data["cell"] != "sample_hold":
-        raise DesignError(f"{where}: key 'cell' is '{data['cell']}', expected 'sample_hold'")
+    _header(where, data, ("kit", "cell", "variant"))
     if data["variant"] != "bootstrap":
         raise DesignError(f"{where}: key 'variant' is '{data['variant']}', expected 'bootstrap'")
 

@@ -758,19 +758,11 @@ def _boot_main(args, started):
     wall = time.monotonic() - started
 
     start = records[0]
-    feasible = sum(record.feasible for record in records)
-    failed = sum(record.state == "failed" for record in records)
+    summary = _summary(args, wall, records, chosen)
+    feasible, failed = summary["feasible"], summary["failed"]
     verdict = chosen.verdict
-    summary = {
+    summary.update({
         "variant": "boot",
-        "seed": args.seed,
-        "trials": args.trials,
-        "jobs": args.jobs,
-        "wall_s": round(wall, 1),
-        "feasible": feasible,
-        "failed": failed,
-        "chosen": chosen.number,
-        "chosen_feasible": chosen.feasible,
         "sizes_um": chosen.fingers,
         "objective": verdict.objective,
         "objective_check": dataclasses.asdict(worst(verdict.target, relative=True)),
@@ -780,7 +772,7 @@ def _boot_main(args, started):
         "start_objective": start.verdict.objective if start.state == "complete" else None,
         "start_margins": margins(start.verdict) if start.state == "complete" else None,
         "missed_by_better_trials": binding(records, chosen),
-    }
+    })
     (study.out / "study.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     state = "feasible" if chosen.feasible else f"infeasible, least violation {verdict.violation:.4g}"
@@ -800,6 +792,20 @@ def _boot_main(args, started):
         write_point(point, args.write, note, BOOT)
         print(f"wrote {args.write}")
     return 0
+
+
+def _summary(args, wall, records, chosen):
+    """The study's figures that both variants report."""
+    return {
+        "seed": args.seed,
+        "trials": args.trials,
+        "jobs": args.jobs,
+        "wall_s": round(wall, 1),
+        "feasible": sum(record.feasible for record in records),
+        "failed": sum(record.state == "failed" for record in records),
+        "chosen": chosen.number,
+        "chosen_feasible": chosen.feasible,
+    }
 
 
 def main(argv=None):
@@ -846,18 +852,10 @@ def main(argv=None):
         return 1
     wall = time.monotonic() - started
 
-    feasible = sum(record.feasible for record in records)
-    failed = sum(record.state == "failed" for record in records)
     misses = binding(records, chosen)
-    summary = {
-        "seed": args.seed,
-        "trials": args.trials,
-        "jobs": args.jobs,
-        "wall_s": round(wall, 1),
-        "feasible": feasible,
-        "failed": failed,
-        "chosen": chosen.number,
-        "chosen_feasible": chosen.feasible,
+    summary = _summary(args, wall, records, chosen)
+    feasible, failed = summary["feasible"], summary["failed"]
+    summary.update({
         "widths_um": {role: getattr(point, role).w for role in fingers_of(point)},
         "area_um2": round(area_um2(point), 2),
         "acq_ss_cold_ns": target.value,
@@ -867,7 +865,7 @@ def main(argv=None):
         "tightest": dataclasses.asdict(chosen.verdict.tightest()),
         "missed_by_better_trials": misses,
         "hand_over_simulated_tt": {item.name: [item.hand, item.simulated, item.ratio] for item in comparisons},
-    }
+    })
     (study.out / "study.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     verdict = "feasible" if chosen.feasible else f"infeasible, least violation {chosen.verdict.violation:.4g}"
