@@ -22,13 +22,16 @@ Primitives
      - ``layout/primitives.py``
      - A closed P-tap ring, or an N-well with a closed N-tap ring, around a box. The ring is tap,
        licon, li, mcon and met1, with contacts along every side, and its met1 is labelled with
-       the net that the caller names.
+       the net that the caller names. A caller that joins the ring to its net itself asks for no
+       label.
    * - ``tg_switch``
      - ``layout/switch.py``
      - The main NMOS and PMOS with their dummies, the NMOS row in a P-tap ring on vss and the
-       PMOS row in an N-tap ring on vdd. Out lies on the inner side of both rows and leaves on
-       the right, and both clocks go round the rows on the left, as in sample_hold. The gates are
-       strapped in met1 with the straps 0.3 um off the pads.
+       PMOS row in an N-tap ring on vdd, both drawn by ``guard_ring``. Out lies on the inner side
+       of both rows and leaves on the right, and both clocks go round the rows on the left. The
+       gates are strapped in met1 with the straps 0.3 um off the pads. It draws a new cell in the
+       caller's layout and returns it with the places of its trunks and rings (``Ports``), with
+       or without port labels.
    * - ``mim_array``
      - ``layout/mim.py``
      - ``cap_mim_m3_1`` units in a grid with a complete ring of dummy units on vss. Each inner
@@ -174,14 +177,100 @@ Sign-off run
 It took 11.7 s of wall time. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction,
 the two spec rows and the faults all passed.
 
+sample_hold from the primitives
+------------------------------
+
+``layout/sample_hold.py`` draws the cell from the primitives. ``tg_switch`` draws the switch as
+the cell ``sample_hold_switch``, whose rings come from ``guard_ring``, and sample_hold places it at
+its origin. Above it lies the hold capacitor, ``cap_mim_m3_1`` from Magic's generator, as the cell
+``sample_hold_hold``. sample_hold adds only what joins the two: the met3 shield that grows the
+bottom plate over the clock wiring, the via stack from the out trunk to the top plate, the met1
+and via link from the NMOS ring to the bottom plate, and the port labels. The switch is drawn
+without its own labels, because out and vss are labelled on the capacitor's plates. A second
+out label on the switch's trunk would let extraction take the held voltage at the switch rather
+than across the capacitor. The placement helpers and distances now live in ``switch.py`` alone.
+
+The first cut (commit 2a7d19b) and the redrawn cell were both built from
+``designs/sample_hold.toml``. Their flattened layouts were compared layer by layer in KLayout,
+with an XOR of every layer and a comparison of every label. All 27 layers and every label are the
+same, and so is the standalone ``tg_switch``, on all 18 of its layers. The cell is the same
+drawing in a new hierarchy: sample_hold, then the switch and the capacitor, then the devices.
+
+``signoff run signoff/sample_hold.toml`` on 2026-12-25, on the redrawn cell, gave these figures.
+The first cut's figures are from the run of the same command in a git worktree of commit 2a7d19b
+on the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Redrawn from the primitives
+   * - drc (KLayout deck and Magic's full rules)
+     - pass
+     - pass
+   * - lvs
+     - pass
+     - pass
+   * - area
+     - 201.21 um\ :sup:`2`
+     - 201.21 um\ :sup:`2`
+   * - extracted wiring capacitance
+     - 51.54 fF
+     - 51.54 fF
+   * - clk to out, clkb to out (``benches/coupling.py``)
+     - 0.7663 fF, 0.8368 fF
+     - 0.7663 fF, 0.8368 fF
+   * - pedestal, worst over the five corners
+     - 1.81751 mV
+     - 1.81751 mV
+   * - pedestal spread
+     - 1.60069 mV
+     - 1.60069 mV
+   * - sampled noise
+     - 150.451 uV
+     - 150.451 uV
+   * - acquisition, worst (ss_cold)
+     - 83.0951 ns
+     - 83.0951 ns
+   * - spec items passed
+     - 30 of 35
+     - 31 of 36
+   * - faults caught
+     - 4 of 4
+     - 6 of 6
+
+Apart from their first three lines, the two extracted netlists that sign-off wrote are the same
+byte for byte. The 37 figures of the two reports are equal, so the table shows a few of them
+only. The one new item is the own row ``clock_coupling_difference``, added to
+``signoff/sample_hold.toml`` with this redraw. It reads the clock coupling of the extracted
+sample_hold, as ``signoff/primitives.toml`` does for the standalone switch, with the same
+0.25 fF limit: 0.0705 fF. The first cut had no such row, and its 0.0705 fF was read by running
+``benches/coupling.py`` on its extracted netlist. The other five failing items are the open rows
+of ``signoff/pending``.
+
+The fault patches ``no_dummies`` and ``quarter_hold`` change ``layout/sample_hold.py``, and
+``no_ring`` and ``open_gate`` change ``layout/switch.py``, so all four were made again against
+the new sources. ``no_dummies`` now deletes the dummy cells under ``sample_hold_switch``.
+``tests/test_faults.py`` dry-runs every patch against the sources. The four faults of the first
+cut are caught with the same figures as before (pedestal 62.92 mV without dummies and 44.05 mV
+with the wide switch, sampled noise 282.84 uV and pedestal -7.71 mV with a quarter of the hold
+capacitor).
+
+Since sample_hold now places ``tg_switch``, the two layout faults of the switch are listed in
+``signoff/sample_hold.toml`` too, each rebuilding sample_hold from the patched sources. In that
+run ``no_ring`` made ``layoutcheck rings build/gds/sample_hold.gds`` exit 1 and print "no closed
+P-tap ring", and ``open_gate`` was caught by lvs of sample_hold ("port clk lacks 1
+nfet_01v8_lvt gate"). ``swapped_pair`` stays in ``signoff/primitives.toml`` only, because
+sample_hold holds no ``mim_array``; its one hold capacitor is a single unit.
+
 Not done
 --------
 
-* sample_hold is not redrawn from the primitives. It keeps its own drawing, and ``tg_switch``
-  borrows its placement helpers and distances so that the two stay alike.
 * ``mim_array`` routes two nets on two inner rows only. Larger arrays or more nets need another
   router, and the common-centroid order refuses them.
 * The front end's unit size is not fixed yet, so the standalone array uses 4 um by 4 um units,
-  and no spec row judges its matching.
-* The Makefile has no ``primitives`` or ``check-layout`` target yet, so the fault entries call
-  Python directly.
+  and no spec row judges its matching. Both wait for the cap_frontend cell (``plan:cap-frontend``
+  in ``signoff/pending``).
+* The fault entries of ``signoff/primitives.toml`` call Python directly rather than
+  ``make primitives``, and each rebuilds only the cell that its patch changes.

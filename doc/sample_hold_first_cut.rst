@@ -109,7 +109,8 @@ driver. The first cut does not meet the edge window at ff_hot, where those rows 
 Layout
 ------
 
-The NMOS pair sits in a P-tap ring on vss, and the PMOS pair above it in an n-well inside an N-tap
+The switch is the ``tg_switch`` primitive (doc/layout_primitives.rst), placed as a cell of its own:
+the NMOS pair sits in a P-tap ring on vss, and the PMOS pair above it in an n-well inside an N-tap
 ring on vdd. The hold capacitor lies over both rings. Its bottom plate is extended over the clock
 wiring as a shield, and the out via stack stands just clear of the capacitor on the right. in and
 both clocks run round the rows on the left, away from out. The bounding box is 14.2 um by
@@ -117,7 +118,10 @@ both clocks run round the rows on the left, away from out. The bounding box is 1
 
 DRC (KLayout and Magic), LVS and extraction all passed. Extraction gives 0.84 fF from clkb to out
 and 0.77 fF from clk to out. Each femtofarad of difference between the two moves the pedestal by
-about 4.3 mV at tt, so the clock wiring is kept balanced.
+about 4.3 mV at tt, so the clock wiring is kept balanced, and the own row
+``clock_coupling_difference`` holds the difference to 0.25 fF. The first cut was drawn in one
+function; it is now drawn from the primitives, with the same shapes on every layer and the same
+figures (doc/layout_primitives.rst, "sample_hold from the primitives").
 
 Results at the corners
 ----------------------

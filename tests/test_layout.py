@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from fujsampleprims import design
-from fujsampleprims.layout import LayoutError, devices, sample_hold
+from fujsampleprims.layout import LayoutError, devices, sample_hold, switch
 from fujsampleprims.layout.__main__ import main
 from fujsampleprims.layout.primitives import LABELS, LAYERS, Canvas, DeviceView
 
@@ -22,12 +22,26 @@ def drawn(tmp_path_factory):
     return point, layout, box
 
 
-def test_one_top_cell_with_separate_dummies(drawn):
+def test_switch_primitive_and_hold_capacitor_under_one_top_cell(drawn):
     point, layout, _ = drawn
     tops = layout.top_cells()
     assert [cell.name for cell in tops] == ["sample_hold"]
     children = sorted(layout.cell(index).name for index in tops[0].each_child_cell())
-    assert children == [f"sample_hold_{name}" for name in ("dn", "dp", "hold", "mn", "mp")]
+    assert children == ["sample_hold_hold", "sample_hold_switch"]
+    switch = layout.cell("sample_hold_switch")
+    devices_in_switch = sorted(layout.cell(index).name for index in switch.each_child_cell())
+    assert devices_in_switch == [f"sample_hold_switch_{name}" for name in ("dn", "dp", "mn", "mp")]
+
+
+def test_switch_inside_carries_no_labels(drawn):
+    # the top cell labels every port once; a second out label on the switch's trunk would let
+    # extraction take the held voltage away from the capacitor's plate
+    _, layout, _ = drawn
+    switch = layout.cell("sample_hold_switch")
+    for number in LABELS.values():
+        index = layout.find_layer(*number)
+        if index is not None:
+            assert not [shape for shape in switch.shapes(index).each() if shape.is_text()]
 
 
 def test_every_port_labelled_on_metal_in_top_cell(drawn):
@@ -61,7 +75,8 @@ def test_hold_capacitor_drawn_at_design_size(drawn):
 
 def test_device_script_asks_for_no_generator_ring(cases):
     point = design.load(cases / "design_first_cut.toml")
-    text = devices.script(sample_hold.requests(point), "/tmp/nowhere")
+    requests = switch.requests("sample_hold_switch", sample_hold.parts(point)) + [sample_hold.hold_request(point)]
+    text = devices.script(requests, "/tmp/nowhere")
     assert text.count("magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt") == 2
     assert text.count("magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt") == 2
     assert "w 2 l 0.15 nf 4 guard 0" in text

@@ -225,11 +225,12 @@ def import_gds(layout, path, name):
     return cell
 
 
-def guard_ring(canvas, inner, kind, net, well_enclosure=180):
-    """A closed tap ring on net around the box inner, labelled on its met1.
+def guard_ring(canvas, inner, kind, net, well_enclosure=180, label=True):
+    """A closed tap ring on net around the box inner, labelled on its met1 unless label is false.
 
     kind "p" draws a P-tap ring on the substrate, kind "n" an N-tap ring in an n-well that covers
-    the ring and everything inside it. Returns the ring's outer box and the met1 ring's outer box.
+    the ring and everything inside it. A caller that draws the ring without its label joins the
+    met1 ring to net itself. Returns the ring's outer box and the met1 ring's outer box.
     """
     if kind not in ("p", "n"):
         raise LayoutError(f"guard ring kind must be p or n, not {kind}")
@@ -237,6 +238,7 @@ def guard_ring(canvas, inner, kind, net, well_enclosure=180):
     if kind == "n":
         well = ring.enlarged(well_enclosure, well_enclosure)
         canvas.box("nwell", well.left, well.bottom, well.right, well.top)
-    middle = snap(met1.center().x)
-    canvas.label("met1", net, db.Box(middle - 100, met1.top - 230, middle + 100, met1.top))
+    if label:
+        middle = snap(met1.center().x)
+        canvas.label("met1", net, db.Box(middle - 100, met1.top - 230, middle + 100, met1.top))
     return ring, met1

@@ -70,7 +70,7 @@ def build(cell, gds_folder, netlist_folder, work):
     netlist_folder.mkdir(parents=True, exist_ok=True)
     gds = gds_folder / f"{cell}.gds"
     if cell == "tg_switch":
-        box = switch.tg_switch(cell, SWITCH, gds, Path(work) / cell)
+        box = switch.write_cell(cell, SWITCH, gds, Path(work) / cell)
         text = switch_netlist(cell)
     elif cell == "mim_array":
         settings = dict(ARRAY)

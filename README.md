@@ -3,7 +3,8 @@
 SKY130 layout primitives and the fast sampling blocks built from them, at 1.2 V with
 `nfet_01v8_lvt`, `pfet_01v8_lvt` (L of 0.35 um and more) and the native `nfet_03v3_nvt`. The first
 block is `sample_hold`, a transmission gate with dummies onto a MIM hold capacitor of at least
-200 fF, for a capacitive sensor front end that converts at tens of MS/s.
+200 fF, for a capacitive sensor front end that converts at tens of MS/s. Its layout is drawn from
+the primitives `tg_switch` and `guard_ring` and the hold capacitor.
 
 ## Commands
 
@@ -62,8 +63,8 @@ checks run on every built GDS:
 The bootstrapped variant (`doc/bootstrap.rst`) has a schematic only so far; `signoff run
 signoff/sample_hold_boot.toml` judges every row on it.
 
-Planted faults are patches in `tests/faults/`, each a `[[fault]]` of `signoff/sample_hold.toml` that
-`signoff run` applies to a copy of the project and must see caught.
+Planted faults are patches in `tests/faults/`, each a `[[fault]]` of `signoff/sample_hold.toml` or
+`signoff/primitives.toml` that `signoff run` applies to a copy of the project and must see caught.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which CI prints.
