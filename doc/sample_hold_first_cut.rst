@@ -482,12 +482,12 @@ the thresholds, which ``doc/noise.rst`` shows at every corner.
 CI
 --
 
-``.ci/run`` on a clean clone of commit "Bootstrapped switch at schematic level with its stress
-bench and side-by-side decision, layout primitives with ring and centroid checks and their
-faults", with an empty HOME and held to two cores (``taskset -c 0,1``) while other runs used the
-remaining cores, on 2026-12-25: pytest passed 430 with the 2 listed misses (xfail) in 202 s, and
-the three sign-off runs ended ``SIGNOFF OPEN`` (sample_hold, 30 of 35 spec items met, the four
-faults caught), ``SIGNOFF OPEN`` (sample_hold_boot, schematic only) and ``SIGNOFF PASS``
-(primitives). The whole run took 1414 s of wall time against the 60 minute limit. Earlier runs of
-the same day took 982 s to 1153 s, and the first cut's run of 2026-12-24 took 606 s, before the
-faults, the noise and sizing studies and the two new configurations.
+``.ci/run`` on a clean clone of commit "sample_hold drawn from the tg_switch and guard_ring
+primitives and its hold capacitor, with the same shapes and figures; switch layout faults listed
+for sample_hold too" (f67d7ef), with an empty HOME and held to six cores (``taskset -c 0-5``), on
+2026-12-25: pytest passed 468 with the 2 listed misses (xfail) in 152 s, and the three sign-off
+runs ended ``SIGNOFF OPEN`` (sample_hold, 31 of 36 spec items met, the six faults caught),
+``SIGNOFF OPEN`` (sample_hold_boot, schematic only) and ``SIGNOFF PASS`` (primitives). The whole
+run took 542 s of wall time against the 60 minute limit. Earlier runs that day took 785 s to 1414 s on two
+to six cores, and the first cut's run of 2026-12-24 took 606 s, before the faults, the noise and
+sizing studies and the two new configurations.
