@@ -240,8 +240,8 @@ on the same day.
      - 4 of 4
      - 6 of 6
 
-Apart from their first three lines, the two extracted netlists that sign-off wrote are the same
-byte for byte. The 37 figures of the two reports are equal, so the table shows a few of them
+The extracted netlists are the same byte for byte: ``signoff extract signoff/sample_hold.toml
+sample_hold`` in the worktree of 2a7d19b and on the redrawn cell wrote equal files. The 37 figures of the two reports are equal, so the table shows a few of them
 only. The one new item is the own row ``clock_coupling_difference``, added to
 ``signoff/sample_hold.toml`` with this redraw. It reads the clock coupling of the extracted
 sample_hold, as ``signoff/primitives.toml`` does for the standalone switch, with the same
