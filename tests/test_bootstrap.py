@@ -188,6 +188,7 @@ def test_command_renders_the_variant(cases, tmp_path):
         ("boot_short_pmos.toml", ["[bootstrap.gate_pass]", "'l'", "0.3 um", "0.35"]),
         ("boot_narrow_finger.toml", ["[dummy.nmos]", "'w'", "0.4 um", "0.42"]),
         ("boot_missing_device.toml", ["missing key 'bootstrap.control_start'"]),
+        ("boot_switch_not_table.toml", ["missing key 'switch.nmos'"]),
         ("boot_missing_ratio.toml", ["[bootstrap]", "missing key 'ratio'"]),
         ("boot_bad_drive.toml", ["[dummy.nmos]", "'drive'", "'clk'"]),
         ("boot_text_width.toml", ["[switch.nmos]", "'w'", "must be a number"]),

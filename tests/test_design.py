@@ -25,6 +25,7 @@ def test_first_cut_point_loads(cases):
         ("design_small_hold.toml", ["[hold]", "199.8 fF", "200 fF"]),
         ("design_missing_nf.toml", ["[dummy.pmos]", "missing key 'nf'"]),
         ("design_missing_hold.toml", ["missing key 'hold'"]),
+        ("design_dummy_not_table.toml", ["missing key 'dummy.nmos'"]),
         ("design_text_width.toml", ["[switch.nmos]", "'w'", "must be a number"]),
         ("design_garbled.toml", ["not valid TOML"]),
         ("no_such_design.toml", ["cannot read"]),

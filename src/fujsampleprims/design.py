@@ -98,8 +98,14 @@ def _on_grid(value):
     return abs(steps - round(steps)) < 1e-6
 
 
+def _section(data, group, key):
+    """data[group][key], or None where either is missing or group is not a table."""
+    table = data.get(group)
+    return table.get(key) if isinstance(table, dict) else None
+
+
 def _transistor(data, group, polarity, where):
-    section = data.get(group, {}).get(polarity)
+    section = _section(data, group, polarity)
     place = f"{where} [{group}.{polarity}]"
     if not isinstance(section, dict):
         raise DesignError(f"{where}: missing key '{group}.{polarity}'")
@@ -138,24 +144,7 @@ def load(path):
 
     _header(where, data, ("kit", "cell"))
 
-    hold_data = data.get("hold")
-    if not isinstance(hold_data, dict):
-        raise DesignError(f"{where}: missing key 'hold'")
-    hold = HoldCap(float(_number(hold_data, "w", f"{where} [hold]")), float(_number(hold_data, "l", f"{where} [hold]")))
-    for side in ("w", "l"):
-        value = getattr(hold, side)
-        if not kit.MIM_SIDE_MIN <= value <= kit.MIM_SIDE_MAX:
-            raise DesignError(
-                f"{where} [hold]: key '{side}' is {value} um, outside {kit.MIM_SIDE_MIN} to {kit.MIM_SIDE_MAX} um"
-            )
-    try:
-        low = hold.capacitance("low")
-    except kit.KitError as error:
-        raise DesignError(f"{where} [hold]: {error}") from None
-    if low < HOLD_MIN_F:
-        raise DesignError(
-            f"{where} [hold]: keys 'w' and 'l' give {low * 1e15:.1f} fF at the low-capacitance corner, under 200 fF"
-        )
+    hold = _hold(data, where)
 
     return SampleHold(
         name=data["cell"],
@@ -247,6 +236,23 @@ def _capacitor(section, place):
     return capacitor
 
 
+def _hold(data, where):
+    """The hold capacitor, within the kit's sides and at least 200 fF at the low-capacitance corner."""
+    try:
+        hold = _capacitor(data.get("hold"), "hold")
+    except DesignError as error:
+        raise _fix_place(error, where) from None
+    try:
+        low = hold.capacitance("low")
+    except kit.KitError as error:
+        raise DesignError(f"{where} [hold]: {error}") from None
+    if low < HOLD_MIN_F:
+        raise DesignError(
+            f"{where} [hold]: keys 'w' and 'l' give {low * 1e15:.1f} fF at the low-capacitance corner, under 200 fF"
+        )
+    return hold
+
+
 def _fix_place(error, where):
     # "[switch.nmos]: ..." and "missing key ..." read the same as the transmission gate's messages
     text = str(error)
@@ -263,7 +269,7 @@ def load_boot(path, table=None):
         raise DesignError(f"{where}: key 'variant' is '{data['variant']}', expected 'bootstrap'")
 
     def fet(group, kind):
-        section = data.get(group, {}).get("nmos")
+        section = _section(data, group, "nmos")
         try:
             w, l, nf = _device(section, kind, f"{group}.nmos")
         except DesignError as error:
@@ -276,17 +282,12 @@ def load_boot(path, table=None):
     if drive not in DUMMY_DRIVES:
         raise DesignError(f"{where} [dummy.nmos]: key 'drive' is {drive!r}, not one of {', '.join(DUMMY_DRIVES)}")
 
+    hold = _hold(data, where)
     try:
-        hold = _capacitor(data.get("hold"), "hold")
         bootstrap = _bootstrap(data, "bootstrap")
         dummy_bootstrap = _bootstrap(data, "dummy_bootstrap") if drive == "bootstrap" else None
     except DesignError as error:
         raise _fix_place(error, where) from None
-    low = hold.capacitance("low")
-    if low < HOLD_MIN_F:
-        raise DesignError(
-            f"{where} [hold]: keys 'w' and 'l' give {low * 1e15:.1f} fF at the low-capacitance corner, under 200 fF"
-        )
 
     ratio = _number(data.get("bootstrap", {}), "ratio", f"{where} [bootstrap]")
     if ratio <= 0:

@@ -16,6 +16,8 @@ CENTROID_LIMIT = Fraction(1, 100)
 DUMMY = "vss"
 _RING_FOR = {"n": "P-tap", "p": "N-tap"}
 
+# The kit's layer numbers, kept apart from the table in fujsampleprims.layout, so that a wrong number
+# there leaves shapes that this check does not connect, rather than one read back the same way.
 _LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),

@@ -46,14 +46,6 @@ class SizingError(Exception):
     pass
 
 
-def _on_grid(value, grid):
-    if not grid.low - 1e-9 <= value <= grid.high + 1e-9:
-        raise SizingError(f"{grid.role}: {value} um is outside {grid.low} to {grid.high} um")
-    steps = (value - grid.low) / grid.step
-    if abs(steps - round(steps)) > 1e-6:
-        raise SizingError(f"{grid.role}: {value} um is off the {grid.step} um grid")
-
-
 # search grid
 
 @dataclass(frozen=True)
@@ -66,6 +58,15 @@ class Grid:
     def values(self):
         count = round((self.high - self.low) / self.step)
         return [round(self.low + index * self.step, 6) for index in range(count + 1)]
+
+
+def _on_grid(value, grid, what=""):
+    """Refuse a size outside the grid's range or off its step; what names the size in the message."""
+    if not grid.low - 1e-9 <= value <= grid.high + 1e-9:
+        raise SizingError(f"{grid.role}: {what}{value} um is outside {grid.low} to {grid.high} um")
+    steps = (value - grid.low) / grid.step
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizingError(f"{grid.role}: {what}{value} um is off the {grid.step} um grid")
 
 
 # Finger widths in um; finger counts stay those of the first cut. The NMOS rows start at 1.5 um,
@@ -84,11 +85,7 @@ def candidate(base, fingers):
     changed = {}
     for grid in GRIDS:
         finger = fingers[grid.role]
-        if not grid.low - 1e-9 <= finger <= grid.high + 1e-9:
-            raise SizingError(f"{grid.role}: finger width {finger} um is outside {grid.low} to {grid.high} um")
-        steps = (finger - grid.low) / grid.step
-        if abs(steps - round(steps)) > 1e-6:
-            raise SizingError(f"{grid.role}: finger width {finger} um is off the {grid.step} um grid")
+        _on_grid(finger, grid, "finger width ")
         fet = getattr(base, grid.role)
         changed[grid.role] = dataclasses.replace(fet, w=round(finger * fet.nf, 6))
     return dataclasses.replace(base, **changed)
@@ -630,14 +627,17 @@ def point_text(point, note):
         "# widths are totals in um, split evenly over nf fingers",
     ]
     for section, role in (("switch.nmos", "switch_n"), ("switch.pmos", "switch_p"), ("dummy.nmos", "dummy_n"), ("dummy.pmos", "dummy_p")):
-        fet = getattr(point, role)
-        parts += [f"[{section}]", f"w = {fet.w:g}", f"l = {fet.l:g}", f"nf = {fet.nf}", ""]
-    parts += ["# cap_mim_m3_1, square; at least 200 fF at the low-capacitance corner", "[hold]", f"w = {point.hold.w:g}", f"l = {point.hold.l:g}"]
+        parts += _fet_lines(section, getattr(point, role))
+    parts += _hold_lines(point)
     return "\n".join(parts) + "\n"
 
 
 def _fet_lines(section, fet, extra=()):
     return [f"[{section}]", f"w = {fet.w:g}", f"l = {fet.l:g}", f"nf = {fet.nf}", *extra, ""]
+
+
+def _hold_lines(point):
+    return ["# cap_mim_m3_1, square; at least 200 fF at the low-capacitance corner", "[hold]", f"w = {point.hold.w:g}", f"l = {point.hold.l:g}"]
 
 
 # comments of designs/sample_hold_boot.toml, kept with their devices
@@ -677,7 +677,7 @@ def boot_point_text(point, note):
     for role in design_points.BOOTSTRAP:
         parts += BOOT_NOTES.get(role, [])
         parts += _fet_lines(f"bootstrap.{role}", point.bootstrap.devices[role])
-    parts += ["# cap_mim_m3_1, square; at least 200 fF at the low-capacitance corner", "[hold]", f"w = {point.hold.w:g}", f"l = {point.hold.l:g}"]
+    parts += _hold_lines(point)
     return "\n".join(parts) + "\n"
 
 

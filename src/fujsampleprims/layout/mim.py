@@ -6,8 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .primitives import Canvas, import_gds, region, snap
-from .switch import write
+from .primitives import Canvas, import_gds, region, snap, write_gds
 
 DUMMY = "vss"
 
@@ -167,8 +166,7 @@ def mim_array(name, nets, rows, columns, unit_w, unit_l, gds_path, work):
     y = snap(origin(0, 0).y + plate3.height() // 2)
     canvas.label("met3", DUMMY, db.Box(x - 200, y - 200, x + 200, y + 200))
 
-    gds_path = Path(gds_path)
-    write(layout, gds_path)
+    write_gds(layout, gds_path)
     write_placement(units, placement_path(gds_path), name)
     return units
 

@@ -1,6 +1,7 @@
-"""Shapes shared by the cells: layers, vias, tap rings and a view of a generated device."""
+"""Shapes shared by the cells: layers, vias, tap rings, a view of a generated device, and the GDS writer."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -242,3 +243,13 @@ def guard_ring(canvas, inner, kind, net, well_enclosure=180, label=True):
         middle = snap(met1.center().x)
         canvas.label("met1", net, db.Box(middle - 100, met1.top - 230, middle + 100, met1.top))
     return ring, met1
+
+
+def write_gds(layout, gds_path):
+    """Write layout to gds_path through a partial file, so that a failed write leaves no half-written
+    file under that name."""
+    gds_path = Path(gds_path)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    partial = gds_path.with_suffix(".partial.gds")
+    layout.write(str(partial))
+    partial.replace(gds_path)

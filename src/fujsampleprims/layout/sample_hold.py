@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .primitives import MET3_MIN_SIDE, VIA1_PAD, Canvas, import_gds, region, snap
-from .switch import tg_switch, write
+from .primitives import MET3_MIN_SIDE, VIA1_PAD, Canvas, import_gds, region, snap, write_gds
+from .switch import tg_switch
 
 # distances in nm
 CAPM_TO_MET3 = 1340
@@ -92,7 +92,7 @@ def build(point, gds_path, work):
     canvas.label("met2", "clkb", db.Box(x_clkb - half, clock_mid - half, x_clkb + half, clock_mid + half))
     canvas.label("met1", "vdd", db.Box(met1_b.center().x - 100, met1_b.top - 230, met1_b.center().x + 100, met1_b.top))
 
-    write(layout, gds_path)
+    write_gds(layout, gds_path)
     return top.bbox()
 
 

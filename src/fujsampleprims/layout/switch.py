@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .primitives import VIA1_PAD, Canvas, DeviceView, guard_ring, import_gds, region
+from .primitives import VIA1_PAD, Canvas, DeviceView, guard_ring, import_gds, region, write_gds
 
 # distances in nm
 DEVICE_GAP = 400
@@ -167,16 +167,8 @@ def write_cell(name, parts, gds_path, work):
     layout = db.Layout()
     layout.dbu = 0.001
     cell, _ = tg_switch(layout, name, parts, work)
-    write(layout, gds_path)
+    write_gds(layout, gds_path)
     return cell.bbox()
-
-
-def write(layout, gds_path):
-    gds_path = Path(gds_path)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    partial = gds_path.with_suffix(".partial.gds")
-    layout.write(str(partial))
-    partial.replace(gds_path)
 
 
 def _place(parent, view, dx, dy):
