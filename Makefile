@@ -15,11 +15,14 @@ SCHEMATICS := sample_hold sample_hold_boot
 CONFIGS := sample_hold sample_hold_boot primitives
 # layout primitives signed off on their own
 PRIMITIVES := tg_switch mim_array
+# decks that both variants run; signoff wants the cell's own name in a deck, so the bootstrapped
+# cell runs copies written from these
+BOOT_DECKS := $(patsubst %,build/benches/sample_hold_boot/%.sp,acquire track sweep droop)
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv netlists layout primitives check-layout signoff test size size-boot kit-params handcheck clean
+.PHONY: all venv netlists benches layout primitives check-layout signoff test size size-boot kit-params handcheck clean
 
-all: netlists layout
+all: netlists benches layout
 
 venv: $(VENV)/installed
 
@@ -35,6 +38,17 @@ build/cells/%.spice: designs/%.toml $(SOURCES) $(VENV)/installed
 
 netlists: $(SCHEMATICS:%=build/cells/%.spice)
 	cp $^ cells/
+
+# the title and the instance take the cell's name; a deck whose instance line did not match fails
+build/benches/sample_hold_boot/%.sp: benches/%.sp
+	@mkdir -p $(@D)
+	sed -e '1s|^\* sample_hold \(.*\)$$|* sample_hold_boot \1, written by make from $<|' \
+	    -e 's|^\(xdut .*\) sample_hold$$|\1 sample_hold_boot|' \
+	    -e 's|\.\./cells/sample_hold\.spice|../../../cells/sample_hold_boot.spice|' $< > $@.partial
+	grep -q '^xdut .* sample_hold_boot$$' $@.partial
+	mv $@.partial $@
+
+benches: $(BOOT_DECKS)
 
 build/gds/%.gds: designs/%.toml $(SOURCES) $(VENV)/installed
 	$(PY) -m fujsampleprims.layout $< --out $@
@@ -53,11 +67,11 @@ check-layout: layout primitives
 	$(PY) -m fujsampleprims.layoutcheck rings build/gds/*.gds
 	$(PY) -m fujsampleprims.layoutcheck centroid build/gds/*.placement.csv
 
-signoff: $(SCHEMATICS:%=build/cells/%.spice) layout primitives
+signoff: $(SCHEMATICS:%=build/cells/%.spice) benches layout primitives
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
 
 # the verdict and the open list come last, and FAIL or ERROR fails the target
-test: $(SCHEMATICS:%=build/cells/%.spice) layout primitives
+test: $(SCHEMATICS:%=build/cells/%.spice) benches layout primitives
 	$(PY) -m pytest -q
 	$(MAKE) check-layout
 	status=0; \
@@ -73,7 +87,7 @@ size: $(VENV)/installed
 	$(PY) -m fujsampleprims.sizing --trials 60 --seed 2026 --out build/size --write designs/sample_hold.toml
 
 # the bootstrapped variant's study; its chosen point is written beside the design point, not over it
-size-boot: $(VENV)/installed
+size-boot: $(VENV)/installed benches
 	$(PY) -m fujsampleprims.sizing --variant boot --trials 60 --seed 2026 --out build/size_boot --write build/size_boot/chosen.toml
 
 # the hand model's parameter table, from signoff sim runs of benches/kit_params.sp at the five corners

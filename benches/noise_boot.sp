@@ -1,4 +1,4 @@
-* sample_hold (bootstrapped) output noise in track mode, equal to the sampled noise
+* sample_hold_boot output noise in track mode, equal to the sampled noise
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/sample_hold_boot.spice
 
@@ -7,7 +7,7 @@
 * least gate-to-input voltage at which the operating point is the track state
 .param boosted=0.9
 
-xdut in out clk clkb vdd vss sample_hold
+xdut in out clk clkb vdd vss sample_hold_boot
 
 * supplies and input
 vvdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-* sample_hold device stress: acquisition from an empty hold node, track and hold
+* sample_hold_boot device stress: acquisition from an empty hold node, track and hold
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/sample_hold_boot.spice
 
@@ -10,7 +10,7 @@
 * below every corner's threshold, so the gate-to-bulk voltage is counted wherever it could matter.
 .param off_margin=0.3
 
-xdut in out clk clkb vdd vss sample_hold
+xdut in out clk clkb vdd vss sample_hold_boot
 
 * supplies and input
 vvdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-* sample_hold (bootstrapped) switch gate edge at track start from an empty hold node
+* sample_hold_boot switch gate edge at track start from an empty hold node
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/sample_hold_boot.spice
 
@@ -7,7 +7,7 @@
 .param edge_clk=100p
 .param edge_clkb=100p
 
-xdut in out clk clkb vdd vss sample_hold
+xdut in out clk clkb vdd vss sample_hold_boot
 
 * supplies and input
 vvdd vdd 0 {vdd}

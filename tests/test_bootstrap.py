@@ -41,12 +41,12 @@ def test_first_line_names_generator(rendered):
 
 
 def test_cell_has_the_six_ports(rendered):
-    assert ".subckt sample_hold in out clk clkb vdd vss" in rendered
-    body = rendered[rendered.index(".subckt sample_hold in"):]
+    assert ".subckt sample_hold_boot in out clk clkb vdd vss" in rendered
+    body = rendered[rendered.index(".subckt sample_hold_boot in"):]
     lines = [line.split() for line in body.splitlines()[1:] if line and not line.startswith(".")]
     assert lines == [
-        ["xgate", *PORTS, "sample_hold_boot"],
-        ["xhold", "out", "vss", "sample_hold_cap"],
+        ["xgate", *PORTS, "sample_hold_boot_switch"],
+        ["xhold", "out", "vss", "sample_hold_boot_cap"],
     ]
 
 
@@ -61,7 +61,7 @@ def test_every_finger_has_junction_geometry(point, rendered):
 
 def test_only_kit_devices_and_no_multiplier(rendered):
     ours = set(re.findall(r"^\.subckt\s+(\S+)", rendered, re.MULTILINE))
-    assert ours == {"sample_hold", "sample_hold_boot", "sample_hold_cap"}
+    assert ours == {"sample_hold_boot", "sample_hold_boot_switch", "sample_hold_boot_cap"}
     for line in rendered.splitlines():
         if not line.strip() or line.startswith(("*", ".")):
             continue
@@ -193,7 +193,7 @@ def test_command_renders_the_variant(cases, tmp_path):
         ("boot_bad_drive.toml", ["[dummy.nmos]", "'drive'", "'clk'"]),
         ("boot_text_width.toml", ["[switch.nmos]", "'w'", "must be a number"]),
         ("boot_small_hold.toml", ["[hold]", "199.8 fF", "200 fF"]),
-        ("boot_small_boost.toml", ["[bootstrap.boost]", "4.90 times the gate load at ff_cold", "ratio of 5"]),
+        ("boot_small_boost.toml", ["[bootstrap.boost]", "4.3 by 4.3 um gives 4.90 times the gate load at ff_cold", "ratio of 5"]),
         ("boot_tgate_variant.toml", ["'variant'", "'bootstrap'"]),
         ("boot_garbled.toml", ["not valid TOML"]),
         ("no_such_boot.toml", ["cannot read"]),
@@ -201,9 +201,36 @@ def test_command_renders_the_variant(cases, tmp_path):
 )
 def test_bad_point_names_the_key(cases, case, words):
     with pytest.raises(design.DesignError) as caught:
-        design.load_boot(cases / case)
+        bootstrap.load(cases / case)
     for word in words:
         assert word in str(caught.value)
+
+
+SMALL_BOOST = "[bootstrap.boost]: 4.3 by 4.3 um gives 4.90 times the gate load at ff_cold, under the stated ratio of 5"
+
+
+def test_small_boost_is_refused_on_every_path_with_one_message(cases, tmp_path):
+    # the loader reads the file's own facts; the ratio is held wherever a netlist or a trial is made
+    point = design.load_boot(cases / "boot_small_boost.toml")
+    with pytest.raises(bootstrap.RatioError) as loaded:
+        bootstrap.load(cases / "boot_small_boost.toml")
+    with pytest.raises(bootstrap.RatioError) as rendered:
+        netlist.render_boot(point)
+    output = tmp_path / "sample_hold_boot.spice"
+    assert netlist.main([str(cases / "boot_small_boost.toml"), "-o", str(output)]) == 1
+    assert not output.exists()
+    assert str(loaded.value) == str(rendered.value) == f"{cases / 'boot_small_boost.toml'} {SMALL_BOOST}"
+
+
+def test_trial_point_under_the_ratio_is_refused(point):
+    # a point made with dataclasses.replace, as the sizing loop makes its trials
+    small = dataclasses.replace(point, bootstrap=dataclasses.replace(point.bootstrap, boost=design.HoldCap(4.3, 4.3)))
+    message = f"{point.source} {SMALL_BOOST}"
+    with pytest.raises(bootstrap.RatioError, match=re.escape(message)):
+        netlist.render_boot(small)
+    with pytest.raises(bootstrap.RatioError, match="under the stated ratio of 5"):
+        bootstrap.check_ratio(small)
+    bootstrap.check_ratio(point)
 
 
 def test_boost_just_inside_the_ratio_loads(cases):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from fujsampleprims import design, handcheck, handmodel, runs, sizing
+from fujsampleprims import bootstrap, design, handcheck, handmodel, runs, sizing
 from fujsampleprims.layout import sample_hold
 
 CASES = Path(__file__).parent / "cases"
@@ -497,7 +497,7 @@ def boot_base():
 
 @pytest.fixture(scope="module")
 def boot_rules():
-    judged, _ = sizing.rules(BOOT_ROWS, sizing.BOOT_COUNTS)
+    judged, _ = sizing.rules(BOOT_ROWS, sizing.BOOT_COUNTS, sizing.BOOT_AREA)
     return judged
 
 
@@ -546,18 +546,18 @@ def test_boot_candidate_changes_only_its_three_sizes(boot_base):
         ({"dummy": 0.41}, "outside 0.42 to 1.5"),
         ({"dummy": 0.555}, "off the 0.01 um grid"),
         ({"boost": 16.25}, "outside 4.0 to 16.0"),
-        ({"switch": 2.0, "boost": 4.5}, "under 5"),
+        ({"switch": 2.0, "boost": 4.5}, "under the stated ratio of 5"),
     ],
 )
 def test_boot_candidate_off_the_grid_or_under_the_ratio_fails(boot_base, change, message):
-    with pytest.raises(sizing.SizingError, match=message):
+    with pytest.raises((sizing.SizingError, bootstrap.RatioError), match=message):
         sizing.boot_candidate(boot_base, BOOT_START | change)
 
 
 def test_boot_boost_just_past_the_ratio(boot_base):
     # at 2 um the switch gate needs a side of 4.75 um for five times its load at ff_cold
     sizing.boot_candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.75})
-    with pytest.raises(sizing.SizingError, match="at ff_cold, under 5"):
+    with pytest.raises(bootstrap.RatioError, match="4.5 by 4.5 um gives .* at ff_cold, under the stated ratio of 5"):
         sizing.boot_candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.5})
 
 
@@ -569,7 +569,7 @@ def test_boot_rules_hold_the_stress_rows(boot_rules):
 
 
 def test_boot_rules_of_the_signoff_configuration():
-    judged, _ = sizing.rules(sizing.BOOT_CONFIG, sizing.BOOT_COUNTS)
+    judged, _ = sizing.rules(sizing.BOOT_CONFIG, sizing.BOOT_COUNTS, sizing.BOOT_AREA)
     names = {rule.name for rule in judged}
     assert {"device_stress", "device_stress_high_supply", "pedestal_skew", "acquisition_slow_edges_ss_cold"} <= names
     assert not any(name.startswith("sampled_noise") or name.endswith("_mc") for name in names)
@@ -579,7 +579,7 @@ def test_boot_rows_without_a_stress_row_fail(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text(STANDIN.read_text().replace("tests/cases", str(CASES)))
     with pytest.raises(sizing.SizingError, match="no row judges stress.stress_V"):
-        sizing.rules(config, sizing.BOOT_COUNTS)
+        sizing.rules(config, sizing.BOOT_COUNTS, sizing.BOOT_AREA)
 
 
 def test_boot_good_run_is_feasible(boot_rules):
@@ -701,7 +701,7 @@ def test_boot_refused_candidate_runs_nothing(boot_study, monkeypatch):
 
     monkeypatch.setattr(runs, "simulate", simulated)
     result = boot_study.trial(3, {"switch": 2.0, "dummy": 1.0, "boost": 4.0})
-    assert result.state == "failed" and "under 5" in result.error
+    assert result.state == "failed" and "under the stated ratio of 5" in result.error
 
 
 @pytest.mark.parametrize("case", ["sizing_values_garbled.csv", "sizing_values_short.csv"])

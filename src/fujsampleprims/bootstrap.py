@@ -13,6 +13,10 @@ class StressError(Exception):
     pass
 
 
+class RatioError(design_points.DesignError):
+    pass
+
+
 def _strips(fet, node, ends):
     """(area, perimeter) of each source or drain strip of fet that lies on node."""
     return [(area, perimeter) for finger, sides in enumerate(fet.fingers())
@@ -53,6 +57,30 @@ def least_ratio(circuit, switch, table=None):
         params = handmodel.corner(name, table)
         found.append((params.mim(circuit.boost.w, circuit.boost.l) / gate_load(circuit, switch, params), name))
     return min(found)
+
+
+def check_ratio(point, table=None):
+    """Refuse a point whose boost capacitor is under its stated ratio times the gate load at any
+    corner. Trial points of the sizing loop never pass through the loader, so every netlist and
+    trial comes here."""
+    circuits = (("bootstrap", point.bootstrap, point.switch), ("dummy_bootstrap", point.dummy_bootstrap, point.dummy))
+    for group, circuit, driven in circuits:
+        if circuit is None:
+            continue
+        found, corner = least_ratio(circuit, driven, table)
+        if found < point.boost_ratio:
+            boost = circuit.boost
+            raise RatioError(
+                f"{point.source} [{group}.boost]: {boost.w:g} by {boost.l:g} um gives {found:.2f} times the gate load "
+                f"at {corner}, under the stated ratio of {point.boost_ratio:g}"
+            )
+
+
+def load(path, table=None):
+    """A bootstrapped design point, read by the loader and held to its boost ratio."""
+    point = design_points.load_boot(path)
+    check_ratio(point, table)
+    return point
 
 
 def boost_V(point, params, vin, vdd=None):

@@ -126,7 +126,7 @@ def _read(path):
         raise DesignError(f"{where}: not valid TOML ({error})") from None
 
 
-def _header(where, data, keys):
+def _header(where, data, keys, cell):
     for key in keys:
         if key not in data:
             raise DesignError(f"{where}: missing key '{key}'")
@@ -134,15 +134,15 @@ def _header(where, data, keys):
         kit.check_kit(data["kit"])
     except kit.KitError as error:
         raise DesignError(f"{where}: key 'kit': {error}") from None
-    if data["cell"] != "sample_hold":
-        raise DesignError(f"{where}: key 'cell' is '{data['cell']}', expected 'sample_hold'")
+    if data["cell"] != cell:
+        raise DesignError(f"{where}: key 'cell' is '{data['cell']}', expected '{cell}'")
 
 
 def load(path):
     path = Path(path)
     where, data = _read(path)
 
-    _header(where, data, ("kit", "cell"))
+    _header(where, data, ("kit", "cell"), "sample_hold")
 
     hold = _hold(data, where)
 
@@ -259,12 +259,15 @@ def _fix_place(error, where):
     return DesignError(f"{where}: {text}" if text.startswith("missing key") else f"{where} [{text.replace(':', ']:', 1)}")
 
 
-def load_boot(path, table=None):
-    """The bootstrapped variant's design point, checked against the kit and the boost ratio it states."""
+def load_boot(path):
+    """The bootstrapped variant's design point, checked against the kit.
+
+    The boost ratio is read but not checked here; bootstrap.check_ratio holds a point to it.
+    """
     path = Path(path)
     where, data = _read(path)
 
-    _header(where, data, ("kit", "cell", "variant"))
+    _header(where, data, ("kit", "cell", "variant"), "sample_hold_boot")
     if data["variant"] != "bootstrap":
         raise DesignError(f"{where}: key 'variant' is '{data['variant']}', expected 'bootstrap'")
 
@@ -292,23 +295,8 @@ def load_boot(path, table=None):
     ratio = _number(data.get("bootstrap", {}), "ratio", f"{where} [bootstrap]")
     if ratio <= 0:
         raise DesignError(f"{where} [bootstrap]: key 'ratio' must be positive, not {ratio}")
-    point = BootSampleHold(data["cell"], data["kit"], switch, dummy, drive, bootstrap, dummy_bootstrap,
-                           float(ratio), hold, path)
-
-    # the boost capacitor against the gate load, at the worst corner of the kit table; imported
-    # here because the hand figures import this module
-    from . import bootstrap as boot
-
-    for group, circuit, driven in (("bootstrap", bootstrap, switch), ("dummy_bootstrap", dummy_bootstrap, dummy)):
-        if circuit is None:
-            continue
-        found, corner = boot.least_ratio(circuit, driven, table)
-        if found < ratio:
-            raise DesignError(
-                f"{where} [{group}.boost]: keys 'w' and 'l' give {found:.2f} times the gate load at {corner}, "
-                f"under the stated ratio of {ratio:g}"
-            )
-    return point
+    return BootSampleHold(data["cell"], data["kit"], switch, dummy, drive, bootstrap, dummy_bootstrap,
+                          float(ratio), hold, path)
 
 
 def _bootstrap(data, group):

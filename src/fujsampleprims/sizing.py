@@ -171,14 +171,14 @@ def _variants(at):
     return math.prod(counts)
 
 
-def rules(config=CONFIG, counts=COUNTS):
+def rules(config=CONFIG, counts=COUNTS, area_figure=AREA):
     """(rows that the loop judges, area row) from a configuration and its includes."""
     judged, area = [], None
     for spec in _read(config, set()):
         if spec.get("stretch") or spec.get("samples"):
             continue
         figure = spec.get("figure", "")
-        if figure not in counts and figure != AREA:
+        if figure not in counts and figure != area_figure:
             continue
         rule = Rule(
             spec["name"],
@@ -190,7 +190,7 @@ def rules(config=CONFIG, counts=COUNTS):
         )
         if rule.low is None and rule.high is None:
             raise SizingError(f"row {rule.name} has neither min nor max")
-        if figure == AREA:
+        if figure == area_figure:
             area = rule
         else:
             judged.append(rule)
@@ -198,7 +198,7 @@ def rules(config=CONFIG, counts=COUNTS):
     if missing:
         raise SizingError(f"{config}: no row judges {', '.join(missing)}")
     if area is None:
-        raise SizingError(f"{config}: no row judges {AREA}")
+        raise SizingError(f"{config}: no row judges {area_figure}")
     return judged, area
 
 
@@ -354,6 +354,7 @@ BOOT_BENCHES = ("acquire", "sweep", "stress")
 # the worst corner of none of them in doc/bootstrap.rst, so it is left to the sign-off run.
 BOOT_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BOOT_COUNTS = COUNTS | {"stress.stress_V": len(handmodel.INPUTS)}
+BOOT_AREA = "sample_hold_boot.area_um2"
 STRESS = "stress.stress_V"
 SPREAD = "sweep.pedestal_spread_mV"
 
@@ -370,8 +371,8 @@ BOOT_GRIDS = (
 def boot_candidate(base, sizes, table=None):
     """The bootstrapped point with a new switch, dummy and boost side {role: um}, the rest kept.
 
-    A boost capacitor under the point's ratio times the gate load is refused, as the loader
-    refuses it.
+    A boost capacitor under the point's ratio times the gate load is refused with the message
+    that a netlist of such a point gets.
     """
     for grid in BOOT_GRIDS:
         _on_grid(sizes[grid.role], grid)
@@ -379,10 +380,9 @@ def boot_candidate(base, sizes, table=None):
     dummy = dataclasses.replace(base.dummy, w=round(sizes["dummy"] * base.dummy.nf, 6))
     side = sizes["boost"]
     circuit = dataclasses.replace(base.bootstrap, boost=design_points.HoldCap(side, side))
-    ratio, corner = bootstrap.least_ratio(circuit, switch, table)
-    if ratio < base.boost_ratio:
-        raise SizingError(f"boost: a {side} um side gives {ratio:.2f} times the gate load at {corner}, under {base.boost_ratio:g}")
-    return dataclasses.replace(base, switch=switch, dummy=dummy, bootstrap=circuit)
+    point = dataclasses.replace(base, switch=switch, dummy=dummy, bootstrap=circuit)
+    bootstrap.check_ratio(point, table)
+    return point
 
 
 def boot_sizes(point):
@@ -423,16 +423,17 @@ class Variant:
     corners: tuple
     grids: tuple
     counts: dict
+    area: str
     load: object
     render: object
     candidate: object
     sizes: object
 
 
-TGATE = Variant("tgate", CONFIG, DESIGN, BENCHES, CORNERS, GRIDS, COUNTS, design_points.load, netlist.render, candidate, fingers_of)
+TGATE = Variant("tgate", CONFIG, DESIGN, BENCHES, CORNERS, GRIDS, COUNTS, AREA, design_points.load, netlist.render, candidate, fingers_of)
 BOOT = Variant(
-    "boot", BOOT_CONFIG, BOOT_DESIGN, BOOT_BENCHES, BOOT_CORNERS, BOOT_GRIDS, BOOT_COUNTS,
-    design_points.load_boot, netlist.render_boot, boot_candidate, boot_sizes,
+    "boot", BOOT_CONFIG, BOOT_DESIGN, BOOT_BENCHES, BOOT_CORNERS, BOOT_GRIDS, BOOT_COUNTS, BOOT_AREA,
+    bootstrap.load, netlist.render_boot, boot_candidate, boot_sizes,
 )
 VARIANTS = {variant.name: variant for variant in (TGATE, BOOT)}
 
@@ -453,7 +454,7 @@ class Study:
         self.render = self.render or self.variant.render
         self.config = Path(self.config or self.variant.config)
         self.corners = tuple(self.corners or self.variant.corners)
-        self.judged, self.area_rule = rules(self.config, self.variant.counts)
+        self.judged, self.area_rule = rules(self.config, self.variant.counts, self.variant.area)
 
     def _judge(self, run, point):
         found = runs.values(run)
@@ -746,7 +747,7 @@ def margins(verdict):
 
 def _boot_main(args, started):
     try:
-        base = design_points.load_boot(args.design)
+        base = bootstrap.load(args.design)
         study = Study(base, Path(args.out), config=Path(args.config), jobs=args.jobs, variant=BOOT)
         records = study.run(args.trials, args.seed)
         write_table(records, base, study.out / "trials.csv", BOOT)

@@ -1,6 +1,6 @@
 # Bootstrapped NMOS sample-and-hold, schematic only
 kit = "sky130"
-cell = "sample_hold"
+cell = "sample_hold_boot"
 variant = "bootstrap"
 
 # widths are totals in um, split evenly over nf fingers

@@ -1,10 +1,10 @@
-* RC stand-in for the bootstrapped sample_hold: 1 kohm onto 200 fF, with a gate node at in plus clk
-.subckt sample_hold_boot in out clk clkb vdd vss
+* RC stand-in for sample_hold_boot: 1 kohm onto 200 fF, with a gate node at in plus clk
+.subckt sample_hold_boot_switch in out clk clkb vdd vss
 bgate gate vss v=v(in)+v(clk)
 r1 in out 1k
 c1 out vss 200f
-.ends sample_hold_boot
+.ends sample_hold_boot_switch
 
-.subckt sample_hold in out clk clkb vdd vss
-xgate in out clk clkb vdd vss sample_hold_boot
-.ends sample_hold
+.subckt sample_hold_boot in out clk clkb vdd vss
+xgate in out clk clkb vdd vss sample_hold_boot_switch
+.ends sample_hold_boot

@@ -32,7 +32,7 @@ options = "reltol=1e-4"
 init = ["set num_threads=1"]
 
 [[cell]]
-name = "sample_hold"
+name = "sample_hold_boot"
 layout = ""
 schematic = "$standin"
 ports = "in out clk clkb vdd vss"
@@ -40,9 +40,9 @@ ports = "in out clk clkb vdd vss"
 [[bench]]
 name = "stress"
 deck = "benches/stress.sp"
-cell = "sample_hold"
+cell = "sample_hold_boot"
 
 [[bench]]
 name = "noise"
 deck = "benches/noise_boot.sp"
-cell = "sample_hold"
+cell = "sample_hold_boot"

@@ -6,6 +6,6 @@
 {{ capacitor }}
 
 .subckt {{ design.name }} in out clk clkb vdd vss
-xgate in out clk clkb vdd vss {{ design.name }}_boot
+xgate in out clk clkb vdd vss {{ design.name }}_switch
 xhold out vss {{ design.name }}_cap
 .ends {{ design.name }}
