@@ -16,9 +16,11 @@ The loop
 ~~~~~~~~
 
 ``fujsampleprims.sizing`` runs an Optuna study with the TPE sampler, a fixed seed and a trial
-count. It never stops on time. Trial 0 is the starting point (``designs/sample_hold.toml``), and the
-sampler chooses the others. Each device keeps its finger count and length from the first cut, and
-the loop moves its finger width on a 0.25 um grid:
+count. It never stops on time. The study machinery is in ``src/fujsampleprims/sizing/study.py``, and
+the grid, rows and report of the transmission gate are in ``sizing/tgate.py``. Trial 0 is the
+starting point (``designs/sample_hold.toml``), and the sampler chooses the others. Each device
+keeps its finger count and length from the first cut, and the loop moves its finger width on a
+0.25 um grid:
 
 .. list-table::
    :header-rows: 1

@@ -5,12 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from fujsampleprims import bootstrap, design, handcheck, handmodel, runs, sizing
+from fujsampleprims import bootstrap, design, handcheck, handmodel, netlist, runs
+from fujsampleprims.sizing import boot, tgate
+from fujsampleprims.sizing import study as sizing
 from fujsampleprims.layout import sample_hold
 
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "sizing_standin.toml"
-CORNERS = sizing.CORNERS
+CORNERS = tgate.CORNERS
 FIRST_CUT = {"switch_n": 2.0, "switch_p": 2.0, "dummy_n": 4.0, "dummy_p": 2.5}
 
 
@@ -21,7 +23,7 @@ def base():
 
 @pytest.fixture(scope="module")
 def standin_rules():
-    return sizing.rules(STANDIN)
+    return sizing.rules(STANDIN, tgate.COUNTS, tgate.AREA)
 
 
 def standin_cell(point):
@@ -53,7 +55,7 @@ def broken_cell(point):
 # grid and area
 
 def test_grids_hold_the_first_cut_and_are_drawable():
-    for grid in sizing.GRIDS:
+    for grid in tgate.GRIDS:
         values = grid.values()
         assert FIRST_CUT[grid.role] in values
         assert values[0] == grid.low and values[-1] == grid.high
@@ -61,10 +63,10 @@ def test_grids_hold_the_first_cut_and_are_drawable():
 
 
 def test_candidate_keeps_finger_counts_and_lengths(base):
-    point = sizing.candidate(base, FIRST_CUT | {"switch_n": 3.25})
+    point = tgate.candidate(base, FIRST_CUT | {"switch_n": 3.25})
     assert point.switch_n.w == 13.0 and point.switch_n.nf == 4 and point.switch_n.l == 0.15
     assert point.dummy_p == base.dummy_p
-    assert sizing.fingers_of(sizing.candidate(base, FIRST_CUT)) == FIRST_CUT
+    assert tgate.fingers_of(tgate.candidate(base, FIRST_CUT)) == FIRST_CUT
 
 
 @pytest.mark.parametrize(
@@ -77,12 +79,12 @@ def test_candidate_keeps_finger_counts_and_lengths(base):
 )
 def test_candidate_off_the_grid_fails(base, role, finger, message):
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.candidate(base, FIRST_CUT | {role: finger})
+        tgate.candidate(base, FIRST_CUT | {role: finger})
 
 
 def test_area_estimate_of_the_first_cut(base):
     # 14.2 um wide, and the rows 4.0 + 2.5 + 7.67 um high, as drawn
-    assert sizing.area_um2(base) == pytest.approx(14.2 * 14.17)
+    assert tgate.area_um2(base) == pytest.approx(14.2 * 14.17)
 
 
 @pytest.mark.parametrize(
@@ -91,9 +93,9 @@ def test_area_estimate_of_the_first_cut(base):
 )
 def test_area_just_past_the_limit(base, standin_rules, dummy_p, inside):
     # a 16 um NMOS dummy and 4.5 um PMOS dummy fingers give 400.01 um^2
-    point = sizing.candidate(base, FIRST_CUT | {"dummy_n": 16.0, "dummy_p": dummy_p})
+    point = tgate.candidate(base, FIRST_CUT | {"dummy_n": 16.0, "dummy_p": dummy_p})
     _, area_rule = standin_rules
-    assert (area_rule.margin(sizing.area_um2(point)) >= 0) is inside
+    assert (area_rule.margin(tgate.area_um2(point)) >= 0) is inside
 
 
 @pytest.mark.parametrize(
@@ -101,10 +103,10 @@ def test_area_just_past_the_limit(base, standin_rules, dummy_p, inside):
     [FIRST_CUT, {"switch_n": 8.0, "switch_p": 0.5, "dummy_n": 16.0, "dummy_p": 8.0}, {"switch_n": 1.5, "switch_p": 8.0, "dummy_n": 1.5, "dummy_p": 0.5}],
 )
 def test_area_estimate_against_the_drawn_layout(base, tmp_path, fingers):
-    point = sizing.candidate(base, fingers)
+    point = tgate.candidate(base, fingers)
     box = sample_hold.build(point, tmp_path / "sample_hold.gds", tmp_path / "work")
     drawn = box.width() * box.height() / 1e6
-    assert sizing.area_um2(point) == pytest.approx(drawn, rel=0.01)
+    assert tgate.area_um2(point) == pytest.approx(drawn, rel=0.01)
 
 
 # rows
@@ -121,7 +123,7 @@ def test_rules_follow_the_include(standin_rules):
 
 
 def test_rules_of_the_signoff_configuration():
-    judged, _ = sizing.rules(sizing.CONFIG)
+    judged, _ = sizing.rules(tgate.CONFIG, tgate.COUNTS, tgate.AREA)
     names = {rule.name: rule for rule in judged}
     assert names["pedestal_edges_clk100_ff_hot"].variants == 2
     assert names["acquisition_slow_edges_ss_cold"].corners == ("ss_cold",)
@@ -142,7 +144,7 @@ def test_bad_configuration_fails(tmp_path, text, message):
     if text is not None:
         config.write_text(text)
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.rules(config)
+        sizing.rules(config, tgate.COUNTS, tgate.AREA)
 
 
 @pytest.mark.parametrize(
@@ -167,7 +169,7 @@ def good_values(rules, corners=CORNERS, pedestal=1.0, spread=1.0, acquisition=2.
         for corner in corners:
             for variant in WHERE.get(rule.name, ("",)):
                 where = f"{corner} {variant}".strip()
-                for _ in range(sizing.COUNTS[rule.figure]):
+                for _ in range(tgate.COUNTS[rule.figure]):
                     found.append(runs.Value(rule.name, where, level, "", "schematic"))
     return found
 
@@ -186,7 +188,7 @@ def replace(found, row, where, value, index=0):
 
 def judged_run(standin_rules, found, area=200.0):
     judged, area_rule = standin_rules
-    return sizing.judge(found, judged, area_rule, area)
+    return tgate.judge(found, judged, area_rule, area)
 
 
 def test_good_run_is_feasible_and_scored_at_ss_cold(standin_rules):
@@ -280,11 +282,11 @@ def test_worst_ss_cold_row_is_the_objective_in_both_orders(tmp_path, order):
         + '\n[[spec]]\nname = "acquisition_ss_cold_only"\nfigure = "acquire.acq_ns"\nmax = 5.0\n'
         + 'reason = "test"\ncell = "sample_hold"\ncorners = ["ss_cold"]\n'
     )
-    judged, area_rule = sizing.rules(config)
+    judged, area_rule = sizing.rules(config, tgate.COUNTS, tgate.AREA)
     found = good_values(judged)
     found = replace(found, "acquisition", "ss_cold", order[0])
     found = replace(found, "acquisition_ss_cold_only", "ss_cold", order[1])
-    verdict = sizing.judge(found, judged, area_rule, 200.0)
+    verdict = tgate.judge(found, judged, area_rule, 200.0)
     assert verdict.objective == pytest.approx(5.0 - 60.0)
     assert sizing.worst(verdict.target).row == ("acquisition" if order[0] == 60.0 else "acquisition_ss_cold_only")
 
@@ -359,7 +361,7 @@ def test_binding_counts_the_misses_of_better_trials():
 
 @pytest.fixture
 def study(base, tmp_path):
-    return sizing.Study(base, tmp_path / "size", render=standin_cell, config=STANDIN, jobs=2)
+    return sizing.Study(base, tmp_path / "size", render=standin_cell, config=STANDIN, jobs=2, variant=tgate.VARIANT)
 
 
 @pytest.mark.parametrize("case", [None, "sizing_values_garbled.csv", "sizing_values_short.csv"])
@@ -378,7 +380,7 @@ def test_bad_values_mark_the_trial_failed(study, monkeypatch, tmp_path, case):
 
 
 def test_failed_run_marks_the_trial_failed(base, tmp_path):
-    study = sizing.Study(base, tmp_path / "size", render=broken_cell, config=STANDIN, jobs=1)
+    study = sizing.Study(base, tmp_path / "size", render=broken_cell, config=STANDIN, jobs=1, variant=tgate.VARIANT)
     result = study.trial(4, FIRST_CUT)
     assert result.state == "failed" and "exited with code" in result.error
     assert not result.feasible
@@ -416,7 +418,7 @@ def reduced(tmp_path_factory):
     base = design.load(CASES / "design_first_cut.toml")
     studies = []
     for name in ("first", "rerun"):
-        study = sizing.Study(base, tmp_path_factory.mktemp(name), render=standin_cell, config=STANDIN, jobs=2)
+        study = sizing.Study(base, tmp_path_factory.mktemp(name), render=standin_cell, config=STANDIN, jobs=2, variant=tgate.VARIANT)
         studies.append(study.run(8, seed=7))
     return studies
 
@@ -440,9 +442,9 @@ def test_reduced_study_repeats_with_its_seed(reduced):
 def test_chosen_point_writes_and_loads(reduced, base, tmp_path):
     chosen = sizing.choose(reduced[0])
     path = tmp_path / "sample_hold.toml"
-    sizing.write_point(sizing.candidate(base, chosen.fingers), path, "test")
+    sizing.write_point(tgate.candidate(base, chosen.fingers), path, "test", tgate.VARIANT)
     assert path.read_text().startswith("# Generated by fujsampleprims.sizing")
-    assert sizing.fingers_of(design.load(path)) == chosen.fingers
+    assert tgate.fingers_of(design.load(path)) == chosen.fingers
 
 
 # hand model at the chosen point
@@ -457,10 +459,10 @@ def test_tau_comparison_fails_at_a_factor_of_two(base):
         "nmos_only": {"feedthrough": {"feedthrough_top_mV": [-10.0], "feedthrough_bottom_mV": [-10.0]}},
         "pmos_only": {"feedthrough": {"feedthrough_top_mV": [1.6], "feedthrough_bottom_mV": [1.6]}},
     }
-    assert sizing.hand_comparisons(base, params, found)[0].ratio == pytest.approx(1.0, rel=1e-6)
+    assert tgate.hand_comparisons(base, params, found)[0].ratio == pytest.approx(1.0, rel=1e-6)
     for scale in (2.0, 0.5, -1.0):
         found["cell"]["ron"]["ron_ohm"] = [hand.r_on * scale] * 12
-        assert not sizing.hand_comparisons(base, params, found)[0].passed
+        assert not tgate.hand_comparisons(base, params, found)[0].passed
 
 
 @pytest.fixture(scope="module")
@@ -468,7 +470,7 @@ def chosen_at_tt(tmp_path_factory):
     point = design.load(CASES / "sizing_chosen.toml")
     params = handmodel.corner("tt", handmodel.TABLE, handmodel.LIMITS)
     found = handcheck.simulate(point, "tt", tmp_path_factory.mktemp("chosen_tt"))
-    return {item.name: item for item in sizing.hand_comparisons(point, params, found)}
+    return {item.name: item for item in tgate.hand_comparisons(point, params, found)}
 
 
 @pytest.mark.parametrize(
@@ -497,7 +499,7 @@ def boot_base():
 
 @pytest.fixture(scope="module")
 def boot_rules():
-    judged, _ = sizing.rules(BOOT_ROWS, sizing.BOOT_COUNTS, sizing.BOOT_AREA)
+    judged, _ = sizing.rules(BOOT_ROWS, boot.COUNTS, boot.AREA)
     return judged
 
 
@@ -509,33 +511,33 @@ def boot_values(judged, pedestal=-1.0, spread=1.0, acquisition=2.5, stress=0.9):
     }
     found = []
     for rule in judged:
-        for corner in sizing.BOOT_CORNERS:
+        for corner in boot.CORNERS:
             for variant in BOOT_WHERE.get(rule.name, ("",)):
                 where = f"{corner} {variant}".strip()
-                for _ in range(sizing.BOOT_COUNTS[rule.figure]):
+                for _ in range(boot.COUNTS[rule.figure]):
                     found.append(runs.Value(rule.name, where, levels[rule.figure], "", "schematic"))
     return found
 
 
 def test_boot_grids_hold_the_design_point_and_are_drawable(boot_base):
-    assert sizing.boot_sizes(boot_base) == BOOT_START
-    for grid in sizing.BOOT_GRIDS:
+    assert boot.sizes_of(boot_base) == BOOT_START
+    for grid in boot.GRIDS:
         values = grid.values()
         assert BOOT_START[grid.role] in values
         assert values[0] == grid.low and values[-1] == grid.high
         assert all(round(value / 0.005) * 0.005 == pytest.approx(value) for value in values)
-    assert min(sizing.BOOT_GRIDS[0].values() + sizing.BOOT_GRIDS[1].values()) >= 0.42
-    assert 2.0 <= sizing.BOOT_GRIDS[2].low and sizing.BOOT_GRIDS[2].high <= 30.0
+    assert min(boot.GRIDS[0].values() + boot.GRIDS[1].values()) >= 0.42
+    assert 2.0 <= boot.GRIDS[2].low and boot.GRIDS[2].high <= 30.0
 
 
 def test_boot_candidate_changes_only_its_three_sizes(boot_base):
-    point = sizing.boot_candidate(boot_base, {"switch": 1.45, "dummy": 0.7, "boost": 10.25})
+    point = boot.candidate(boot_base, {"switch": 1.45, "dummy": 0.7, "boost": 10.25})
     assert (point.switch.w, point.switch.l, point.switch.nf) == (1.45, 0.15, 1)
     assert (point.dummy.w, point.dummy.l, point.dummy_drive) == (0.7, 0.15, "clkb")
     assert (point.bootstrap.boost.w, point.bootstrap.boost.l) == (10.25, 10.25)
     assert point.bootstrap.devices == boot_base.bootstrap.devices
     assert point.hold == boot_base.hold and point.boost_ratio == boot_base.boost_ratio
-    assert sizing.boot_sizes(point) == {"switch": 1.45, "dummy": 0.7, "boost": 10.25}
+    assert boot.sizes_of(point) == {"switch": 1.45, "dummy": 0.7, "boost": 10.25}
 
 
 @pytest.mark.parametrize(
@@ -551,14 +553,14 @@ def test_boot_candidate_changes_only_its_three_sizes(boot_base):
 )
 def test_boot_candidate_off_the_grid_or_under_the_ratio_fails(boot_base, change, message):
     with pytest.raises((sizing.SizingError, bootstrap.RatioError), match=message):
-        sizing.boot_candidate(boot_base, BOOT_START | change)
+        boot.candidate(boot_base, BOOT_START | change)
 
 
 def test_boot_boost_just_past_the_ratio(boot_base):
     # at 2 um the switch gate needs a side of 4.75 um for five times its load at ff_cold
-    sizing.boot_candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.75})
+    boot.candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.75})
     with pytest.raises(bootstrap.RatioError, match="4.5 by 4.5 um gives .* at ff_cold, under the stated ratio of 5"):
-        sizing.boot_candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.5})
+        boot.candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.5})
 
 
 def test_boot_rules_hold_the_stress_rows(boot_rules):
@@ -569,7 +571,7 @@ def test_boot_rules_hold_the_stress_rows(boot_rules):
 
 
 def test_boot_rules_of_the_signoff_configuration():
-    judged, _ = sizing.rules(sizing.BOOT_CONFIG, sizing.BOOT_COUNTS, sizing.BOOT_AREA)
+    judged, _ = sizing.rules(boot.CONFIG, boot.COUNTS, boot.AREA)
     names = {rule.name for rule in judged}
     assert {"device_stress", "device_stress_high_supply", "pedestal_skew", "acquisition_slow_edges_ss_cold"} <= names
     assert not any(name.startswith("sampled_noise") or name.endswith("_mc") for name in names)
@@ -579,11 +581,11 @@ def test_boot_rows_without_a_stress_row_fail(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text(STANDIN.read_text().replace("tests/cases", str(CASES)))
     with pytest.raises(sizing.SizingError, match="no row judges stress.stress_V"):
-        sizing.rules(config, sizing.BOOT_COUNTS, sizing.BOOT_AREA)
+        sizing.rules(config, boot.COUNTS, boot.AREA)
 
 
 def test_boot_good_run_is_feasible(boot_rules):
-    verdict = sizing.judge_boot(boot_values(boot_rules), boot_rules)
+    verdict = boot.judge(boot_values(boot_rules), boot_rules)
     assert verdict.feasible
     assert verdict.objective == pytest.approx(0.5)
     assert all(check.row.startswith(("acquisition", "pedestal_spread")) for check in verdict.target)
@@ -606,8 +608,8 @@ def test_boot_good_run_is_feasible(boot_rules):
 )
 def test_boot_constraint_just_past_each_limit(boot_rules, row, where, inside, outside):
     found = boot_values(boot_rules)
-    assert sizing.judge_boot(replace(found, row, where, inside), boot_rules).feasible
-    verdict = sizing.judge_boot(replace(found, row, where, outside), boot_rules)
+    assert boot.judge(replace(found, row, where, inside), boot_rules).feasible
+    verdict = boot.judge(replace(found, row, where, outside), boot_rules)
     assert not verdict.feasible
     assert verdict.tightest().key == f"{row}@{where.split()[0]}"
     assert verdict.violation > 0
@@ -619,7 +621,7 @@ def test_boot_objective_is_the_least_relative_margin_in_both_orders(boot_rules, 
     spread, acquisition = order
     found = replace(boot_values(boot_rules), "pedestal_spread", "ff_hot", spread)
     found = replace(found, "acquisition", "ss_hot", acquisition, index=10)
-    verdict = sizing.judge_boot(found, boot_rules)
+    verdict = boot.judge(found, boot_rules)
     goal = sizing.worst(verdict.target, relative=True)
     if spread == 1.8:
         assert verdict.objective == pytest.approx(0.1) and goal.key == "pedestal_spread@ff_hot"
@@ -630,7 +632,7 @@ def test_boot_objective_is_the_least_relative_margin_in_both_orders(boot_rules, 
 def test_boot_stress_and_pedestal_are_constraints_only(boot_rules):
     found = replace(boot_values(boot_rules), "device_stress_high_supply", "ss_cold vdd=1.26", 1.75)
     found = replace(found, "pedestal", "ff_hot", -3.9)
-    verdict = sizing.judge_boot(found, boot_rules)
+    verdict = boot.judge(found, boot_rules)
     assert verdict.feasible and verdict.objective == pytest.approx(0.5)
     assert verdict.tightest().key == "pedestal@ff_hot"
 
@@ -640,9 +642,9 @@ def test_boot_best_feasible_trial_in_both_orders(boot_rules, order):
     records = []
     for number, spread in enumerate(order):
         found = replace(boot_values(boot_rules), "pedestal_spread", "tt", 2.0 * (1 - spread))
-        records.append(sizing.Record(number, "complete", dict(BOOT_START), sizing.judge_boot(found, boot_rules)))
+        records.append(sizing.Record(number, "complete", dict(BOOT_START), boot.judge(found, boot_rules)))
     infeasible = replace(boot_values(boot_rules), "device_stress", "tt", 1.85)
-    records.append(sizing.Record(2, "complete", dict(BOOT_START), sizing.judge_boot(infeasible, boot_rules)))
+    records.append(sizing.Record(2, "complete", dict(BOOT_START), boot.judge(infeasible, boot_rules)))
     chosen = sizing.choose(records)
     assert chosen.verdict.objective == pytest.approx(0.3) and chosen.number == order.index(0.3)
 
@@ -664,35 +666,35 @@ def test_boot_missing_or_miscounted_values_fail(boot_rules, change, message):
     else:
         found.append(runs.Value("device_stress", "tt", 1.0, "V", "schematic"))
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.judge_boot(found, boot_rules)
+        boot.judge(found, boot_rules)
 
 
 def test_boot_point_writes_and_loads(boot_base, tmp_path):
-    point = sizing.boot_candidate(boot_base, {"switch": 1.3, "dummy": 0.48, "boost": 9.75})
+    point = boot.candidate(boot_base, {"switch": 1.3, "dummy": 0.48, "boost": 9.75})
     path = tmp_path / "sample_hold_boot.toml"
-    sizing.write_point(point, path, "test", sizing.BOOT)
+    sizing.write_point(point, path, "test", boot.VARIANT)
     assert path.read_text().startswith("# Generated by fujsampleprims.sizing")
     loaded = design.load_boot(path)
-    assert sizing.boot_sizes(loaded) == {"switch": 1.3, "dummy": 0.48, "boost": 9.75}
+    assert boot.sizes_of(loaded) == {"switch": 1.3, "dummy": 0.48, "boost": 9.75}
     assert loaded.transistors() == point.transistors() and loaded.boost_ratio == 5.0
 
 
 def test_boot_point_with_its_own_dummy_bootstrap_is_not_written(tmp_path):
     point = design.load_boot(CASES / "boot_dummy_bootstrap.toml")
     with pytest.raises(sizing.SizingError, match="only the plain dummy"):
-        sizing.write_point(point, tmp_path / "sample_hold_boot.toml", "test", sizing.BOOT)
+        sizing.write_point(point, tmp_path / "sample_hold_boot.toml", "test", boot.VARIANT)
     assert not (tmp_path / "sample_hold_boot.toml").exists()
 
 
 @pytest.fixture
 def boot_study(boot_base, tmp_path):
-    return sizing.Study(boot_base, tmp_path / "size_boot", config=BOOT_ROWS, jobs=1, variant=sizing.BOOT)
+    return sizing.Study(boot_base, tmp_path / "size_boot", config=BOOT_ROWS, jobs=1, variant=boot.VARIANT)
 
 
 def test_boot_study_takes_the_variant_defaults(boot_study, base, tmp_path):
-    assert boot_study.corners == sizing.BOOT_CORNERS and boot_study.render is sizing.netlist.render_boot
-    plain = sizing.Study(base, tmp_path / "size")
-    assert plain.corners == sizing.CORNERS and plain.config == sizing.CONFIG and plain.render is sizing.netlist.render
+    assert boot_study.corners == boot.CORNERS and boot_study.render is netlist.render_boot
+    plain = sizing.Study(base, tmp_path / "size", variant=tgate.VARIANT)
+    assert plain.corners == tgate.CORNERS and plain.config == tgate.CONFIG and plain.render is netlist.render
 
 
 def test_boot_refused_candidate_runs_nothing(boot_study, monkeypatch):
