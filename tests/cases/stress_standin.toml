@@ -1,0 +1,43 @@
+# The stress deck on the stress stand-ins. -D standin=PATH picks the cell.
+kind = "analog"
+kit = "sky130"
+
+[vars]
+standin = "tests/cases/stress_drain_source.spice"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.2
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.2
+temp = 125
+res = "low"
+cap = "low"
+
+[spice]
+options = "reltol=1e-4"
+init = ["set num_threads=1"]
+
+[[cell]]
+name = "sample_hold_boot"
+layout = ""
+schematic = "$standin"
+ports = "in out clk clkb vdd vss"
+
+[[bench]]
+name = "stress"
+deck = "benches/stress.sp"
+cell = "sample_hold_boot"
