@@ -3,11 +3,24 @@ sample_hold_boot: bootstrapped switch
 
 The bootstrapped variant replaces the transmission gate with one ``nfet_01v8_lvt`` whose gate is
 lifted to about in plus vdd while the cell tracks, so that its on-resistance hardly depends on the
-input. It keeps the cell name ``sample_hold``, the six ports and the hold capacitor of the
-transmission gate. It is attempt 3 of the dead-zone study and exists at schematic level only. The
-design point is ``designs/sample_hold_boot.toml``, and the netlist is rendered with::
+input. It has the six ports and the hold capacitor of the transmission gate, under a cell name of
+its own, ``sample_hold_boot``, so that a netlist, a chip or cap_frontend can hold both variants.
+Its subcircuits are ``sample_hold_boot_switch`` and ``sample_hold_boot_cap``, and its rows come
+from its own locked copy of the table, ``signoff/sample_hold_boot.limits.toml``. It is attempt 3
+of the dead-zone study and exists at schematic level only. The design point is
+``designs/sample_hold_boot.toml``, and the netlist is rendered with::
 
     python -m fujsampleprims.netlist designs/sample_hold_boot.toml -o cells/sample_hold_boot.spice
+
+signoff wants a deck to instantiate the bench's cell by name. The variant runs the transmission
+gate's acquire, track, sweep and droop decks from copies that ``make benches`` writes into
+``build/benches/sample_hold_boot/``, with only the title and the instance renamed, so run
+``make benches`` before any of the commands below. The stress and noise decks serve only this
+variant and instantiate it directly.
+
+The rename changed no figure. ``signoff run signoff/sample_hold_boot.toml`` before it (commit
+99ac99a) and after it wrote the same 1429 values into ``spec/values.csv``, in the same order, and
+the same ``spec/table.md``.
 
 Every figure below was simulated on 2026-12-25 on the schematic, with the command named beside it.
 
@@ -106,7 +119,7 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - 10.6
      - 10.6
      - out, vss
-     - hold capacitor, as in sample_hold
+     - hold capacitor, as in the transmission gate
 
 Both PMOS devices on the top plate have their n-well on top, because a well on vdd would be
 forward-biased by up to 1 V once top rises above vdd. gate_reset is 0.5 um long because at 0.15 um
@@ -230,6 +243,38 @@ at tt, ss_cold and ss_hot, and at ff_cold with vdd at 1.26 V (1.88 V at ss_cold,
 and 1.95 V that the review of the plan change saw with a 100 ps gate edge. ``tests/test_bootstrap.py``
 repeats this comparison through ``signoff sim tests/cases/boot_standin.toml stress``.
 
+In the cell and in the fast-gate point the largest term is always the switch's V_GD, so two terms
+of the deck were held by no case. Two stand-in cells of ideal sources make each of them the
+largest, and ``tests/test_stress.py`` holds the printed figure to its hand value within 1 mV at all
+twelve inputs (``signoff sim tests/cases/stress_standin.toml stress``, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in
+     - Leading term
+     - Hand value
+     - Next term
+   * - ``stress_drain_source.spice``
+     - top_charge, V_DS (top at -(vdd + vin))
+     - 2 vdd + vin, 2.6 V to 3.4 V
+     - vdd + vin
+   * - ``stress_off_gate_bulk.spice``
+     - control_down, V_GB while off (gate at vin + 1.5 clk, bottom and control 0.2 V below it)
+     - vin + 1.5 vdd, 2.0 V to 2.8 V
+     - 0.2 V lower (bottom_reset)
+
+The off-state case cannot lead by more than 0.2 V. Every PMOS has its bulk on its own source or
+drain, the NMOS gates on the clocks stay within vdd, and control_down can only count as off with
+bottom within 0.3 V under its gate, which bottom_reset then sees from drain to source. The
+planted faults ``tests/faults/stress_no_vds.patch`` and ``stress_no_off_gate_bulk.patch`` drop
+one term each from a copy of the deck, and the test shows every input leaving its tolerance.
+With the V_DS term removed the first case reads vdd + vin (1.4 V to 2.2 V), and with the
+gate-to-bulk term removed the second reads 0.2 V lower. Each patch leaves the other case as it is.
+A swap of drain, gate and source within one device does not change the first three terms, so these
+cases cannot see it. ``test_stress_deck_lists_every_device`` compares the deck's lists with the
+rendered netlist for that.
+
 The dummy question
 ------------------
 
@@ -349,8 +394,8 @@ Sizing
 ------
 
 The switch, the dummy and the boost capacitor are sized with the loop that sized the
-transmission gate (``src/fujsampleprims/sizing.py``, see doc/dead_zone.rst), run on this
-variant with::
+transmission gate (see doc/dead_zone.rst). The variant's grid, rows and report are in
+``src/fujsampleprims/sizing/boot.py``, and the study is run with::
 
     python -m fujsampleprims.sizing --variant boot --trials 60 --seed 2026 --out build/size_boot --write build/size_boot/chosen.toml
 

@@ -160,6 +160,56 @@ Review of the plan change after the first cut
      - No project file adds it. The acquisition row stays in ``signoff/pending``, and the own row
        ``acquisition_held_corners`` holds the four corners where it is met.
 
+Review of the plan change before the bootstrapped layout
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - Finding
+     - Covered by
+   * - 17
+     - The front-end benches started with clk high, so the bootstrapped sampler never charged its
+       boost capacitor
+     - Not built. The front end's settle, gain and fe_noise decks are still to be written
+       (``plan:cap-frontend:settle``, ``plan:cap-frontend:gain`` and ``plan:cap-frontend:fe-noise``).
+       Those rows now state the rule: every bench starts in hold and enters track through a clk
+       edge before rst is released and the drive steps, with a case that starts with clk high and
+       must fail, and fe_noise adds the sampler's own held noise to a ``.noise`` run that stops at
+       the sampler's input.
+   * - 18
+     - The first bootstrapped point misses acquisition at ss_hot and 1.14 V, and keeps under
+       0.1 mV of spread margin at ff_hot and 1.26 V
+     - Not built. The supply rows of ``signoff/sample_hold_boot.toml`` and the second sizing study
+       that takes them as constraints come next (``plan:boot:supply-rows`` and
+       ``plan:boot:sizing``). The sizing study now lives in one module per variant
+       (``fujsampleprims/sizing/``), so the study and a front-end study reuse the same machinery.
+   * - 19
+     - The coupling budget was worked at 1.2 V, and bottom and control were not in the coupling row
+     - Not built. The estimated couplings from gate, bottom and control to out go into the
+       candidates of the second sizing study (``plan:boot:sizing``), and own rows that read all
+       four nets to out from the extracted cell come with the layout (``plan:boot:layout``).
+   * - 20
+     - ``--release`` of the transmission gate cannot pass with out_of_reach on the acquisition row
+       alone
+     - The lock's acquisition row of ``signoff/sample_hold.limits.toml`` now carries the three
+       attempts as ``out_of_reach``. ``signoff run signoff/sample_hold.toml --release`` ran once,
+       and ``doc/dead_zone.rst`` ("Release run") lists the rows that still keep the transmission
+       gate from a release.
+   * - 21
+     - Both variants were the cell ``sample_hold``, so no netlist, chip or front end could hold
+       both
+     - The bootstrapped cell is ``sample_hold_boot`` in its design point, its netlist and inner
+       subcircuits (``sample_hold_boot_switch``, ``sample_hold_boot_cap``), its configuration with
+       its own locked copy ``signoff/sample_hold_boot.limits.toml``, its decks and its pending
+       keys. ``test_cell_has_the_six_ports`` and ``test_only_kit_devices_and_no_multiplier`` hold
+       the names of the rendered netlist, ``signoff lock`` passes with both locked copies, and the
+       figures of ``signoff run signoff/sample_hold_boot.toml`` were the same before and after the
+       rename (``doc/bootstrap.rst``). Its GDS cell names and LVS come with the layout
+       (``plan:boot:layout``).
+
 Found while building the first cut
 ----------------------------------
 

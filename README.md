@@ -10,7 +10,7 @@ the primitives `tg_switch` and `guard_ring` and the hold capacitor.
 
 Both commands do the whole set-up on a fresh machine (virtual environment, netlists, layout):
 
-    make signoff    # renders the netlists, draws the layouts, runs signoff run on each configuration
+    make signoff    # renders the netlists and decks, draws the layouts, runs signoff run on each configuration
     make test       # the same set-up, pytest, the layout checks, the three sign-off runs, then signoff/pending
 
 While designing, a bench runs on the schematic at one corner, one ngspice thread a run:
@@ -60,8 +60,14 @@ checks run on every built GDS:
     make check-layout     # rings required from the devices, common-centroid placement
     signoff run signoff/primitives.toml
 
-The bootstrapped variant (`doc/bootstrap.rst`) has a schematic only so far; `signoff run
-signoff/sample_hold_boot.toml` judges every row on it.
+The bootstrapped variant is the cell `sample_hold_boot` (`doc/bootstrap.rst`), with its own locked
+copy of the table, `signoff/sample_hold_boot.limits.toml`. It has a schematic only so far, and
+`signoff run signoff/sample_hold_boot.toml` judges every row on it. It runs the transmission gate's
+acquire, track, sweep and droop decks under its own name, from copies that `make benches` writes
+into `build/benches/sample_hold_boot/`, so make them before a `signoff sim` of this variant:
+
+    make benches
+    signoff sim signoff/sample_hold_boot.toml sweep --schematic --corner ff_hot --samples 0 -j 1 --out build/sim/boot_sweep
 
 Planted faults are patches in `tests/faults/`, each a `[[fault]]` of `signoff/sample_hold.toml` or
 `signoff/primitives.toml` that `signoff run` applies to a copy of the project and must see caught.
