@@ -542,50 +542,6 @@ rows, which print no figure on this variant (see above).
 Open items
 ----------
 
-These rows are proposed for ``signoff/pending``. Each ``sample_hold_boot:spec:ROW`` covers only
-the layout item, so the ``ROW/schematic`` items stay judged.
-
-.. code-block:: text
-
-    sample_hold_boot:spec:acquisition                          no layout of the bootstrapped variant yet (schematic only); the schematic meets it, 4.70 ns at ss_hot
-    sample_hold_boot:spec:acquisition_mc                       no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal                             no layout yet; the schematic meets it, -2.85 mV at ff_hot
-    sample_hold_boot:spec:pedestal_mc_0p20                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p28                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p36                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p40                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p44                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p52                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p60                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p68                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p76                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p84                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_0p92                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_mc_1p00                     no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_spread                      no layout yet; the schematic meets it, 1.85 mV at ff_hot
-    sample_hold_boot:spec:pedestal_spread_mc                   no layout yet; the schematic meets it
-    sample_hold_boot:spec:sampled_noise                        no layout yet
-    sample_hold_boot:spec:sampled_noise_mc                     no layout yet
-    sample_hold_boot:spec:sampled_noise/schematic              not measured: with clk held high the boost capacitor holds no charge at the DC operating point, so .noise would see the switch off (gate at vdd, 0.84 V above in at 0.36 V, tt); noise_boot.sp prints nothing until a transient noise bench exists
-    sample_hold_boot:spec:sampled_noise_mc/schematic           not measured, as sampled_noise/schematic
-    sample_hold_boot:spec:device_stress                        no layout yet, and the probed inner nets (gate, top, bottom, control, middle) must be labelled in it; the schematic meets it, 1.651 V at ss_cold
-    sample_hold_boot:spec:device_stress_high_supply            no layout yet, as device_stress; the schematic meets it, 1.721 V at ss_cold and vdd 1.26 V
-    sample_hold_boot:spec:pedestal_skew                        no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_spread_skew                 no layout yet; the schematic meets it
-    sample_hold_boot:spec:acquisition_held_corners             no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_edges_clk50                 no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_edges_clk100                no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_edges_clk100_ff_hot         no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_edges_clk150                no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_spread_edges_clk50          no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_spread_edges_clk50_ff_hot   no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_spread_edges_clk100         no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_spread_edges_clk100_ff_hot  no layout yet; the schematic meets it
-    sample_hold_boot:spec:pedestal_spread_edges_clk150         no layout yet; the schematic meets it
-    sample_hold_boot:spec:acquisition_slow_edges               no layout yet; the schematic meets it
-    sample_hold_boot:spec:acquisition_slow_edges_ss_cold       no layout yet; the schematic meets it
-    plan:boot:layout                                           the layout of sample_hold_boot (build/gds/sample_hold_boot.gds, boost capacitor beside the hold capacitor, top-plate n-well on its own N-tap loop, inner nets labelled) is not drawn, so area, drc, lvs and pex are not judged
-    plan:boot:noise                                            a transient noise bench for the bootstrapped variant is not written
-    plan:boot:faults                                           no planted fault of the bootstrapped variant is listed in signoff/sample_hold_boot.toml
-    plan:boot:sizing                                           the sizing loop over switch width, dummy width and boost capacitor with the stress rows as constraints is not run; the spread margin at ff_hot is 0.15 mV
-    plan:boot:side-by-side                                     the side-by-side table against the transmission gate is not written
+The variant's open rows are in ``signoff/pending``, under ``sample_hold_boot:spec:*`` and
+``plan:boot:*``. Each ``sample_hold_boot:spec:ROW`` covers only the layout item, so the
+``ROW/schematic`` items stay judged on the schematic.

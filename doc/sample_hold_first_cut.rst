@@ -482,12 +482,12 @@ the thresholds, which ``doc/noise.rst`` shows at every corner.
 CI
 --
 
-``.ci/run`` on a clean clone of commit "sample_hold drawn from the tg_switch and guard_ring
-primitives and its hold capacitor, with the same shapes and figures; switch layout faults listed
-for sample_hold too" (f67d7ef), with an empty HOME and held to six cores (``taskset -c 0-5``), on
-2026-12-25: pytest passed 468 with the 2 listed misses (xfail) in 152 s, and the three sign-off
-runs ended ``SIGNOFF OPEN`` (sample_hold, 31 of 36 spec items met, the six faults caught),
-``SIGNOFF OPEN`` (sample_hold_boot, schematic only) and ``SIGNOFF PASS`` (primitives). The whole
-run took 542 s of wall time against the 60 minute limit. Earlier runs that day took 785 s to 1414 s on two
-to six cores, and the first cut's run of 2026-12-24 took 606 s, before the faults, the noise and
-sizing studies and the two new configurations.
+``.ci/run`` on a clean clone of commit f72d1ae ("Findings 17 to 21 in the review table, the
+transmission gate's release run, ..."), with a copy of ``../shared`` beside it, an empty HOME and
+all eight cores, on 2026-12-25: pytest passed 479 with the 2 listed misses (xfail) in 175 s, and
+the three sign-off runs ended ``SIGNOFF OPEN`` (sample_hold, 31 of 36 spec items met, the six
+faults caught), ``SIGNOFF OPEN`` (sample_hold_boot, schematic only) and ``SIGNOFF PASS``
+(primitives), with the lock check passed in each. The whole run took 511 s of wall time against
+the 60 minute limit. The run on f67d7ef, held to six cores, took 542 s, earlier runs of that day
+took 785 s to 1414 s on two to six cores, and the first cut's run of 2026-12-24 took 606 s, before
+the faults, the noise and sizing studies and the two new configurations.

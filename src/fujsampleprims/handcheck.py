@@ -137,7 +137,12 @@ def main(argv=None):
     except (handmodel.HandModelError, design_points.DesignError, kit.KitError, runs.RunError, CheckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{args.design} at {args.corner}, input 0.4 V unless named")
+    return show(f"{args.design} at {args.corner}, input 0.4 V unless named", comparisons)
+
+
+def show(title, comparisons):
+    """Print the comparisons under a title; the exit code is 1 where any of them fails."""
+    print(title)
     for comparison in comparisons:
         print(comparison.line())
     return 0 if all(comparison.passed for comparison in comparisons) else 1

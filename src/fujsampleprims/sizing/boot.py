@@ -1,17 +1,15 @@
 """Sizing of the bootstrapped switch, which maximises its least spread or acquisition margin."""
 
 import dataclasses
-import json
 import sys
 import time
-from pathlib import Path
 
 from .. import design as design_points
 from .. import bootstrap, handmodel, netlist, runs
 from ..runs import ROOT
 from .study import (
-    Grid, SizingError, Study, Variant, Verdict, binding, choose, fet_lines, hold_lines, judge_rule, margins,
-    on_grid, summary_of, worst, write_point, write_table,
+    Grid, SizingError, Variant, Verdict, binding, chosen_line, fet_lines, hold_lines, judge_rule, margins, on_grid,
+    report, run_study, worst,
 )
 
 CONFIG = ROOT / "signoff" / "sample_hold_boot.toml"
@@ -187,22 +185,15 @@ def point_text(point, note):
 
 def main(args, started):
     try:
-        base = bootstrap.load(args.design)
-        study = Study(base, Path(args.out), VARIANT, config=Path(args.config), jobs=args.jobs)
-        records = study.run(args.trials, args.seed)
-        write_table(records, base, study.out / "trials.csv", VARIANT)
-        chosen = choose(records)
-        point = candidate(base, chosen.fingers)
-    except (SizingError, runs.RunError, design_points.DesignError, bootstrap.StressError) as error:
+        study, records, chosen, point = run_study(args, VARIANT)
+    except (SizingError, runs.RunError, design_points.DesignError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     wall = time.monotonic() - started
 
     start = records[0]
-    summary = summary_of(args, wall, records, chosen)
-    feasible, failed = summary["feasible"], summary["failed"]
     verdict = chosen.verdict
-    summary.update({
+    figures = {
         "variant": "boot",
         "sizes_um": chosen.fingers,
         "objective": verdict.objective,
@@ -213,26 +204,17 @@ def main(args, started):
         "start_objective": start.verdict.objective if start.state == "complete" else None,
         "start_margins": margins(start.verdict) if start.state == "complete" else None,
         "missed_by_better_trials": binding(records, chosen),
-    })
-    (study.out / "study.json").write_text(json.dumps(summary, indent=1) + "\n")
+    }
 
-    state = "feasible" if chosen.feasible else f"infeasible, least violation {verdict.violation:.4g}"
-    print(f"seed {args.seed}, {args.trials} trials ({feasible} feasible, {failed} failed), {wall:.0f} s")
-    print(f"chosen trial {chosen.number} ({state}): " + ", ".join(f"{role} {size:g} um" for role, size in chosen.fingers.items()))
     goal = worst(verdict.target, relative=True)
-    print(f"least spread or acquisition margin {goal.relative:.4g} of the limit, {goal.key} at {goal.where}")
+    lines = [
+        chosen_line(chosen, chosen.fingers),
+        f"least spread or acquisition margin {goal.relative:.4g} of the limit, {goal.key} at {goal.where}",
+    ]
     if start.state == "complete":
         first = worst(start.verdict.target, relative=True)
-        print(f"design point (trial 0): {first.relative:.4g} of the limit, {first.key} at {first.where}")
-    tightest = verdict.tightest()
-    print(f"tightest constraint {tightest.key}: {tightest.value:.4g} at {tightest.where}, margin {tightest.margin:.4g}")
-    if not feasible:
-        print("no trial meets every constraint")
-    if args.write:
-        note = f"trial {chosen.number} of {args.trials}, seed {args.seed}"
-        write_point(point, args.write, note, VARIANT)
-        print(f"wrote {args.write}")
-    return 0
+        lines.append(f"design point (trial 0): {first.relative:.4g} of the limit, {first.key} at {first.where}")
+    return report(args, study, records, chosen, point, wall, figures, lines)
 
 
 VARIANT = Variant(

@@ -418,3 +418,40 @@ def summary_of(args, wall, records, chosen):
         "chosen": chosen.number,
         "chosen_feasible": chosen.feasible,
     }
+
+
+def chosen_line(chosen, sizes):
+    state = "feasible" if chosen.feasible else f"infeasible, least violation {chosen.verdict.violation:.4g}"
+    return f"chosen trial {chosen.number} ({state}): " + ", ".join(f"{role} {size:g} um" for role, size in sizes.items())
+
+
+# command line
+
+def run_study(args, variant):
+    """(study, records, chosen trial, its point) of a study from the command line's settings."""
+    base = variant.load(args.design)
+    study = Study(base, Path(args.out), variant, config=Path(args.config), jobs=args.jobs)
+    records = study.run(args.trials, args.seed)
+    write_table(records, base, study.out / "trials.csv", variant)
+    chosen = choose(records)
+    return study, records, chosen, variant.candidate(base, chosen.fingers)
+
+
+def report(args, study, records, chosen, point, wall, figures, lines):
+    """Write study.json with the variant's own figures, print its lines between the totals and the
+    tightest constraint, and write the chosen point where asked."""
+    summary = summary_of(args, wall, records, chosen) | figures
+    (study.out / "study.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    print(f"seed {args.seed}, {args.trials} trials ({summary['feasible']} feasible, {summary['failed']} failed), {wall:.0f} s")
+    for line in lines:
+        print(line)
+    tightest = chosen.verdict.tightest()
+    print(f"tightest constraint {tightest.key}: {tightest.value:.4g} at {tightest.where}, margin {tightest.margin:.4g}")
+    if not summary["feasible"]:
+        print("no trial meets every constraint")
+    if args.write:
+        note = f"trial {chosen.number} of {args.trials}, seed {args.seed}"
+        write_point(point, args.write, note, study.variant)
+        print(f"wrote {args.write}")
+    return 0

@@ -1,7 +1,6 @@
 """Sizing of the transmission gate, which maximises the worst acquisition margin at ss_cold."""
 
 import dataclasses
-import json
 import sys
 import time
 from pathlib import Path
@@ -10,8 +9,8 @@ from .. import design as design_points
 from .. import handcheck, handmodel, netlist, runs
 from ..runs import ROOT
 from .study import (
-    Check, Grid, SizingError, Study, Variant, Verdict, binding, choose, fet_lines, hold_lines, judge_rule,
-    on_grid, summary_of, worst, write_point, write_table,
+    Check, Grid, SizingError, Variant, Verdict, binding, chosen_line, fet_lines, hold_lines, judge_rule, on_grid,
+    report, run_study, worst,
 )
 
 CONFIG = ROOT / "signoff" / "sample_hold.toml"
@@ -199,22 +198,14 @@ def _check_only(path, folder):
     except (handmodel.HandModelError, handcheck.CheckError, SizingError, runs.RunError, design_points.DesignError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{path} at tt, input 0.4 V unless named")
-    for comparison in comparisons:
-        print(comparison.line())
-    return 0 if all(comparison.passed for comparison in comparisons) else 1
+    return handcheck.show(f"{path} at tt, input 0.4 V unless named", comparisons)
 
 
 # study and report
 
 def main(args, started):
     try:
-        base = design_points.load(args.design)
-        study = Study(base, Path(args.out), VARIANT, config=Path(args.config), jobs=args.jobs)
-        records = study.run(args.trials, args.seed)
-        write_table(records, base, study.out / "trials.csv", VARIANT)
-        chosen = choose(records)
-        point = candidate(base, chosen.fingers)
+        study, records, chosen, point = run_study(args, VARIANT)
         target = worst(chosen.verdict.target)
         vin = chosen.vin
         short = residual(point, vin, TARGET, study.out / "residual", study.config)
@@ -225,10 +216,9 @@ def main(args, started):
     wall = time.monotonic() - started
 
     misses = binding(records, chosen)
-    summary = summary_of(args, wall, records, chosen)
-    feasible, failed = summary["feasible"], summary["failed"]
-    summary.update({
-        "widths_um": {role: getattr(point, role).w for role in fingers_of(point)},
+    widths = {role: getattr(point, role).w for role in fingers_of(point)}
+    figures = {
+        "widths_um": widths,
         "area_um2": round(area_um2(point), 2),
         "acq_ss_cold_ns": target.value,
         "acq_ss_cold_at": target.where,
@@ -237,26 +227,15 @@ def main(args, started):
         "tightest": dataclasses.asdict(chosen.verdict.tightest()),
         "missed_by_better_trials": misses,
         "hand_over_simulated_tt": {item.name: [item.hand, item.simulated, item.ratio] for item in comparisons},
-    })
-    (study.out / "study.json").write_text(json.dumps(summary, indent=1) + "\n")
+    }
 
-    verdict = "feasible" if chosen.feasible else f"infeasible, least violation {chosen.verdict.violation:.4g}"
-    print(f"seed {args.seed}, {args.trials} trials ({feasible} feasible, {failed} failed), {wall:.0f} s")
-    print(f"chosen trial {chosen.number} ({verdict}): " + ", ".join(f"{role} {w:g} um" for role, w in summary["widths_um"].items()))
-    print(f"ss_cold acquisition {target.value:.4g} ns at {vin} V ({target.where}), {short:.4g} mV short at the end of the window")
-    tightest = chosen.verdict.tightest()
-    print(f"tightest constraint {tightest.key}: {tightest.value:.4g} at {tightest.where}, margin {tightest.margin:.4g}")
-    for key, count in misses[:5]:
-        print(f"missed by {count} of the trials with a better ss_cold acquisition: {key}")
-    if not feasible:
-        print("no trial meets every constraint")
-    for comparison in comparisons:
-        print(comparison.line())
-    if args.write:
-        note = f"trial {chosen.number} of {args.trials}, seed {args.seed}"
-        write_point(point, args.write, note, VARIANT)
-        print(f"wrote {args.write}")
-    return 0
+    lines = [
+        chosen_line(chosen, widths),
+        f"ss_cold acquisition {target.value:.4g} ns at {vin} V ({target.where}), {short:.4g} mV short at the end of the window",
+        *(f"missed by {count} of the trials with a better ss_cold acquisition: {key}" for key, count in misses[:5]),
+        *(comparison.line() for comparison in comparisons),
+    ]
+    return report(args, study, records, chosen, point, wall, figures, lines)
 
 
 VARIANT = Variant(
