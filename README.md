@@ -69,8 +69,10 @@ into `build/benches/sample_hold_boot/`, so make them before a `signoff sim` of t
     make benches
     signoff sim signoff/sample_hold_boot.toml sweep --schematic --corner ff_hot --samples 0 -j 1 --out build/sim/boot_sweep
 
-Planted faults are patches in `tests/faults/`, each a `[[fault]]` of `signoff/sample_hold.toml` or
+Planted faults are patches in `tests/faults/`. Most are a `[[fault]]` of `signoff/sample_hold.toml` or
 `signoff/primitives.toml` that `signoff run` applies to a copy of the project and must see caught.
+The two patches of the stress deck (`stress_no_vds.patch`, `stress_no_off_gate_bulk.patch`) are
+applied by `tests/test_stress.py` to a copy of the deck, whose stand-in cases must then fail.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which CI prints.
