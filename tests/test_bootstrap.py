@@ -131,8 +131,20 @@ def test_dummy_bootstrap_drives_the_dummy_gate_from_out(cases):
     assert "xdummy_boost dummy_top dummy_bottom sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4" in text
 
 
-def test_stress_deck_lists_every_device(root, rendered):
-    # the deck names each device once by role, with the nets that the template gives its first finger
+def test_upper_dummy_is_a_pmos_on_clkb_with_its_well_on_vdd(cases, rendered):
+    point = design.load_boot(cases / "boot_upper_dummy.toml")
+    text = netlist.render_boot(point)
+    upper = [fields for fields in fets(text) if fields[0].startswith("xdp")]
+    assert [fields[:6] for fields in upper] == [["xdp1", "out", "clkb", "out", "vdd", "sky130_fd_pr__pfet_01v8_lvt"]]
+    assert parameters(upper[0])["w"] == "0.42" and parameters(upper[0])["l"] == "0.35"
+    assert point.upper_dummy in point.transistors()
+    assert not any(fields[0].startswith("xdp") for fields in fets(rendered))
+
+
+def test_stress_deck_lists_every_device(root, cases):
+    # the deck names each device once by role, with the nets that the template gives its first
+    # finger; the case has the PMOS dummy on clkb, as the design point does
+    rendered = netlist.render_boot(design.load_boot(cases / "boot_upper_dummy.toml"))
     deck = (root / "benches" / "stress.sp").read_text()
     lists = {name: re.search(rf"^set {name} = \( (.*) \)$", deck, re.MULTILINE).group(1).split()
              for name in ("names", "drains", "gates", "sources", "bulks", "polarities")}
@@ -191,6 +203,8 @@ def test_command_renders_the_variant(cases, tmp_path):
         ("boot_switch_not_table.toml", ["missing key 'switch.nmos'"]),
         ("boot_missing_ratio.toml", ["[bootstrap]", "missing key 'ratio'"]),
         ("boot_bad_drive.toml", ["[dummy.nmos]", "'drive'", "'clk'"]),
+        ("boot_upper_short.toml", ["[dummy.pmos]", "'l'", "0.3 um", "0.35"]),
+        ("boot_upper_drive.toml", ["[dummy.pmos]", "'drive'", "'clk'", "clkb only"]),
         ("boot_text_width.toml", ["[switch.nmos]", "'w'", "must be a number"]),
         ("boot_small_hold.toml", ["[hold]", "199.8 fF", "200 fF"]),
         ("boot_small_boost.toml", ["[bootstrap.boost]", "4.3 by 4.3 um gives 4.90 times the gate load at ff_cold", "ratio of 5"]),

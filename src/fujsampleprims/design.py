@@ -196,9 +196,14 @@ class BootSampleHold:
     boost_ratio: float
     hold: HoldCap
     source: Path
+    # pfet_01v8_lvt on clkb with source and drain on out and its well on vdd, or None
+    upper_dummy: Transistor | None = None
 
     def transistors(self):
-        found = [self.switch, self.dummy, *self.bootstrap.devices.values()]
+        found = [self.switch, self.dummy]
+        if self.upper_dummy:
+            found.append(self.upper_dummy)
+        found += list(self.bootstrap.devices.values())
         if self.dummy_bootstrap:
             found += list(self.dummy_bootstrap.devices.values())
         return found
@@ -284,6 +289,7 @@ def load_boot(path):
     drive = data["dummy"]["nmos"].get("drive", "clkb")
     if drive not in DUMMY_DRIVES:
         raise DesignError(f"{where} [dummy.nmos]: key 'drive' is {drive!r}, not one of {', '.join(DUMMY_DRIVES)}")
+    upper_dummy = _upper_dummy(data["dummy"].get("pmos"), where)
 
     hold = _hold(data, where)
     try:
@@ -296,7 +302,22 @@ def load_boot(path):
     if ratio <= 0:
         raise DesignError(f"{where} [bootstrap]: key 'ratio' must be positive, not {ratio}")
     return BootSampleHold(data["cell"], data["kit"], switch, dummy, drive, bootstrap, dummy_bootstrap,
-                          float(ratio), hold, path)
+                          float(ratio), hold, path, upper_dummy)
+
+
+def _upper_dummy(section, where):
+    """The optional [dummy.pmos]: a pfet on clkb with source and drain on out, whose holes reach out
+    at the hold edge only at the upper inputs, where the NMOS dummy on clkb has turned off."""
+    if section is None:
+        return None
+    try:
+        w, l, nf = _device(section, "pfet_01v8_lvt", "dummy.pmos")
+    except DesignError as error:
+        raise _fix_place(error, where) from None
+    drive = section.get("drive", "clkb")
+    if drive != "clkb":
+        raise DesignError(f"{where} [dummy.pmos]: key 'drive' is {drive!r}; the PMOS dummy has its gate on clkb only")
+    return Transistor("dummy_pmos", "pfet_01v8_lvt", w, l, nf)
 
 
 def _bootstrap(data, group):

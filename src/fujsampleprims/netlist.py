@@ -132,7 +132,7 @@ def bootstrap_switch(name, point):
     bootstrap.check_ratio(point)
     dummy_gate = "dummy_gate" if point.dummy_drive == "bootstrap" else "clkb"
     return _render("bootstrap_switch.spice.j2", name=name, switch=point.switch, dummy=point.dummy,
-                   dummy_gate=dummy_gate, circuits=circuits, mim=kit.MIM_MODEL)
+                   dummy_gate=dummy_gate, upper_dummy=point.upper_dummy, circuits=circuits, mim=kit.MIM_MODEL)
 
 
 def render_boot(point):

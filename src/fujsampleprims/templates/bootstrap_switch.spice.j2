@@ -12,6 +12,11 @@ x{{ prefix }}{{ loop.index }} {{ ends[loop.index0 % 2] }} {{ gate }} {{ ends[(lo
 
 * dummy, source and drain on out
 {{- fets("dn", dummy, "out", dummy_gate, "out", "vss") }}
+{%- if upper_dummy %}
+
+* PMOS dummy on clkb, source and drain on out, well on vdd: its holes reach out at the upper inputs
+{{- fets("dp", upper_dummy, "out", "clkb", "out", "vdd") }}
+{%- endif %}
 {% for circuit in circuits %}
 * {{ circuit.title }}
 {%- for device in circuit.devices %}{{ fets(device.prefix, device.fet, device.drain, device.gate, device.source, device.bulk) }}{% endfor %}
