@@ -20,7 +20,7 @@ PRIMITIVES := tg_switch mim_array
 BOOT_DECKS := $(patsubst %,build/benches/sample_hold_boot/%.sp,acquire track sweep droop)
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv netlists benches layout primitives check-layout signoff test size size-boot kit-params handcheck clean
+.PHONY: all venv netlists benches layout primitives check-layout signoff test size size-boot size-boot-upper kit-params handcheck clean
 
 all: netlists benches layout
 
@@ -86,9 +86,13 @@ test: $(SCHEMATICS:%=build/cells/%.spice) benches layout primitives
 size: $(VENV)/installed
 	$(PY) -m fujsampleprims.sizing --trials 60 --seed 2026 --out build/size --write designs/sample_hold.toml
 
-# the bootstrapped variant's study; its chosen point is written beside the design point, not over it
+# the bootstrapped variant's second studies (doc/bootstrap.rst): the plain circuit, and the circuit
+# with a PMOS dummy on clkb; each chosen point is written beside the design point, not over it
 size-boot: $(VENV)/installed benches
-	$(PY) -m fujsampleprims.sizing --variant boot --trials 60 --seed 2026 --out build/size_boot --write build/size_boot/chosen.toml
+	$(PY) -m fujsampleprims.sizing --variant boot --trials 40 --seed 2026 --jobs 4 --out build/size_boot --write build/size_boot/chosen.toml
+
+size-boot-upper: $(VENV)/installed benches
+	$(PY) -m fujsampleprims.sizing --variant boot_upper --trials 60 --seed 2026 --jobs 4 --out build/size_boot_upper --write build/size_boot_upper/chosen.toml
 
 # the hand model's parameter table, from signoff sim runs of benches/kit_params.sp at the five corners
 kit-params: $(VENV)/installed

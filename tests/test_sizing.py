@@ -485,7 +485,7 @@ def test_hand_model_at_the_chosen_point(chosen_at_tt, name):
 # bootstrapped variant
 
 BOOT_ROWS = CASES / "sizing_boot_rows.toml"
-BOOT_START = {"switch": 1.1, "dummy": 0.55, "boost": 8.5}
+BOOT_START = {"switch": 1.1, "dummy": 0.55, "boost": 8.5, "bottom_pass": 0.42, "hold": 10.6}
 BOOT_WHERE = {
     "device_stress_high_supply": ("vdd=1.26",),
     "pedestal_spread_edges_clk100_ff_hot": ("edge_clk=100p edge_clkb=50p", "edge_clk=100p edge_clkb=150p"),
@@ -498,12 +498,16 @@ def boot_base():
 
 
 @pytest.fixture(scope="module")
+def upper_base():
+    return design.load_boot(CASES / "boot_upper_dummy.toml")
+
+
+@pytest.fixture(scope="module")
 def boot_rules():
-    judged, _ = sizing.rules(BOOT_ROWS, boot.COUNTS, boot.AREA)
-    return judged
+    return sizing.rules(BOOT_ROWS, boot.COUNTS, boot.AREA)
 
 
-def boot_values(judged, pedestal=-1.0, spread=1.0, acquisition=2.5, stress=0.9):
+def boot_values(judged, pedestal=-2.0, spread=1.0, acquisition=2.5, stress=0.9):
     """values.csv lines for every row at the variant's corners; every margin is half its limit."""
     levels = {
         "sweep.pedestal_mV": pedestal, "sweep.pedestal_spread_mV": spread,
@@ -519,35 +523,60 @@ def boot_values(judged, pedestal=-1.0, spread=1.0, acquisition=2.5, stress=0.9):
     return found
 
 
+def boot_judge(found, rules, area=200.0):
+    """The verdict with an area check of the given estimate."""
+    judged, area_rule = rules
+    extra = (sizing.Check(area_rule.name, "estimate", area_rule.margin(area), area_rule.scale, area, "estimated footprint", -1),)
+    return boot.judge(found, judged, extra=extra)
+
+
 def test_boot_grids_hold_the_design_point_and_are_drawable(boot_base):
     assert boot.sizes_of(boot_base) == BOOT_START
+    assert [grid.role for grid in boot.GRIDS] == list(BOOT_START)
     for grid in boot.GRIDS:
         values = grid.values()
         assert BOOT_START[grid.role] in values
         assert values[0] == grid.low and values[-1] == grid.high
         assert all(round(value / 0.005) * 0.005 == pytest.approx(value) for value in values)
-    assert min(boot.GRIDS[0].values() + boot.GRIDS[1].values()) >= 0.42
-    assert 2.0 <= boot.GRIDS[2].low and boot.GRIDS[2].high <= 30.0
+    grids = {grid.role: grid for grid in boot.GRIDS}
+    for role in ("switch", "dummy", "bottom_pass"):
+        assert grids[role].low >= 0.42
+    for role in ("boost", "hold"):
+        assert 2.0 <= grids[role].low and grids[role].high <= 30.0
 
 
-def test_boot_candidate_changes_only_its_three_sizes(boot_base):
-    point = boot.candidate(boot_base, {"switch": 1.45, "dummy": 0.7, "boost": 10.25})
+def test_boot_hold_grid_starts_at_200_fF_at_the_low_corner():
+    low = boot.GRIDS[-1].low
+    assert design.HoldCap(low, low).capacitance("low") >= design.HOLD_MIN_F
+    below = round(low - 0.1, 6)
+    assert design.HoldCap(below, below).capacitance("low") < design.HOLD_MIN_F
+
+
+def test_boot_candidate_changes_only_its_sizes(boot_base):
+    sizes = {"switch": 1.45, "dummy": 0.7, "boost": 10.25, "bottom_pass": 1.0, "hold": 12.3}
+    point = boot.candidate(boot_base, sizes)
     assert (point.switch.w, point.switch.l, point.switch.nf) == (1.45, 0.15, 1)
     assert (point.dummy.w, point.dummy.l, point.dummy_drive) == (0.7, 0.15, "clkb")
     assert (point.bootstrap.boost.w, point.bootstrap.boost.l) == (10.25, 10.25)
-    assert point.bootstrap.devices == boot_base.bootstrap.devices
-    assert point.hold == boot_base.hold and point.boost_ratio == boot_base.boost_ratio
-    assert boot.sizes_of(point) == {"switch": 1.45, "dummy": 0.7, "boost": 10.25}
+    assert (point.hold.w, point.hold.l) == (12.3, 12.3)
+    moved = point.bootstrap.devices["bottom_pass"]
+    assert (moved.w, moved.l, moved.nf) == (1.0, 0.5, 1)
+    kept = {role: fet for role, fet in point.bootstrap.devices.items() if role != "bottom_pass"}
+    assert kept == {role: fet for role, fet in boot_base.bootstrap.devices.items() if role != "bottom_pass"}
+    assert point.boost_ratio == boot_base.boost_ratio and point.upper_dummy is None
+    assert boot.sizes_of(point) == sizes
 
 
 @pytest.mark.parametrize(
     "change, message",
     [
         ({"switch": 1.12}, "off the 0.05 um grid"),
-        ({"switch": 2.05}, "outside 0.8 to 2.0"),
+        ({"switch": 3.05}, "outside 0.8 to 3.0"),
         ({"dummy": 0.41}, "outside 0.42 to 1.5"),
         ({"dummy": 0.555}, "off the 0.01 um grid"),
         ({"boost": 16.25}, "outside 4.0 to 16.0"),
+        ({"bottom_pass": 0.43}, "off the 0.02 um grid"),
+        ({"hold": 10.5}, "outside 10.6 to 16.0"),
         ({"switch": 2.0, "boost": 4.5}, "under the stated ratio of 5"),
     ],
 )
@@ -556,25 +585,35 @@ def test_boot_candidate_off_the_grid_or_under_the_ratio_fails(boot_base, change,
         boot.candidate(boot_base, BOOT_START | change)
 
 
+@pytest.mark.parametrize("sizes", [{"switch": 1.1, "dummy": 0.55, "boost": 8.5}, BOOT_START | {"upper": 0.42}])
+def test_boot_candidate_with_other_roles_than_the_grid_fails(boot_base, sizes):
+    with pytest.raises(sizing.SizingError, match="where the grid has switch, dummy, boost, bottom_pass, hold"):
+        boot.candidate(boot_base, sizes)
+
+
 def test_boot_boost_just_past_the_ratio(boot_base):
     # at 2 um the switch gate needs a side of 4.75 um for five times its load at ff_cold
-    boot.candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.75})
+    boot.candidate(boot_base, BOOT_START | {"switch": 2.0, "dummy": 1.0, "boost": 4.75})
     with pytest.raises(bootstrap.RatioError, match="4.5 by 4.5 um gives .* at ff_cold, under the stated ratio of 5"):
-        boot.candidate(boot_base, {"switch": 2.0, "dummy": 1.0, "boost": 4.5})
+        boot.candidate(boot_base, BOOT_START | {"switch": 2.0, "dummy": 1.0, "boost": 4.5})
 
 
 def test_boot_rules_hold_the_stress_rows(boot_rules):
-    names = {rule.name: rule for rule in boot_rules}
+    names = {rule.name: rule for rule in boot_rules[0]}
     assert {"device_stress", "device_stress_high_supply", "acquisition", "pedestal", "pedestal_spread"} <= set(names)
     assert names["device_stress_high_supply"].high == 1.8
     assert names["pedestal_spread_edges_clk100_ff_hot"].variants == 2
+    assert boot_rules[1].high == 400.0
 
 
 def test_boot_rules_of_the_signoff_configuration():
-    judged, _ = sizing.rules(boot.CONFIG, boot.COUNTS, boot.AREA)
+    judged, area = sizing.rules(boot.CONFIG, boot.COUNTS, boot.AREA)
     names = {rule.name for rule in judged}
     assert {"device_stress", "device_stress_high_supply", "pedestal_skew", "acquisition_slow_edges_ss_cold"} <= names
-    assert not any(name.startswith("sampled_noise") or name.endswith("_mc") for name in names)
+    supply = {f"{kind}_{level}_supply" for kind in ("acquisition", "pedestal", "pedestal_spread") for level in ("low", "high")}
+    assert supply <= names
+    assert not any(name.startswith("sampled_noise") or "_mc" in name for name in names)
+    assert area.name == "area" and area.high == 400.0
 
 
 def test_boot_rows_without_a_stress_row_fail(tmp_path):
@@ -585,10 +624,11 @@ def test_boot_rows_without_a_stress_row_fail(tmp_path):
 
 
 def test_boot_good_run_is_feasible(boot_rules):
-    verdict = boot.judge(boot_values(boot_rules), boot_rules)
+    verdict = boot_judge(boot_values(boot_rules[0]), boot_rules)
     assert verdict.feasible
     assert verdict.objective == pytest.approx(0.5)
-    assert all(check.row.startswith(("acquisition", "pedestal_spread")) for check in verdict.target)
+    assert verdict.target == verdict.constraints
+    assert {boot.family(check.row) for check in verdict.target} == {"acq", "pedestal", "spread", "stress", "area"}
 
 
 @pytest.mark.parametrize(
@@ -597,6 +637,7 @@ def test_boot_good_run_is_feasible(boot_rules):
         ("acquisition", "ss_hot", 4.99, 5.01),
         ("acquisition_held_corners", "tt", 4.99, 5.01),
         ("pedestal", "ff_hot", -3.99, -4.01),
+        ("pedestal", "ff_cold", -3.99, -4.01),
         ("pedestal", "tt", 3.99, 4.01),
         ("pedestal", "ss_cold", -3.99, -4.01),
         ("pedestal_spread", "ff_hot", 1.99, 2.01),
@@ -607,44 +648,53 @@ def test_boot_good_run_is_feasible(boot_rules):
     ],
 )
 def test_boot_constraint_just_past_each_limit(boot_rules, row, where, inside, outside):
-    found = boot_values(boot_rules)
-    assert boot.judge(replace(found, row, where, inside), boot_rules).feasible
-    verdict = boot.judge(replace(found, row, where, outside), boot_rules)
+    found = boot_values(boot_rules[0])
+    assert boot_judge(replace(found, row, where, inside), boot_rules).feasible
+    verdict = boot_judge(replace(found, row, where, outside), boot_rules)
     assert not verdict.feasible
     assert verdict.tightest().key == f"{row}@{where.split()[0]}"
     assert verdict.violation > 0
 
 
-@pytest.mark.parametrize("order", [(1.8, 4.0), (1.6, 4.6)])
-def test_boot_objective_is_the_least_relative_margin_in_both_orders(boot_rules, order):
-    # 1.8 mV of 2 mV leaves 0.1, and 4.6 ns of 5 ns leaves 0.08
-    spread, acquisition = order
-    found = replace(boot_values(boot_rules), "pedestal_spread", "ff_hot", spread)
-    found = replace(found, "acquisition", "ss_hot", acquisition, index=10)
-    verdict = boot.judge(found, boot_rules)
-    goal = sizing.worst(verdict.target, relative=True)
-    if spread == 1.8:
-        assert verdict.objective == pytest.approx(0.1) and goal.key == "pedestal_spread@ff_hot"
-    else:
-        assert verdict.objective == pytest.approx(0.08) and goal.key == "acquisition@ss_hot" and goal.index == 10
+def test_boot_area_estimate_just_past_its_limit(boot_rules):
+    found = boot_values(boot_rules[0])
+    assert boot_judge(found, boot_rules, area=399.9).feasible
+    verdict = boot_judge(found, boot_rules, area=400.1)
+    assert not verdict.feasible and verdict.tightest().key == "area@estimate"
 
 
-def test_boot_stress_and_pedestal_are_constraints_only(boot_rules):
-    found = replace(boot_values(boot_rules), "device_stress_high_supply", "ss_cold vdd=1.26", 1.75)
-    found = replace(found, "pedestal", "ff_hot", -3.9)
-    verdict = boot.judge(found, boot_rules)
-    assert verdict.feasible and verdict.objective == pytest.approx(0.5)
-    assert verdict.tightest().key == "pedestal@ff_hot"
+@pytest.mark.parametrize(
+    "first, second",
+    [
+        (("pedestal", "ff_cold", -3.6), ("pedestal_spread", "ff_hot", 1.84)),
+        (("pedestal_spread", "ff_hot", 1.76), ("pedestal", "ff_cold", -3.68)),
+        (("device_stress_high_supply", "ss_cold vdd=1.26", 1.71), ("acquisition", "ss_hot", 4.8)),
+        (("acquisition", "ss_hot", 4.6), ("device_stress_high_supply", "ss_cold vdd=1.26", 1.674)),
+    ],
+)
+def test_boot_objective_is_the_least_relative_margin_in_both_orders(boot_rules, first, second):
+    # -3.6 of 4 mV leaves 0.1 and 1.84 of 2 mV 0.08; 1.76 leaves 0.12 and -3.68 0.08;
+    # 1.71 of 1.8 V leaves 0.05 and 4.8 of 5 ns 0.04; 4.6 leaves 0.08 and 1.674 0.07
+    found = boot_values(boot_rules[0])
+    for row, where, value in (first, second):
+        found = replace(found, row, where, value, index=10 if row != "pedestal_spread" else 0)
+    verdict = boot_judge(found, boot_rules)
+    row, where, value = second
+    assert verdict.feasible and verdict.tightest().key == f"{row}@{where.split()[0]}"
+    assert verdict.objective == pytest.approx(verdict.tightest().relative)
+    assert verdict.objective == pytest.approx({1.84: 0.08, -3.68: 0.08, 4.8: 0.04, 1.674: 0.07}[value])
+    if row != "pedestal_spread":
+        assert verdict.tightest().index == 10
 
 
 @pytest.mark.parametrize("order", [(0.3, 0.1), (0.1, 0.3)])
 def test_boot_best_feasible_trial_in_both_orders(boot_rules, order):
     records = []
-    for number, spread in enumerate(order):
-        found = replace(boot_values(boot_rules), "pedestal_spread", "tt", 2.0 * (1 - spread))
-        records.append(sizing.Record(number, "complete", dict(BOOT_START), boot.judge(found, boot_rules)))
-    infeasible = replace(boot_values(boot_rules), "device_stress", "tt", 1.85)
-    records.append(sizing.Record(2, "complete", dict(BOOT_START), boot.judge(infeasible, boot_rules)))
+    for number, margin in enumerate(order):
+        found = replace(boot_values(boot_rules[0]), "pedestal", "ff_cold", -4.0 * (1 - margin))
+        records.append(sizing.Record(number, "complete", dict(BOOT_START), boot_judge(found, boot_rules)))
+    infeasible = replace(boot_values(boot_rules[0]), "device_stress", "tt", 1.85)
+    records.append(sizing.Record(2, "complete", dict(BOOT_START), boot_judge(infeasible, boot_rules)))
     chosen = sizing.choose(records)
     assert chosen.verdict.objective == pytest.approx(0.3) and chosen.number == order.index(0.3)
 
@@ -653,29 +703,118 @@ def test_boot_best_feasible_trial_in_both_orders(boot_rules, order):
     "change, message",
     [
         ("drop_supply", "row device_stress_high_supply at ss_cold: 0 runs where 1 were expected"),
+        ("drop_corner", "row pedestal at ff_cold: 0 runs where 1 were expected"),
         ("drop_window_end", "row pedestal_spread_edges_clk100_ff_hot at ff_hot: 1 runs where 2 were expected"),
         ("extra_stress", "row device_stress at tt: 13 values, more than 12"),
     ],
 )
 def test_boot_missing_or_miscounted_values_fail(boot_rules, change, message):
-    found = boot_values(boot_rules)
+    found = boot_values(boot_rules[0])
     if change == "drop_supply":
         found = [item for item in found if item.where != "ss_cold vdd=1.26"]
+    elif change == "drop_corner":
+        found = [item for item in found if not (item.row == "pedestal" and item.where == "ff_cold")]
     elif change == "drop_window_end":
         found = [item for item in found if item.where != "ff_hot edge_clk=100p edge_clkb=150p"]
     else:
         found.append(runs.Value("device_stress", "tt", 1.0, "V", "schematic"))
     with pytest.raises(sizing.SizingError, match=message):
-        boot.judge(found, boot_rules)
+        boot_judge(found, boot_rules)
+
+
+def test_boot_row_of_unknown_kind_fails():
+    with pytest.raises(sizing.SizingError, match="row droop: no kind of figure"):
+        boot.family("droop")
+
+
+# estimated layout
+
+def test_boot_couplings_against_the_hand_estimate(boot_base):
+    # gate: 0.02 fF of route plus 0.03 fF per um of switch edge, 0.053 fF at 1.1 um
+    assert boot.couplings_fF(boot_base) == {"gate": 0.053, "top": 0.02, "bottom": 0.02, "control": 0.02}
+    wide = boot.candidate(boot_base, BOOT_START | {"switch": 2.0})
+    assert boot.couplings_fF(wide)["gate"] == pytest.approx(0.08)
+
+
+def test_boot_trial_netlist_carries_the_couplings_and_the_cell_netlist_does_not(boot_base):
+    trial = boot.render_trial(boot_base)
+    assert trial.startswith(boot.TRIAL_NOTE + "\n")
+    switch = trial[trial.index(".subckt sample_hold_boot_switch"):trial.index(".ends sample_hold_boot_switch")]
+    lines = [line.split() for line in switch.splitlines() if line.startswith("ccouple_")]
+    assert lines == [["ccouple_gate", "gate", "out", "0.053f"], ["ccouple_top", "top", "out", "0.02f"],
+                     ["ccouple_bottom", "bottom", "out", "0.02f"], ["ccouple_control", "control", "out", "0.02f"]]
+    cell = netlist.render_boot(boot_base)
+    assert "ccouple" not in cell and cell.startswith("* Generated by fujsampleprims.netlist")
+    assert trial.replace(boot.TRIAL_NOTE, "").count("\n") == cell.count("\n") + 5 + 1
+
+
+def test_boot_trial_netlist_of_a_changed_template_fails(boot_base, monkeypatch):
+    monkeypatch.setattr(netlist, "render_boot", lambda point: "* Generated by fujsampleprims.netlist\n.subckt x\n.ends x\n")
+    with pytest.raises(sizing.SizingError, match="0 lines '.ends sample_hold_boot_switch'"):
+        boot.render_trial(boot_base)
+
+
+def test_boot_area_estimate_against_the_hand_value(boot_base):
+    # hold 10.6 um and boost 8.5 um side by side: (10.6 + 8.5 + 1.34 + 3 x 0.14) by (10.6 + 2 x 0.14)
+    assert boot.area_estimate_um2(boot_base) == pytest.approx(20.86 * 10.88)
+    # the architecture's 15 um hold capacitor beside the boost capacitor: about 25 um by 15 um
+    assert boot.area_estimate_um2(boot.candidate(boot_base, BOOT_START | {"hold": 15.0})) == pytest.approx(25.26 * 15.28)
+
+
+def test_boot_area_check_just_past_its_limit(boot_base, boot_rules):
+    area_rule = boot_rules[1]
+    inside = boot.candidate(boot_base, BOOT_START | {"hold": 15.3})
+    outside = boot.candidate(boot_base, BOOT_START | {"hold": 15.4})
+    assert boot.area_check(inside, area_rule).margin > 0 > boot.area_check(outside, area_rule).margin
+
+
+# the PMOS dummy on clkb
+
+def test_upper_variant_sizes_and_candidate(upper_base):
+    from fujsampleprims.sizing import boot_upper
+
+    variant = boot_upper.VARIANT
+    start = variant.sizes(upper_base)
+    assert start == {"switch": 2.2, "dummy": 1.1, "boost": 8.5, "bottom_pass": 0.42, "hold": 15.0, "upper": 0.42}
+    point = variant.candidate(upper_base, start | {"upper": 0.6, "switch": 2.5})
+    assert (point.upper_dummy.w, point.upper_dummy.l, point.upper_dummy.kind) == (0.6, 0.35, "pfet_01v8_lvt")
+    assert point.switch.w == 2.5
+    with pytest.raises(sizing.SizingError, match="outside 0.42 to 1.5"):
+        variant.candidate(upper_base, start | {"upper": 0.4})
+
+
+def test_upper_variant_refuses_a_point_without_the_pmos(boot_base):
+    from fujsampleprims.sizing import boot_upper
+
+    with pytest.raises(sizing.SizingError, match="the point has no PMOS dummy"):
+        boot_upper.VARIANT.sizes(boot_base)
+    sizes = BOOT_START | {"upper": 0.42}
+    with pytest.raises(sizing.SizingError, match="the starting point has no PMOS dummy"):
+        boot_upper.VARIANT.candidate(boot_base, sizes | {"switch": 1.1})
+
+
+def test_upper_point_writes_and_loads(upper_base, tmp_path):
+    from fujsampleprims.sizing import boot_upper
+
+    variant = boot_upper.VARIANT
+    point = variant.candidate(upper_base, variant.sizes(upper_base) | {"upper": 0.55, "hold": 14.2})
+    path = tmp_path / "sample_hold_boot.toml"
+    sizing.write_point(point, path, "test", variant)
+    text = path.read_text()
+    assert text.startswith("# Generated by fujsampleprims.sizing (python -m fujsampleprims.sizing --variant boot_upper)")
+    loaded = design.load_boot(path)
+    assert variant.sizes(loaded) == variant.sizes(point) and loaded.upper_dummy == point.upper_dummy
+    assert "xdp1 out clkb out vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35" in netlist.render_boot(loaded)
 
 
 def test_boot_point_writes_and_loads(boot_base, tmp_path):
-    point = boot.candidate(boot_base, {"switch": 1.3, "dummy": 0.48, "boost": 9.75})
+    sizes = {"switch": 1.3, "dummy": 0.48, "boost": 9.75, "bottom_pass": 0.6, "hold": 11.0}
+    point = boot.candidate(boot_base, sizes)
     path = tmp_path / "sample_hold_boot.toml"
     sizing.write_point(point, path, "test", boot.VARIANT)
-    assert path.read_text().startswith("# Generated by fujsampleprims.sizing")
+    assert path.read_text().startswith("# Generated by fujsampleprims.sizing (python -m fujsampleprims.sizing --variant boot)")
     loaded = design.load_boot(path)
-    assert boot.sizes_of(loaded) == {"switch": 1.3, "dummy": 0.48, "boost": 9.75}
+    assert boot.sizes_of(loaded) == sizes and loaded.upper_dummy is None
     assert loaded.transistors() == point.transistors() and loaded.boost_ratio == 5.0
 
 
@@ -692,7 +831,8 @@ def boot_study(boot_base, tmp_path):
 
 
 def test_boot_study_takes_the_variant_defaults(boot_study, base, tmp_path):
-    assert boot_study.corners == boot.CORNERS and boot_study.render is netlist.render_boot
+    assert boot_study.corners == boot.CORNERS and boot_study.render is boot.render_trial
+    assert "ff_cold" in boot.CORNERS
     plain = sizing.Study(base, tmp_path / "size", variant=tgate.VARIANT)
     assert plain.corners == tgate.CORNERS and plain.config == tgate.CONFIG and plain.render is netlist.render
 
@@ -702,7 +842,7 @@ def test_boot_refused_candidate_runs_nothing(boot_study, monkeypatch):
         raise AssertionError("a refused candidate must not run")
 
     monkeypatch.setattr(runs, "simulate", simulated)
-    result = boot_study.trial(3, {"switch": 2.0, "dummy": 1.0, "boost": 4.0})
+    result = boot_study.trial(3, BOOT_START | {"switch": 2.0, "dummy": 1.0, "boost": 4.0})
     assert result.state == "failed" and "under the stated ratio of 5" in result.error
 
 
@@ -721,4 +861,25 @@ def test_boot_bad_values_mark_the_trial_failed(boot_study, monkeypatch, case):
     result = boot_study.trial(0, dict(BOOT_START))
     assert result.state == "failed" and result.verdict is None
     assert benches == [("acquire", "sweep", "stress")]
-    assert (boot_study.out / "trial_000" / "sample_hold.spice").read_text().startswith("* Generated by fujsampleprims.netlist")
+    assert (boot_study.out / "trial_000" / "sample_hold.spice").read_text().startswith(boot.TRIAL_NOTE)
+
+
+# the estimated couplings against a hand figure
+
+def spread_at_high_supply(tmp_path, name, text):
+    cell = tmp_path / f"{name}.spice"
+    cell.write_text(text)
+    folder = runs.simulate(CASES / "boot_standin.toml", "sweep", tmp_path / name, corners="ff_hot",
+                           defines={"standin": cell}, at={"vdd": 1.26})
+    return runs.log_figures(folder, "sweep", "ff_hot vdd=1.26", {"pedestal_spread_mV": 1})["pedestal_spread_mV"][0]
+
+
+def test_estimated_couplings_add_the_hand_spread(boot_base, tmp_path):
+    # At the hold edge gate, top and bottom fall by vin plus a constant and control rises by vdd
+    # minus vin, so over 0.2 V to 1.0 V each coupling C adds C times 0.8 V over the hold
+    # capacitor to the spread: 0.113 fF x 0.8 V / 202.1 fF = 0.447 mV at the low-capacitance corner.
+    added = spread_at_high_supply(tmp_path, "coupled", boot.render_trial(boot_base)) - spread_at_high_supply(
+        tmp_path, "plain", netlist.render_boot(boot_base))
+    hand = sum(boot.couplings_fF(boot_base).values()) * 0.8 / (boot_base.hold.capacitance("low") * 1e15) * 1e3
+    assert hand == pytest.approx(0.447, abs=0.001)
+    assert added == pytest.approx(hand, rel=0.1)

@@ -1,4 +1,4 @@
-# The stress deck on a rendered bootstrapped cell. -D standin=PATH picks the cell.
+# The stress, noise and sweep decks on a rendered bootstrapped cell. -D standin=PATH picks the cell.
 kind = "analog"
 kit = "sky130"
 
@@ -45,4 +45,10 @@ cell = "sample_hold_boot"
 [[bench]]
 name = "noise"
 deck = "benches/noise_boot.sp"
+cell = "sample_hold_boot"
+
+# written by make benches, as for the cell's own configuration
+[[bench]]
+name = "sweep"
+deck = "build/benches/sample_hold_boot/sweep.sp"
 cell = "sample_hold_boot"

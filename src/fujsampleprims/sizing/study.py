@@ -89,7 +89,13 @@ def _read(path, seen):
     return specs
 
 
-def _bound(spec, key):
+def read_specs(config):
+    """Every [[spec]] of a configuration, its includes' first."""
+    return _read(config, set())
+
+
+def bound(spec, key):
+    """A row's min or max as a float, None where it is not given."""
     value = spec.get(key)
     if value is None:
         return None
@@ -109,7 +115,7 @@ def rules(config, counts, area_figure):
     counts maps each judged figure to the values one run prints of it.
     """
     judged, area = [], None
-    for spec in _read(config, set()):
+    for spec in read_specs(config):
         if spec.get("stretch") or spec.get("samples"):
             continue
         figure = spec.get("figure", "")
@@ -118,8 +124,8 @@ def rules(config, counts, area_figure):
         rule = Rule(
             spec["name"],
             figure,
-            _bound(spec, "min"),
-            _bound(spec, "max"),
+            bound(spec, "min"),
+            bound(spec, "max"),
             tuple(spec["corners"]) if "corners" in spec else None,
             _variants(spec.get("at")),
         )
@@ -366,7 +372,9 @@ def describe(record):
             feasible=verdict.feasible,
             **{"objective" if verdict.relative else "objective_ns": verdict.objective},
             violation=verdict.violation,
-            checks=[dataclasses.asdict(check) | {"target": check in verdict.target} for check in verdict.target + verdict.constraints],
+            # a check that is both a target and a constraint is written once
+            checks=[dataclasses.asdict(check) | {"target": check in verdict.target}
+                    for check in dict.fromkeys(verdict.target + verdict.constraints)],
         )
     return data
 
