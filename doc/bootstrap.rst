@@ -24,6 +24,13 @@ the same ``spec/table.md``.
 
 Every figure below was simulated on 2026-12-25 on the schematic, with the command named beside it.
 
+The design point is now the chosen point of the second sizing study (switch 2.4 um, NMOS dummy
+1.08 um, a PMOS dummy of 0.43 um by 0.35 um on clkb, boost side 8 um, bottom_pass 0.76 um, hold
+side 14.4 um; "Second sizing study", below). The device table gives its sizes. The sections from
+"Boost ratio" to "First sizing study" describe the first point (switch 1.1 um, dummy 0.55 um, boost
+side 8.5 um, bottom_pass 0.42 um, hold side 10.6 um, no PMOS dummy), as it was measured before
+the second study; the table at the end ("First point and chosen point") gives every row of both.
+
 Operation
 ---------
 
@@ -44,16 +51,22 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - Task
    * - mn (switch)
      - nfet_01v8_lvt
-     - 1.1
+     - 2.4 (first point 1.1)
      - 0.15
      - in, gate, out, vss
      - samples in onto out
    * - dn (dummy)
      - nfet_01v8_lvt
-     - 0.55
+     - 1.08 (first point 0.55)
      - 0.15
      - out, clkb, out, vss
      - takes back channel charge at the hold edge
+   * - dp (PMOS dummy, since the second study)
+     - pfet_01v8_lvt
+     - 0.43
+     - 0.35
+     - out, clkb, out, vdd
+     - releases holes into out at the hold edge at the upper inputs
    * - bottom_reset
      - nfet_01v8_lvt
      - 1.0
@@ -62,7 +75,7 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - bottom plate to vss in hold
    * - bottom_pass
      - nfet_01v8_lvt
-     - 0.42
+     - 0.76 (first point 0.42)
      - 0.5
      - bottom, gate, in, vss
      - bottom plate to in in track
@@ -110,14 +123,14 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - switch gate to vss in hold
    * - boost
      - cap_mim_m3_1
-     - 8.5
-     - 8.5
+     - 8.0 (first point 8.5)
+     - 8.0 (first point 8.5)
      - top, bottom
      - boost capacitor, beside the hold capacitor
    * - hold
      - cap_mim_m3_1
-     - 10.6
-     - 10.6
+     - 14.4 (first point 10.6)
+     - 14.4 (first point 10.6)
      - out, vss
      - hold capacitor, as in the transmission gate
 
@@ -181,6 +194,12 @@ The simulated gate level is ``gate_final_V`` of
 and lies within 3 % of vin plus the hand boost. The ratio is well above the five to ten of the
 plan, because the switch is small (see the dummy question) and a higher V_GS is what brings
 acquisition at ss_hot, 1.0 V, under 5 ns. The boost capacitor is about 72 um^2.
+
+At the chosen point of the second study (switch 2.4 um, boost side 8 um) the gate load is 8.39 fF
+(ff_hot) to 10.02 fF (ss_cold) and the ratio 11.6 (ff_cold) to 16.3 (ss_hot). The hand boost at
+1.0 V is 1.020 V (ff_cold) to 1.068 V (ss_hot). The same command with ``--out build/sim/boot_edge_chosen``
+gave a gate level of 2.053 V (ff_hot) to 2.118 V (ss_cold) at 1.0 V and 1.2 V, 0.4 % to 3.5 % over
+vin plus the hand boost, and a gate rise of 338 ps (ff_cold) to 580 ps (ss_hot).
 
 Device stress
 -------------
@@ -390,14 +409,17 @@ and 1.0 V, which would have passed the row. ``benches/noise_boot.sp`` checks the
 the operating point and prints no figure unless it is boosted at every input, so the noise rows
 fail until a transient noise bench for this variant exists.
 
-Sizing
-------
+First sizing study
+------------------
 
-The switch, the dummy and the boost capacitor are sized with the loop that sized the
-transmission gate (see doc/dead_zone.rst). The variant's grid, rows and report are in
-``src/fujsampleprims/sizing/boot.py``, and the study is run with::
+The switch, the dummy and the boost capacitor were sized with the loop that sized the
+transmission gate (see doc/dead_zone.rst). The study below ran with ``src/fujsampleprims/sizing/boot.py``
+as it stood at commit dbb02f8, with::
 
     python -m fujsampleprims.sizing --variant boot --trials 60 --seed 2026 --out build/size_boot --write build/size_boot/chosen.toml
+
+The same module now holds the second study ("Second sizing study", below), whose grid, corners,
+objective and netlists differ, so this command no longer repeats the first one.
 
 An Optuna TPE sampler with seed 2026 proposes 60 points in batches of five, and the design point
 above is enqueued as trial 0. Each trial renders its netlist into its own folder under
@@ -503,8 +525,8 @@ above holds for it. Over every constraint, not only the spread and acquisition r
 objective, the least relative margin of trial 47 (0.040, the pedestal at ff_hot) is below that of
 the design point (0.044, the stress row at 1.26 V). The chosen point moves the thin margin from
 the spread to the pedestal rather than widening it, and ff_cold, which the study does not run,
-comes within 0.1 mV of ff_hot on its pedestal. A second study with ff_cold among its corners and
-the least margin over every row as its objective is still to run (``plan:boot:sizing``).
+comes within 0.1 mV of ff_hot on its pedestal. The second study, with ff_cold among its corners and
+the least margin over every row as its objective, followed ("Second sizing study", below).
 
 For the record, ``signoff run signoff/sample_hold_boot.toml -j 5 --out build/signoff_boot_sized``
 on 2026-12-25 (125 s on five cores), run while trial 47 stood in ``designs/sample_hold_boot.toml``, gave
@@ -538,6 +560,294 @@ rows, which print no figure on this variant (see above).
    * - device_stress_high_supply
      - 1.660 V
      - ss_cold, 1.0 V, vdd 1.26 V
+
+Supply rows and corners with mismatch
+-------------------------------------
+
+The variant's slowest corner is ss_hot, not ss_cold, and its spread is thinnest at the high
+supply, so ``signoff/sample_hold_boot.toml`` holds acquisition, pedestal and pedestal spread at
+vdd 1.14 V and at 1.26 V at every corner, one row for each figure and supply
+(``acquisition_low_supply``, ``acquisition_high_supply``, ``pedestal_low_supply``,
+``pedestal_high_supply``, ``pedestal_spread_low_supply``, ``pedestal_spread_high_supply``). They are
+judged on the schematic until the layout exists, like every other row.
+
+The Monte Carlo rows of the locked table run at tt only, while the worst case of a sampler is a
+slow or a fast corner with mismatch on top (the mismatch reference, sections 1 and 5). Three own
+rows therefore run 40 fixed-seed mismatch samples at the corner where each figure is worst:
+``acquisition_mc_ss_hot`` (acquire at ss_hot), and ``pedestal_mc_ff_hot`` and
+``pedestal_spread_mc_ff_hot`` (sweep at ff_hot). Every sample must hold, as in the locked
+``acquisition_mc`` and ``pedestal_spread_mc`` rows.
+
+On the first point (switch 1.1 um, dummy 0.55 um, boost side 8.5 um, hold side 10.6 um),
+``signoff run signoff/sample_hold_boot.toml -j 6 --out build/signoff_boot_first`` on 2026-12-25
+missed two of these rows on the schematic: acquisition at ss_hot and 1.14 V, 5.31 ns (three inputs
+over 5 ns), and acquisition over 40 samples at ss_hot, 5.12 ns (sample 15). Its spread at ff_hot
+and 1.26 V was 1.900 mV, 0.10 mV from the limit, and over 40 samples at ff_hot 1.914 mV. Every row
+of this first point is in the table at the end ("First point and chosen point").
+
+Second sizing study
+-------------------
+
+The second study looks for a point with margin on every row before the layout is drawn
+(architecture, "Resizing before layout"). ``src/fujsampleprims/sizing/boot.py`` defines it, and
+``src/fujsampleprims/sizing/boot_upper.py`` runs the same study on the changed circuit (attempt 2,
+below). Both are started by make::
+
+    make size-boot          # --variant boot --trials 40 --seed 2026 --jobs 4
+    make size-boot-upper    # --variant boot_upper --trials 60 --seed 2026 --jobs 4
+
+Constraints and objective. Every row of ``signoff/sample_hold_boot.toml`` that is not a Monte
+Carlo or stretch row is a constraint at every corner that it applies to, now all five with
+ff_cold. That takes in the six supply rows, the skew rows at both ends of the skew window, the
+edge rows at the six corners of the edge-time region, and both stress rows: 104 checks a trial,
+one for each row and corner, each the least margin over its inputs and settings.
+The area row (400 um\ :sup:`2`) is a constraint on an estimate of the footprint (below). The
+objective is the least margin over all of them, each divided by its limit (5 ns, 4 mV, 2 mV, 1.8 V
+or 400 um\ :sup:`2`). A trial is feasible when every margin is zero or more, and the chosen trial is
+the feasible one with the greatest objective, or, if none is feasible, the one with the least sum
+of relative shortfalls. Each trial runs acquire, sweep and stress through ``signoff sim`` at the
+five corners with every ``at`` setting that its rows name, one ngspice thread a run, four trials
+side by side (about 85 runs and 270 s of one core a trial). The Monte Carlo rows are run on the
+chosen point only.
+
+Estimated couplings. A layout adds capacitance from the inner nets to out. At the hold edge
+gate, top and bottom fall by vin plus a constant and control rises by vdd minus vin, so each of
+them moves out by an amount that depends on the input, and so adds spread. Every candidate netlist
+of the study therefore carries fixed capacitors from gate, top, bottom and control to out inside
+``sample_hold_boot_switch``. ``boot.render_trial`` writes them into the trial folders only, with
+a first line that says so. The netlist that sign-off judges never has them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net to out
+     - Estimate (fF)
+     - Basis
+   * - gate
+     - 0.02 + 0.03 per um of switch width (0.053 at 1.1 um)
+     - the fringe of the switch's one contacted finger next to out, about 0.03 fF per um of gate
+       edge in the tg_switch layout (architecture, "Layout of sample_hold_boot"), and 0.02 fF of route
+   * - top
+     - 0.02
+     - a route of about 0.5 um beside out at 1 um, by Magic's met1 sidewall term of the kit
+       (44 aF/um over 1 um + 0.25 um, 35 aF/um); the met4 plates of the boost and hold capacitors
+       keep a vss line between them, without which top's plate would add about 0.3 fF
+   * - bottom
+     - 0.02
+     - as top
+   * - control
+     - 0.02
+     - as top
+
+By hand, the four together add C times 0.8 V over the hold capacitor to the spread over 0.2 V to
+1.0 V: 0.113 fF x 0.8 V / 202.1 fF = 0.447 mV on the first point at the low-capacitance corner.
+The sweep at ff_hot and vdd 1.26 V gave a spread of 2.340 mV with the couplings and 1.900 mV
+without, a difference of 0.439 mV (``test_estimated_couplings_add_the_hand_spread`` in
+``tests/test_sizing.py``, which runs both netlists through ``signoff sim tests/cases/boot_standin.toml sweep``
+and holds the difference within 10 % of the hand figure). The estimate is compared with the
+extracted coupling once the layout exists (``plan:boot:layout``), and the study is run again if it
+was low.
+
+Area estimate. The layout puts the hold and boost capacitors side by side on met3, with the
+devices under them, so the estimate is the two capacitors with the kit's rules between and around
+them: met3 encloses a capacitor by 0.14 um (capm.3), and a capacitor keeps 1.34 um from the other's
+bottom-plate met3 (capm.11). For sides h and b the footprint is (h + b + 1.76 um) by
+(max(h, b) + 0.28 um), 227.0 um\ :sup:`2` for the first point and 386.0 um\ :sup:`2` with a 15 um hold
+capacitor. It is a lower bound: the devices and rings may need more than the room under the
+capacitors.
+
+Grid. Every size has one finger, on the kit's 0.005 um grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Grid (um)
+     - Why it is in
+   * - switch W
+     - 0.8 to 3.0, step 0.05 (1.0 to 4.0 with the PMOS dummy)
+     - a wider switch is the move for acquisition at ss_hot and 1.14 V
+   * - NMOS dummy W
+     - 0.42 to 1.5, step 0.01 (to 2.0 with the PMOS dummy)
+     - it sets the pedestal at the low inputs and so the spread; 0.42 um is the kit's least
+   * - boost side
+     - 4.0 to 16.0, step 0.25
+     - it sets the boost and so both acquisition and the stress row; a side under five times the
+       gate load is refused before any run
+   * - bottom_pass W (L stays 0.5 um)
+     - 0.42 to 2.0, step 0.02
+     - it sets how soon the gate takes its second step, from about vdd to vin plus the boost, so it
+       trades acquisition against the stress row
+   * - hold side
+     - 10.6 to 16.0, step 0.1
+     - a larger hold capacitor divides the channel charge and the couplings and slows acquisition;
+       10.6 um is the least side that holds 200 fF at the low-capacitance corner
+   * - PMOS dummy W (L stays 0.35 um)
+     - 0.42 to 1.5, step 0.01 (attempt 2 only)
+     - see attempt 2
+
+The other bootstrap devices stay as they are. top_charge, gate_pass, control_up, control_down and
+control_start set how fast the top plate is charged and passed on, which the boost side already
+moves, and gate_cascode and gate_reset set the stress and leak of the pull-down, whose rows held
+with room at the first point (gate_reset was lengthened for its leak, see above). The boost ratio
+of 5 is kept as the loader's floor.
+
+Attempt 1: the plain circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make size-boot`` on 2026-12-25 (2681 s, four trials side by side on eight cores) ran 40 trials
+with seed 2026, the first point as trial 0. None was feasible, and four were refused before any
+run for a boost side under five times the gate load. The first point misses 10 rows, the worst
+the spread at ff_hot and 1.26 V, 2.340 mV with the estimated couplings (objective -0.170). The
+trial nearest feasibility, trial 36 (switch 1.85 um, dummy 0.88 um, boost side 11 um, bottom_pass
+1.88 um, hold side 14.2 um), misses only acquisition at ss_hot and 1.14 V, 5.079 ns (objective
+-0.016). That is the best figure of this attempt.
+
+The trials show where the plain circuit runs out of room. The spread rows want a narrow switch or
+a large hold capacitor, acquisition at ss_hot and 1.14 V wants a wide switch, a strong bottom_pass
+and a small hold capacitor, and the area estimate holds the hold side to about 15.3 um beside a
+boost side of 8 um to 11 um.
+
+* From a switch of 2.3 um up, every trial misses the pedestal (seven of eight, down to -7.9 mV at
+  2.75 um), except trial 13, whose hold side of 16 um misses the area estimate instead.
+* With a hold side under 14 um, every trial misses the spread, except trial 5, whose 0.85 um switch
+  misses acquisition at ss_hot by far (9.5 ns at 1.14 V).
+* A switch of 1.25 um or less misses acquisition at ss_hot and 1.14 V (trials 0, 1 and 5), unless
+  the boost side is 13 um and bottom_pass 1.78 um (trial 10), which then misses the spread.
+* Between them, a switch of 1.85 um to 2.0 um with a hold side of 14.2 um to 14.3 um misses only
+  acquisition at ss_hot and 1.14 V (5.08 ns to 5.43 ns, trials 32, 36 and 37), and trial 25
+  (switch 2.15 um, hold side 15.1 um, boost side 10.5 um) misses only the area estimate,
+  420.8 um\ :sup:`2`.
+* With a boost side of 7.5 um and bottom_pass at 1.84 um (trial 3), acquisition at ff_hot and
+  1.14 V reads 199 ns: out does not stay within 1 mV of the input over the bench's 200 ns. The
+  cause was not examined; the gate leak of the first design (see the device table) gave the same
+  reading.
+
+So the circuit changes (attempt 2).
+
+Attempt 2: a PMOS dummy on clkb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The NMOS dummy on clkb turns off once out is above about vdd minus its threshold, so it takes
+back channel charge only at the lower inputs, and the pedestal sinks with the input. A
+``pfet_01v8_lvt`` on clkb with source and drain on out and its n-well on vdd (``[dummy.pmos]`` of a
+design point, instance ``xdp1``) does the opposite: it turns on at the hold edge only where out is
+above its threshold, and then releases holes into out, so it lifts the pedestal at the upper
+inputs. It is the structural move of the architecture's "Resizing before layout". At the kit's
+least size it is strong for 231 fF, so the hold capacitor, the switch and the NMOS dummy are sized
+with it. Its well can share control_up's n-well on vdd in the layout.
+
+``make size-boot-upper`` ran the same study on this circuit, with the architecture's hand-picked
+point as trial 0 (``designs/studies/sample_hold_boot_upper_start.toml``: switch 2.2 um, dummy 1.1
+um, hold side 15 um, PMOS 0.42 um by 0.35 um, the first point's bootstrap). The stress deck of
+the study's runs did not yet list the PMOS dummy. Its terminals are out, clkb and vdd, so none of
+its voltages can pass vdd plus 1 V, and the sign-off run of the chosen point judges it with the
+others (``benches/stress.sp`` now lists it).
+
+It ran on 2026-12-25 in 4453 s (four trials side by side on eight cores, beside attempt 1 for
+its first 45 minutes). Of 60 trials with seed 2026, 21 were feasible and three were refused before
+any run for a boost side under five times the gate load. Trial 0, the hand-picked point, missed
+only acquisition at ss_hot and 1.14 V (5.044 ns, objective -0.009). The chosen trial is 57.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size (um)
+     - First point
+     - Trial 0 of attempt 2
+     - Chosen, trial 57
+     - Feasible trials
+   * - switch W
+     - 1.1
+     - 2.2
+     - 2.4
+     - 1.75 to 2.45
+   * - NMOS dummy W
+     - 0.55
+     - 1.1
+     - 1.08
+     - 0.45 to 1.19
+   * - PMOS dummy W
+     - none
+     - 0.42
+     - 0.43
+     - 0.42 to 0.63
+   * - boost side
+     - 8.5
+     - 8.5
+     - 8.0
+     - 8.0 to 12.5
+   * - bottom_pass W
+     - 0.42
+     - 0.42
+     - 0.76
+     - 0.56 to 0.94
+   * - hold side
+     - 10.6
+     - 15.0
+     - 14.4
+     - 13.3 to 15.2
+   * - least margin over every row, with the estimated couplings
+     - -0.170 (spread at ff_hot and 1.26 V, 2.340 mV)
+     - -0.009 (acquisition at ss_hot and 1.14 V, 5.044 ns)
+     - +0.093 (stress at ss_cold and 1.26 V, 1.632 V)
+     -
+
+The least margins are the studies' own figures (trial 0 of attempt 1 for the first point). The
+chosen point's next margins in the study are the stress at ss_cold and 1.2 V (1.599 V, 0.112 of
+its limit), the area estimate (354.7 um\ :sup:`2`, 0.113), acquisition at ss_hot and 1.14 V
+(4.40 ns, 0.121) and the pedestal at ff_cold and 1.26 V (-3.20 mV, 0.199).
+
+Where the feasible region ends, from the 36 trials that ran and missed (no feasible trial lies
+outside the ranges of the table above):
+
+* PMOS dummy: none of the 16 trials from 0.69 um is feasible. From 0.82 um every one misses the
+  spread (trials 1, 2, 5, 6, 8, 10, 11, 12, 14, 17 and 19, up to 6.9 mV), and from 0.69 um to
+  0.75 um acquisition, the pedestal, the spread or the area misses (trials 7, 18, 27, 29 and 43).
+* bottom_pass: none of the 12 trials at 0.54 um or less is feasible, six of them for acquisition
+  at ss_hot (trials 0, 5, 18, 21, 25 and 27), and none of the nine from 0.96 um up.
+* switch: none of the nine trials at 1.7 um or less is feasible, seven of them for acquisition
+  (trials 5, 8, 10, 12, 24, 30 and 46), and none of the ten from 2.5 um up, which miss the
+  pedestal, the spread, the area or acquisition.
+* boost side: every one of the ten trials at 7.75 um or less misses acquisition, five of them
+  (trials 5, 7, 13, 14 and 20) with the 199 ns reading of attempt 1.
+* hold side: none of the nine trials from 15.3 um is feasible; they miss the area estimate or
+  acquisition, and trials 16 and 22 miss only the area estimate.
+
+``build/size_boot_upper/trials.csv`` lists every trial with its worst figures.
+
+First point and chosen point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chosen point was copied from ``build/size_boot_upper/chosen.toml``, which the study's command
+wrote, to ``designs/sample_hold_boot.toml``, and the netlist was rendered from it. The table gives
+every row at its worst place in three sign-off runs on the schematic: the first point, the chosen
+point, and the chosen point's trial netlist with the estimated couplings. Every row of the chosen
+point is met, the supply rows and the rows with mismatch at ss_hot and ff_hot among them, with a
+least margin of 0.091 of its limit (stress at ss_cold and 1.26 V, 1.636 V) against -0.062 for the
+first point (acquisition at ss_hot and 1.14 V, 5.31 ns). The spread fell from 1.85 mV to 0.98 mV,
+and the worst pedestal moved from ff_hot to ff_cold. With the estimated couplings the pedestal at
+ff_cold and 1.26 V is -3.20 mV, the tightest of the sweep rows (0.20 of its limit). The stretch row
+droop reads -0.013 mV at ff_hot.
+
+.. include:: boot_rows.rst
+
+
+Decision rule
+~~~~~~~~~~~~~
+
+A point replaces the design point only if it meets every constraint of the study and every row with
+mismatch at the corners, and its least margin over every row, each over its limit, is greater than
+the design point's, both counted with the estimated couplings over the same rows. Among points that
+meet everything, the greater least margin wins. A chosen point that misses a supply row or a corner
+with mismatch is a miss, and the circuit changes before any layout, each change a recorded attempt,
+up to three, as in the dead-zone study (doc/dead_zone.rst).
+
+Applied to the two attempts: attempt 1 has no feasible point, and trial 57 of attempt 2 meets
+every constraint of its study and every row of the sign-off run on the schematic, the rows with
+mismatch at ss_hot and ff_hot included. Its least margin over every row, 0.093 of the limit with
+the estimated couplings and 0.091 without, is above the first point's (-0.170 and -0.062), so it
+is the design point. A third attempt was not needed.
 
 Open items
 ----------

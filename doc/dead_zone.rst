@@ -425,8 +425,9 @@ the library as the reference switch, with its layout and sign-off, and its acqui
 open with the three records of this study and its best figure (77.2 ns on the schematic, 83.1 ns
 extracted at ss_cold). The decision is reopened if the noise bench or the extracted layout of the
 bootstrapped switch misses a row. Still to come for the variant: its layout (``plan:boot:layout``),
-its noise bench, its faults, and the sizing loop over switch width, dummy width and boost capacitor
-with the stress rows as constraints (``plan:boot:sizing``).
+its noise bench and its faults. Its sizing, with the stress and supply rows as constraints, was
+done before the layout by two studies, which changed its circuit (a PMOS dummy on clkb) and its
+sizes (doc/bootstrap.rst, "Second sizing study").
 
 Release run
 ~~~~~~~~~~~

@@ -182,15 +182,20 @@ Review of the plan change before the bootstrapped layout
    * - 18
      - The first bootstrapped point misses acquisition at ss_hot and 1.14 V, and keeps under
        0.1 mV of spread margin at ff_hot and 1.26 V
-     - Not built. The supply rows of ``signoff/sample_hold_boot.toml`` and the second sizing study
-       that takes them as constraints come next (``plan:boot:supply-rows`` and
-       ``plan:boot:sizing``). The sizing study now lives in one module per variant
-       (``fujsampleprims/sizing/``), so the study and a front-end study reuse the same machinery.
+     - The six supply rows (acquisition, pedestal and spread at vdd 1.14 V and 1.26 V) are in
+       ``signoff/sample_hold_boot.toml`` and are judged on the schematic at every corner, with
+       three own rows of 40 mismatch samples at ss_hot (acquisition) and ff_hot (pedestal and
+       spread). The second sizing study takes every row as a constraint at all five corners.
+       It found no feasible point of the plain circuit (attempt 1, best 5.08 ns at ss_hot and
+       1.14 V), and 21 feasible points of 60 with a PMOS dummy on clkb (attempt 2), whose best
+       is the design point now (doc/bootstrap.rst, "Second sizing study").
    * - 19
      - The coupling budget was worked at 1.2 V, and bottom and control were not in the coupling row
-     - Not built. The estimated couplings from gate, bottom and control to out go into the
-       candidates of the second sizing study (``plan:boot:sizing``), and own rows that read all
-       four nets to out from the extracted cell come with the layout (``plan:boot:layout``).
+     - Every candidate netlist of the second sizing study carries fixed capacitors from gate,
+       top, bottom and control to out (0.02 fF plus 0.03 fF per um of switch width from the
+       gate, 0.02 fF from each of the others), held against a hand figure at one point
+       (``test_estimated_couplings_add_the_hand_spread``). The own rows that read all four
+       nets to out from the extracted cell come with the layout (``plan:boot:layout``).
    * - 20
      - ``--release`` of the transmission gate cannot pass with out_of_reach on the acquisition row
        alone

@@ -69,6 +69,18 @@ into `build/benches/sample_hold_boot/`, so make them before a `signoff sim` of t
     make benches
     signoff sim signoff/sample_hold_boot.toml sweep --schematic --corner ff_hot --samples 0 -j 1 --out build/sim/boot_sweep
 
+The variant's second sizing studies (`doc/bootstrap.rst`, "Second sizing study") judge every row at
+the five corners, with estimated layout couplings to out in each trial netlist, and write the
+chosen point into the study's folder. `size-boot` sizes the plain circuit and `size-boot-upper` the
+circuit with a PMOS dummy on clkb (40 and 60 trials, four side by side):
+
+    make size-boot
+    make size-boot-upper
+
+A table of every row at its worst place, for runs side by side, is written with
+
+    python -m fujsampleprims.rowtable signoff/sample_hold_boot.toml first=build/signoff/sample_hold_boot -o build/rows.rst
+
 Planted faults are patches in `tests/faults/`. Most are a `[[fault]]` of `signoff/sample_hold.toml` or
 `signoff/primitives.toml` that `signoff run` applies to a copy of the project and must see caught.
 The two patches of the stress deck (`stress_no_vds.patch`, `stress_no_off_gate_bulk.patch`) are
