@@ -631,7 +631,8 @@ a first line that says so. The netlist that sign-off judges never has them.
      - 0.02
      - a route of about 0.5 um beside out at 1 um, by Magic's met1 sidewall term of the kit
        (44 aF/um over 1 um + 0.25 um, 35 aF/um); the met4 plates of the boost and hold capacitors
-       keep a vss line between them, without which top's plate would add about 0.3 fF
+       keep a vss line between them, without which top's plate would add about 0.3 fF (94 aF/um
+       over 2 um + 0.57 um along 8.5 um of edge)
    * - bottom
      - 0.02
      - as top
@@ -704,12 +705,13 @@ trial nearest feasibility, trial 36 (switch 1.85 um, dummy 0.88 um, boost side 1
 -0.016). That is the best figure of this attempt.
 
 The trials show where the plain circuit runs out of room. The spread rows want a narrow switch or
-a large hold capacitor, acquisition at ss_hot and 1.14 V wants a wide switch, a strong bottom_pass
-and a small hold capacitor, and the area estimate holds the hold side to about 15.3 um beside a
+a large hold capacitor, acquisition at ss_hot and 1.14 V wants a wide switch and a small hold
+capacitor, and the area estimate holds the hold side to about 15.3 um beside a
 boost side of 8 um to 11 um.
 
-* From a switch of 2.3 um up, every trial misses the pedestal (seven of eight, down to -7.9 mV at
-  2.75 um), except trial 13, whose hold side of 16 um misses the area estimate instead.
+* Of the eight trials with a switch of 2.3 um or more, seven miss the pedestal (down to -7.9 mV
+  at 2.75 um). The eighth, trial 13, with a hold side of 16 um, misses the area estimate and
+  acquisition instead.
 * With a hold side under 14 um, every trial misses the spread, except trial 5, whose 0.85 um switch
   misses acquisition at ss_hot by far (9.5 ns at 1.14 V).
 * A switch of 1.25 um or less misses acquisition at ss_hot and 1.14 V (trials 0, 1 and 5), unless
@@ -734,15 +736,16 @@ back channel charge only at the lower inputs, and the pedestal sinks with the in
 design point, instance ``xdp1``) does the opposite: it turns on at the hold edge only where out is
 above its threshold, and then releases holes into out, so it lifts the pedestal at the upper
 inputs. It is the structural move of the architecture's "Resizing before layout". At the kit's
-least size it is strong for 231 fF, so the hold capacitor, the switch and the NMOS dummy are sized
-with it. Its well can share control_up's n-well on vdd in the layout.
+least sizes it is strong for 231 fF (the architecture's review figures: 0.5 um by 0.35 um gave
+3.10 mV of spread on the first point), so the hold capacitor, the switch and the NMOS dummy are
+sized with it. Its well can share control_up's n-well on vdd in the layout.
 
 ``make size-boot-upper`` ran the same study on this circuit, with the architecture's hand-picked
 point as trial 0 (``designs/studies/sample_hold_boot_upper_start.toml``: switch 2.2 um, dummy 1.1
 um, hold side 15 um, PMOS 0.42 um by 0.35 um, the first point's bootstrap). The stress deck of
-the study's runs did not yet list the PMOS dummy. Its terminals are out, clkb and vdd, so none of
-its voltages can pass vdd plus 1 V, and the sign-off run of the chosen point judges it with the
-others (``benches/stress.sp`` now lists it).
+the study's runs did not yet list the PMOS dummy. Its terminals are out (0 V to 1.0 V), clkb and
+vdd, so no two of them differ by more than vdd, and the sign-off run of the chosen point judges it
+with the others (``benches/stress.sp`` now lists it).
 
 It ran on 2026-12-25 in 4453 s (four trials side by side on eight cores, beside attempt 1 for
 its first 45 minutes). Of 60 trials with seed 2026, 21 were feasible and three were refused before
