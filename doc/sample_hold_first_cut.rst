@@ -482,12 +482,13 @@ the thresholds, which ``doc/noise.rst`` shows at every corner.
 CI
 --
 
-``.ci/run`` on a clean clone of commit f72d1ae ("Findings 17 to 21 in the review table, the
-transmission gate's release run, ..."), with a copy of ``../shared`` beside it, an empty HOME and
-all eight cores, on 2026-12-25: pytest passed 479 with the 2 listed misses (xfail) in 175 s, and
-the three sign-off runs ended ``SIGNOFF OPEN`` (sample_hold, 31 of 36 spec items met, the six
-faults caught), ``SIGNOFF OPEN`` (sample_hold_boot, schematic only) and ``SIGNOFF PASS``
-(primitives), with the lock check passed in each. The whole run took 511 s of wall time against
-the 60 minute limit. The run on f67d7ef, held to six cores, took 542 s, earlier runs of that day
-took 785 s to 1414 s on two to six cores, and the first cut's run of 2026-12-24 took 606 s, before
-the faults, the noise and sizing studies and the two new configurations.
+``.ci/run`` on a clean clone of commit 5296336 ("doc/bootstrap.rst: the trials behind each edge of
+attempt 1, ..."), with a copy of ``../shared`` beside it as CI's clone has, an empty HOME and two
+cores (``taskset -c 0,1``), on 2026-12-25: pytest passed 514 with the 2 listed misses (xfail) in
+246 s, and the three sign-off runs ended ``SIGNOFF OPEN`` (sample_hold, 31 of 36 spec items met,
+the six faults caught), ``SIGNOFF OPEN`` (sample_hold_boot, schematic only, 43 of 90 spec items)
+and ``SIGNOFF PASS`` (primitives), with the lock check passed in each. The whole run took 1686 s
+of wall time against the 60 minute limit. The run on f72d1ae with all eight cores took 511 s, the
+run on f67d7ef held to six cores 542 s, earlier runs of that day 785 s to 1414 s on two to six
+cores, and the first cut's run of 2026-12-24 606 s, before the faults, the noise and sizing
+studies and the two new configurations.

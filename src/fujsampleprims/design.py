@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, tomlfile
 
 HOLD_MIN_F = 200e-15
 
@@ -115,15 +115,7 @@ def _transistor(data, group, polarity, where):
 
 
 def _read(path):
-    where = str(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{where}: cannot read ({error.strerror})") from None
-    try:
-        return where, tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{where}: not valid TOML ({error})") from None
+    return str(path), tomlfile.read(path, DesignError)
 
 
 def _header(where, data, keys, cell):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_points
-from . import kit
+from . import kit, tomlfile
 from .runs import ROOT
 
 TABLE = ROOT / "data" / "kit_params.toml"
@@ -126,12 +126,7 @@ def corner(name, table=TABLE, limits=LIMITS):
     if name not in known:
         raise HandModelError(f"corner '{name}' is not one of {', '.join(known)}")
     table = Path(table)
-    try:
-        data = tomllib.loads(table.read_text())
-    except OSError as error:
-        raise HandModelError(f"{table}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise HandModelError(f"{table}: not valid TOML ({error})") from None
+    data = tomlfile.read(table, HandModelError)
 
     if data.get("kit") not in kit.KITS:
         raise HandModelError(f"{table}: key 'kit' is {data.get('kit')!r}, not one of {', '.join(kit.KITS)}")

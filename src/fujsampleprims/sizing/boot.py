@@ -35,9 +35,6 @@ COUNTS = {
     "acquire.acq_ns": len(handmodel.INPUTS),
     "stress.stress_V": len(handmodel.INPUTS),
 }
-ACQUISITION = "acquire.acq_ns"
-SPREAD = "sweep.pedestal_spread_mV"
-STRESS = "stress.stress_V"
 AREA = "sample_hold_boot.area_um2"
 
 
@@ -71,8 +68,8 @@ def candidate(base, sizes, table=None, grids=GRIDS):
     """The bootstrapped point with new sizes {role: um} for every role of the grids, the rest kept.
 
     A boost capacitor under the point's ratio times the gate load is refused with the message
-    that a netlist of such a point gets, and a hold capacitor under 200 fF at the low corner with
-    the loader's message.
+    that a netlist of such a point gets. A hold capacitor under 200 fF at the low corner is
+    refused when the trial's netlist is rendered (netlist.hold_capacitor).
     """
     roles = [grid.role for grid in grids]
     if sorted(sizes) != sorted(roles):
@@ -88,8 +85,6 @@ def candidate(base, sizes, table=None, grids=GRIDS):
     side = sizes["boost"]
     circuit = dataclasses.replace(base.bootstrap, devices=devices, boost=design_points.HoldCap(side, side))
     hold = design_points.HoldCap(sizes["hold"], sizes["hold"])
-    if hold.capacitance("low") < design_points.HOLD_MIN_F:
-        raise SizingError(f"hold: {hold.w} um square gives {hold.capacitance('low') * 1e15:.1f} fF at the low-capacitance corner, under 200 fF")
     upper = base.upper_dummy
     if "upper" in sizes:
         if upper is None:
@@ -340,13 +335,9 @@ def study_main(args, started, variant):
     return report(args, study, records, chosen, point, wall, figures, lines)
 
 
-def main(args, started):
-    return study_main(args, started, VARIANT)
-
-
-def variant(name, design, out, grids, main):
-    """A study of the bootstrapped cell over the given grids."""
-    return Variant(
+def variant(name, design, out, grids):
+    """A study of the bootstrapped cell over the given grids, whose main runs and reports it."""
+    made = Variant(
         name=name,
         config=CONFIG,
         design=design,
@@ -364,8 +355,9 @@ def variant(name, design, out, grids, main):
         fields=FIELDS,
         table_row=table_row,
         point_text=lambda point, note: point_text(point, note, name),
-        main=main,
+        main=lambda args, started: study_main(args, started, made),
     )
+    return made
 
 
-VARIANT = variant("boot", DESIGN, "build/size_boot", GRIDS, main)
+VARIANT = variant("boot", DESIGN, "build/size_boot", GRIDS)

@@ -7,10 +7,8 @@ capacitor, the switch and both dummies are sized with it. The study, its rows, t
 couplings and the area estimate are those of boot.py.
 """
 
-from pathlib import Path
-
 from ..runs import ROOT
-from .boot import GRIDS, study_main, variant
+from .boot import GRIDS, variant
 from .study import Grid
 
 # the architecture's hand-picked point of this circuit (switch 2.2 um, dummy 1.1 um, hold 15 um,
@@ -28,8 +26,4 @@ UPPER_GRIDS = (
 )
 
 
-def main(args, started):
-    return study_main(args, started, VARIANT)
-
-
-VARIANT = variant("boot_upper", DESIGN, "build/size_boot_upper", UPPER_GRIDS, main)
+VARIANT = variant("boot_upper", DESIGN, "build/size_boot_upper", UPPER_GRIDS)

@@ -4,13 +4,12 @@ import csv
 import dataclasses
 import json
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import design as design_points
-from .. import kit, netlist, runs
+from .. import kit, netlist, runs, tomlfile
 from ..runs import ROOT
 
 JOBS = 5
@@ -77,12 +76,7 @@ def _read(path, seen):
     if path in seen:
         raise SizingError(f"{path}: included twice")
     seen.add(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, SizingError)
     specs = list(data.get("spec", []))
     if "include" in data:
         specs = _read(data["include"], seen) + specs
