@@ -1,5 +1,6 @@
-"""Clock-to-out coupling of a switch, read from the extracted netlist that signoff hands over."""
+"""Coupling into out, read from the extracted netlist that signoff hands over."""
 
+import argparse
 import os
 import re
 import sys
@@ -7,6 +8,7 @@ from pathlib import Path
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$", re.IGNORECASE)
+FIGURE = re.compile(r"[A-Za-z_]\w*")
 
 
 def farads(text):
@@ -43,16 +45,61 @@ def coupling(text):
     return ports, pairs
 
 
+def nets(text):
+    found = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].isalpha():
+            found.update(base(word) for word in words[1:] if "=" not in word)
+    return found
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(
+        description="With no arguments, print the clk and clkb coupling into out of the switch. "
+        "With --to, print the capacitance from each NET into the --to net as NAME_<to>_fF."
+    )
+    parser.add_argument("--to", metavar="NET", help="net the capacitance is summed into (out)")
+    parser.add_argument("pairs", nargs="*", metavar="NET[=NAME]", help="net in the netlist and the name of its figure")
+    options = parser.parse_args(argv)
+    if options.to is None and not options.pairs:
+        return None
+    if options.to is None or not options.pairs:
+        parser.error("--to needs at least one NET, and a NET needs --to")
+    if not options.to:
+        parser.error("--to is empty")
+
+    pairs, names = [], set()
+    for argument in options.pairs:
+        net, equals, name = argument.partition("=")
+        name = name if equals else net
+        if not net or not name:
+            parser.error(f"empty net or name in {argument!r}")
+        if net == options.to:
+            parser.error(f"{net} is the --to net")
+        if name in names:
+            parser.error(f"name {name} is used twice")
+        if not FIGURE.fullmatch(f"{name}_{options.to}_fF"):
+            parser.error(f"{name}_{options.to}_fF is not a plain figure name, give NET=NAME")
+        names.add(name)
+        pairs.append((net, name))
+    return options.to, pairs
+
+
 def main():
+    request = arguments(sys.argv[1:])
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path or not Path(path).is_file():
         print(f"error: SIGNOFF_NETLIST ({path}) is not a file", file=sys.stderr)
         return 1
     try:
-        ports, pairs = coupling(Path(path).read_text())
+        text = Path(path).read_text()
+        ports, pairs = coupling(text)
     except ValueError as error:
         print(f"error: {path}: {error}", file=sys.stderr)
         return 1
+    if request:
+        return into(path, nets(text), pairs, *request)
     missing = {"clk", "clkb", "out"} - ports
     if missing:
         print(f"error: {path}: no port {', '.join(sorted(missing))}", file=sys.stderr)
@@ -66,6 +113,26 @@ def main():
     print(f"clk_out_fF = {clk:.4f}")
     print(f"clkb_out_fF = {clkb:.4f}")
     print(f"clock_difference_fF = {abs(clkb - clk):.4f}")
+    return 0
+
+
+def into(path, present, pairs, to, requested):
+    problems = []
+    if to not in present:
+        problems.append(f"{to} does not occur in any element line")
+    else:
+        for net, _ in requested:
+            if net not in present:
+                problems.append(f"{net} does not occur in any element line")
+            elif frozenset((net, to)) not in pairs:
+                problems.append(f"no capacitance from {net} to {to}")
+    if problems:
+        for problem in problems:
+            print(f"error: {path}: {problem}", file=sys.stderr)
+        return 1
+
+    for net, name in requested:
+        print(f"{name}_{to}_fF = {pairs[frozenset((net, to))] * 1e15:.4f}")
     return 0
 
 

@@ -9,9 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run(netlist):
+def run(netlist, *arguments):
     environment = dict(os.environ, SIGNOFF_NETLIST=str(netlist))
-    done = subprocess.run([sys.executable, "benches/coupling.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    command = [sys.executable, "benches/coupling.py", *arguments]
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     return done.returncode, done.stdout, done.stderr
 
 
@@ -38,3 +39,62 @@ def test_missing_or_garbled_netlist_fails(case, message):
     assert status == 1
     assert message in error
     assert "clock_difference_fF" not in out
+
+
+# bootstrapped sampler
+BOOT = ["xgate_gate=gate", "xgate_top=top", "xgate_bottom=bottom", "xgate_control=control"]
+
+
+@pytest.mark.parametrize("pairs", [BOOT, BOOT[::-1]])
+def test_boot_coupling_by_hand_in_both_orders(pairs):
+    # gate 0.1 + 0.02 (C7 joins two gate pieces), top 0.3 + 0.04 (C8 goes to vss)
+    expected = {"gate": 0.12, "top": 0.34, "bottom": 0.5, "control": 0.006}
+    status, out, _ = run(CASES / "coupling_boot_good.spice", "--to", "out", *pairs)
+    assert status == 0
+    names = [pair.split("=")[1] for pair in pairs]
+    assert out.splitlines() == [f"{name}_out_fF = {expected[name]:.4f}" for name in names]
+
+
+def test_boot_net_without_name_and_just_over_nothing():
+    status, out, _ = run(CASES / "coupling_boot_vss.spice", "--to", "out", "xgate_control")
+    assert (status, out) == (0, "xgate_control_out_fF = 0.0001\n")
+
+
+@pytest.mark.parametrize(
+    "case, pairs, message",
+    [
+        ("coupling_boot_vss", ["xgate_control", "xgate_gate"], "no capacitance from xgate_gate to out"),
+        ("coupling_boot_good", ["gate"], "gate does not occur in any element line"),
+        ("coupling_boot_garbled", BOOT[:2], "is not a number"),
+        ("no_such_netlist", BOOT, "is not a file"),
+    ],
+)
+def test_boot_coupling_fails_without_figures(case, pairs, message):
+    status, out, error = run(CASES / f"{case}.spice", "--to", "out", *pairs)
+    assert status == 1
+    assert message in error
+    assert out == ""
+
+
+def test_boot_absent_to_net_fails():
+    status, out, error = run(CASES / "coupling_boot_good.spice", "--to", "hold", "xgate_gate")
+    assert (status, out) == (1, "")
+    assert "hold does not occur" in error
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ["--to", "out", "out"],
+        ["--to", "out", ""],
+        ["--to", "out", "xgate_gate="],
+        ["--to", "", "xgate_gate"],
+        ["--to", "out", "xgate_gate=gate", "xgate_top=gate"],
+        ["--to", "out"],
+        ["xgate_gate"],
+    ],
+)
+def test_boot_usage_errors(arguments):
+    status, out, error = run(CASES / "coupling_boot_good.spice", *arguments)
+    assert (status, out) == (2, "")
+    assert "error:" in error

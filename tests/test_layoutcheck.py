@@ -174,6 +174,27 @@ def test_well_on_a_net_of_its_own(tmp_path):
     assert failures[0].startswith("N-tap ring on vdd") and "gate boot, whose bulk is boost" in failures[0]
 
 
+def test_inner_net_labelled_by_its_own_name(tmp_path):
+    # the boosted well's net is top inside the switch subcircuit, labelled top in the layout
+    text = (
+        ".subckt switch in out boot\n"
+        "xpass in boot out top sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\n"
+        ".ends switch\n"
+        ".subckt probe in out clk clkb vdd vss\n"
+        "xgate in out clk switch\n"
+        ".ends probe\n"
+    )
+    path = tmp_path / "probe.spice"
+    path.write_text(text)
+
+    def draw(net):
+        return lambda canvas: pmos_in_ring(canvas, net, "clk")
+
+    assert check_rings(write(tmp_path, draw("top")), path)[0] == []
+    failures, _ = check_rings(write(tmp_path, draw("vdd")), path)
+    assert len(failures) == 1 and "whose bulk is xgate/top" in failures[0]
+
+
 def test_undecided_bulk_fails(tmp_path):
     # nothing on the device is labelled, and two schematic NMOS differ in bulk
     gds = write(tmp_path, lambda canvas: (finger(canvas, 1000, 1000, None, (None, None)),

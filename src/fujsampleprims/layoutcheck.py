@@ -277,10 +277,15 @@ def _widest_gap(polygon, hole, contacts):
     return widest, where
 
 
+def named(layout_net, schematic_net):
+    """A label in the top cell names an inner net by its own name (gate for xgate/gate)."""
+    return bool(layout_net) and layout_net in (schematic_net, schematic_net.rsplit("/", 1)[-1])
+
+
 def required_bulk(device, fets):
     """The bulk net that the schematic gives a layout transistor, found from its gate and ends."""
     def same(layout_net, schematic_net):
-        return not layout_net or layout_net == schematic_net
+        return not layout_net or named(layout_net, schematic_net)
 
     matches = [
         fet for fet in fets
@@ -325,7 +330,7 @@ def check_rings(gds, schematic):
             continue
         ring = min(around, key=lambda ring: ring.hole.area())
         ring.devices.append(device)
-        if ring.net != bulk:
+        if not named(ring.net, bulk):
             failures.append(f"{ring.title}: encloses {device.title}, whose bulk is {bulk}")
 
     for ring in rings:
