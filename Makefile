@@ -9,18 +9,18 @@ SHELL := /bin/bash
 # this tree's sources come first, also in a copy of the project whose .venv points at another tree
 export PYTHONPATH := $(CURDIR)/src
 
-CELLS := sample_hold
+CELLS := sample_hold sample_hold_boot
 # cells with a schematic netlist and a sign-off configuration, drawn or not yet
 SCHEMATICS := sample_hold sample_hold_boot
 CONFIGS := sample_hold sample_hold_boot primitives
 # layout primitives signed off on their own
-PRIMITIVES := tg_switch mim_array
+PRIMITIVES := tg_switch mim_array boot_switch
 # decks that both variants run; signoff wants the cell's own name in a deck, so the bootstrapped
 # cell runs copies written from these
 BOOT_DECKS := $(patsubst %,build/benches/sample_hold_boot/%.sp,acquire track sweep droop)
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv netlists benches layout primitives check-layout signoff test size size-boot size-boot-upper kit-params handcheck clean
+.PHONY: all venv netlists benches layout primitives check-layout pictures signoff test size size-boot size-boot-upper kit-params handcheck clean
 
 all: netlists benches layout
 
@@ -61,6 +61,12 @@ $(PRIMITIVES:%=build/gds/%.gds) $(PRIMITIVES:%=build/cells/%.spice) &: $(SOURCES
 
 primitives: $(PRIMITIVES:%=build/gds/%.gds) $(PRIMITIVES:%=build/cells/%.spice)
 	cp $(PRIMITIVES:%=build/cells/%.spice) cells/
+
+# pictures of the drawn cells for the design reports
+doc/images/%.png: build/gds/%.gds $(VENV)/installed
+	$(PY) -m fujsampleprims.picture $< --out $@
+
+pictures: doc/images/sample_hold_boot.png
 
 # the own ring and centroid checks on every built GDS
 check-layout: layout primitives

@@ -7,8 +7,9 @@ input. It has the six ports and the hold capacitor of the transmission gate, und
 its own, ``sample_hold_boot``, so that a netlist, a chip or cap_frontend can hold both variants.
 Its subcircuits are ``sample_hold_boot_switch`` and ``sample_hold_boot_cap``, and its rows come
 from its own locked copy of the table, ``signoff/sample_hold_boot.limits.toml``. It is attempt 3
-of the dead-zone study and exists at schematic level only. The design point is
-``designs/sample_hold_boot.toml``, and the netlist is rendered with::
+of the dead-zone study. It is drawn (``build/gds/sample_hold_boot.gds``, section "Layout") and
+signed off on its extracted netlist. The design point is ``designs/sample_hold_boot.toml``, and
+the netlist is rendered with::
 
     python -m fujsampleprims.netlist designs/sample_hold_boot.toml -o cells/sample_hold_boot.spice
 
@@ -22,14 +23,17 @@ The rename changed no figure. ``signoff run signoff/sample_hold_boot.toml`` befo
 99ac99a) and after it wrote the same 1429 values into ``spec/values.csv``, in the same order, and
 the same ``spec/table.md``.
 
-Every figure below was simulated on 2026-12-25 on the schematic, with the command named beside it.
+Every figure below was simulated on 2026-12-25, with the command named beside it. Up to the
+section "Layout" they are figures of the schematic.
 
-The design point is now the chosen point of the second sizing study (switch 2.4 um, NMOS dummy
-1.08 um, a PMOS dummy of 0.43 um by 0.35 um on clkb, boost side 8 um, bottom_pass 0.76 um, hold
-side 14.4 um; "Second sizing study", below). The device table gives its sizes. The sections from
-"Boost ratio" to "First sizing study" describe the first point (switch 1.1 um, dummy 0.55 um, boost
-side 8.5 um, bottom_pass 0.42 um, hold side 10.6 um, no PMOS dummy), as it was measured before
-the second study; the table at the end ("First point and chosen point") gives every row of both.
+The design point is now the drawn point (switch 2.65 um, NMOS dummy 1.08 um, a PMOS dummy of
+0.85 um by 0.35 um on clkb, boost capacitor 12.2 um by 10.2 um, bottom_pass 3.0 um, gate_pass
+3.0 um, gate_reset 1.6 um, hold side 13 um). It was resized from the chosen point of the second
+sizing study on the extracted cell ("Resizing after extraction", below). The device table gives
+both. The sections from "Boost ratio" to "First sizing study" describe the first point (switch
+1.1 um, dummy 0.55 um, boost side 8.5 um, bottom_pass 0.42 um, hold side 10.6 um, no PMOS dummy),
+as it was measured before the second study. The table "First point and chosen point" gives every
+row of both on the schematic, and the section "Layout" every row of the drawn point.
 
 Operation
 ---------
@@ -51,7 +55,7 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - Task
    * - mn (switch)
      - nfet_01v8_lvt
-     - 2.4 (first point 1.1)
+     - 2.65 (study 2.4, first point 1.1)
      - 0.15
      - in, gate, out, vss
      - samples in onto out
@@ -63,7 +67,7 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - takes back channel charge at the hold edge
    * - dp (PMOS dummy, since the second study)
      - pfet_01v8_lvt
-     - 0.43
+     - 0.85 (study 0.43)
      - 0.35
      - out, clkb, out, vdd
      - releases holes into out at the hold edge at the upper inputs
@@ -75,7 +79,7 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - bottom plate to vss in hold
    * - bottom_pass
      - nfet_01v8_lvt
-     - 0.76 (first point 0.42)
+     - 3.0 (study 0.76, first point 0.42)
      - 0.5
      - bottom, gate, in, vss
      - bottom plate to in in track
@@ -87,7 +91,7 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - top plate to vdd in hold
    * - gate_pass
      - pfet_01v8_lvt
-     - 1.0
+     - 3.0 (study 1.0)
      - 0.35
      - gate, control, top, top
      - top plate to the switch gate in track
@@ -117,20 +121,20 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - limits the pull-down's drain voltage
    * - gate_reset
      - nfet_01v8_lvt
-     - 1.0
+     - 1.6 (study 1.0)
      - 0.5
      - middle, clkb, vss, vss
      - switch gate to vss in hold
    * - boost
      - cap_mim_m3_1
-     - 8.0 (first point 8.5)
-     - 8.0 (first point 8.5)
+     - 12.2 (study 8.0, first point 8.5)
+     - 10.2 (study 8.0, first point 8.5)
      - top, bottom
      - boost capacitor, beside the hold capacitor
    * - hold
      - cap_mim_m3_1
-     - 14.4 (first point 10.6)
-     - 14.4 (first point 10.6)
+     - 13 (study 14.4, first point 10.6)
+     - 13 (study 14.4, first point 10.6)
      - out, vss
      - hold capacitor, as in the transmission gate
 
@@ -852,9 +856,246 @@ mismatch at ss_hot and ff_hot included. Its least margin over every row, 0.093 o
 the estimated couplings and 0.091 without, is above the first point's (-0.170 and -0.062), so it
 is the design point. A third attempt was not needed.
 
+Layout
+------
+
+.. figure:: images/sample_hold_boot.png
+   :width: 60%
+
+   ``build/gds/sample_hold_boot.gds``, drawn by ``make pictures`` (``python -m
+   fujsampleprims.picture``): the hold capacitor at the bottom, the boost capacitor above it, and
+   boot_switch under both.
+
+``make layout`` draws the cell from ``designs/sample_hold_boot.toml`` with
+``fujsampleprims.layout.sample_hold_boot``. The top cell ``sample_hold_boot`` holds three
+subcells: ``sample_hold_boot_hold`` (13 um square, 346 fF, 303 fF at the low corner),
+``sample_hold_boot_boost`` (12.2 um by 10.2 um, 256 fF) and the primitive
+``sample_hold_boot_switch`` (boot_switch, doc/layout_primitives.rst). The bounding box is 15.76 um
+by 25.14 um, 396.2 um\ :sup:`2` against the area row's 400 um\ :sup:`2`.
+
+Both capacitors are ``cap_mim_m3_1`` from Magic's generator, mirrored so that their bottom-plate
+strips lie on the left. The boost capacitor sits 1.34 um above the hold capacitor's capm, the
+least distance that Magic allows between a capacitor and unrelated met3 (capm.11), and both lie
+over the switch. We put the boosted node ``top`` on the top plate (capm and met4) and ``bottom``
+on the met3 plate. The met3 plate faces the substrate and every wire under it, and in the
+extraction the bottom net has 10.3 fF to vss, against 6.3 fF on top, most of which is the
+n-well and ring of the well on top. Every fF on top or on the gate divides the boost, while the
+bottom plate is driven from in through bottom_pass in track, so its parasitic only slows the
+second step of the gate.
+
+The rest of the cell:
+
+- out comes up to met4 beside the hold capacitor, right of the switch's ring, and a met4 strap
+  takes it onto the hold capacitor's top plate. top comes up right of the boost capacitor, and
+  bottom goes into the boost capacitor's met3 plate through a via2 beside its capm.
+- The hold capacitor's bottom-plate strip (vss) runs on in met4 along the upper edge of its top
+  plate, between the two top plates, because top would otherwise couple into out across the gap.
+- The P-tap ring's left side takes vss up to the hold capacitor's met3 plate through via2 at up to
+  three places under that capacitor.
+- in, clk, clkb and vdd are pins on met2 at the cell's left edge, out on the hold capacitor's met4
+  and vss on its met3, so that no wiring sits in series with the held voltage. gate, top,
+  bottom, control and middle are labelled (text only) on their tracks in the top cell, so that
+  the stress bench's probes (v(xdut.xgate.gate) and so on) reach the extracted nets.
+
+``signoff run signoff/sample_hold_boot.toml`` judges every row on the extracted cell (Magic,
+``parasitics = "rc"``) at the five corners and over the Monte Carlo. DRC (the kit's KLayout deck
+and Magic's full rules), LVS, extraction and both layout faults pass, and ``make check-layout``
+passes on the GDS.
+
+Loads on the boosted nets
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the study's chosen point met DRC and LVS, but acquisition at ss_hot read
+7.55 ns against 3.90 ns on the schematic (``signoff sim signoff/sample_hold_boot.toml sweep stress
+acquire --samples 0 -j 8 --out build/sim/x1``), and the boost at ss_hot was 1.01 V to 1.04 V
+against 1.12 V. The study's trial netlists carried only the couplings to out, while the extraction
+put 9.6 fF of wiring on the switch gate, 8.1 fF on control and 7.7 fF on top outside the boost
+capacitor's own plates. Every fF on the gate, on top or between control and the gate is charged
+from the boost capacitor in track and divides the boost, and the switch is slowest at ss_hot and
+1.0 V, where its body effect leaves little overdrive.
+
+What-if netlists tell the layout's share from the circuit's. ``python -m
+fujsampleprims.sizing.whatif build/extracted/sample_hold_boot.spice OUT [--width ROLE=UM ...]
+[--boost W,L] [--hold SIDE]`` writes the extracted cell with chosen device widths and capacitor
+sides replaced and every wire kept, and ``signoff sim signoff/sample_hold_boot.toml sweep stress
+acquire --samples 0 --schematic -D schematic=OUT`` runs it. On that first drawing, taking every
+wiring capacitor out gave 4.29 ns at ss_hot, taking out only those of gate, top, bottom and
+control 4.54 ns, and halving them 5.85 ns. So no layout alone brings this point under 5 ns.
+
+The layout was redrawn to shorten the gate net. Its devices are turned over, so the whole gate
+net is one track with empty levels beside it, and the other nets meet in a slot of connectors
+between the wells rather than in the left margin. That took the gate from 9.6 fF to 7.2 fF, and
+acquisition at the study's sizes to 7.17 ns (d0 below). Turning the NMOS dummy over too moved
+its out strips away from the switch's gate stub, which took the gate's coupling to out from
+0.36 fF to 0.20 fF and left 7.7 fF on the gate (e1 and f1 below).
+
+.. list-table:: Wiring capacitance of the inner nets in the drawn cell, extracted
+   :header-rows: 1
+
+   * - Net
+     - All wiring (fF)
+     - To vss
+     - To the other nets (largest first)
+   * - gate
+     - 8.45
+     - 3.74
+     - top 1.05, clkb 0.96, control 0.94, middle 0.66
+   * - top
+     - 22.79
+     - 6.28
+     - bottom 13.82, gate 1.05, control 0.80, vdd 0.55
+   * - bottom
+     - 31.28
+     - 10.33
+     - top 13.82, control 1.69, in 1.45, vdd 1.34, clkb 1.28
+   * - control
+     - 10.01
+     - 3.02
+     - vdd 2.83, bottom 1.69, gate 0.94, top 0.80
+
+The capacitance between top and bottom (13.8 fF) lies in parallel with the boost capacitor and
+does no harm.
+
+Resizing after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The point was then resized on the extracted netlist, and the cell redrawn after each choice,
+because larger devices lengthen the wiring. Each candidate is the last extraction with sizes
+replaced, run at the five corners without mismatch. The first candidates went through a draft of
+the what-if script that made the same edits (not kept); from h3 on, ``fujsampleprims.sizing.whatif``.
+The table gives the two rows that bind, acquisition at ss_hot and vdd 1.14 V and the pedestal at
+ff_cold and vdd 1.26 V, with every change from the study's point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Changes
+     - acquisition_low_supply (ns)
+     - pedestal_high_supply (mV)
+   * - d0, second drawing
+     - none (study's point)
+     - 8.56
+     - -2.46
+   * - d9
+     - boost 12 by 9.6, hold 12.8, bottom_pass 1.6, gate_pass 1.5
+     - 5.37
+     - -4.18
+   * - e1
+     - boost 12 by 9.2, hold 13.2, bottom_pass 1.6, gate_pass 1.5
+     - 5.76
+     - -3.47
+   * - f1
+     - boost 12 by 9.4, hold 13.0, bottom_pass 2.0, gate_pass 2.0, switch 2.5
+     - 5.33
+     - -3.82
+   * - f1 drawn
+     - the same, extracted
+     - 5.33
+     - -4.03
+   * - g8
+     - f1 with boost 12.2 by 10.4, PMOS dummy 0.60, bottom_pass 2.6, gate_pass 2.6
+     - 5.10
+     - -3.96
+   * - g9
+     - g8 with switch 2.6, PMOS dummy 0.75
+     - 4.97
+     - -4.09
+   * - h3
+     - g9 with gate_reset 1.6
+     - 5.005
+     - -3.94
+   * - h6
+     - h3 with switch 2.65, gate_cascode 1.2
+     - 4.97
+     - -4.03
+   * - h6 drawn
+     - boost 12.2 by 10.2 for the area row, extracted
+     - 5.013
+     - -4.026
+   * - k2
+     - h6 drawn with gate_cascode 1.0, PMOS dummy 0.85, bottom_pass 3.0, gate_pass 3.0
+     - 4.988
+     - -3.957
+   * - k2 drawn
+     - the design point, extracted
+     - 5.044
+     - -3.972
+
+The two rows trade against each other through the switch. Its channel charge sets the pedestal,
+and its on-resistance, which falls as that charge grows, sets the acquisition. A wider PMOS dummy
+lifts the pedestal at the upper inputs, where the worst one lies (0.68 V at ff_cold), until the
+spread at ff_hot grows. A wider gate_reset pulls the gate down faster and takes 0.15 mV off the
+pedestal, but lifts the stress at ss_cold and 1.26 V from 1.74 V to 1.78 V. Each drawing added up
+to about 1 % to the acquisition over its what-if. The design point meets every row but acquisition at ss_hot and vdd 1.14 V, 5.044 ns
+at 1.0 V (0.92 V reads 4.88 ns), which stays open in ``signoff/pending`` with that figure. The
+resized point is not a point of a study, and its schematic misses the spread rows at ff_hot (2.48
+mV), because its PMOS dummy is sized for the gate that the drawn wiring slows.
+
+Couplings to out against the study's estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four own rows read the capacitance to out from the extracted cell, as the coupling bench does for
+the transmission gate's clocks (``python3 benches/coupling.py --to out xgate_gate=gate
+xgate_top=top xgate_bottom=bottom xgate_control=control``, net pieces summed). Each net swings at
+the hold edge by an amount that differs by about 0.8 V over the inputs, so each 0.01 fF adds about
+0.026 mV of spread onto 303 fF. Each limit is the extracted value rounded up to 0.01 fF plus
+0.02 fF, and the four together may then add about 0.21 mV, the spread margin left at ff_hot and
+1.14 V (1.796 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Study's estimate (fF)
+     - Extracted (fF)
+     - Limit (fF)
+   * - gate
+     - 0.100 (0.02 plus 0.03 per um of 2.65 um)
+     - 0.191
+     - 0.22
+   * - top
+     - 0.02
+     - 0.033
+     - 0.06
+   * - bottom
+     - 0.02
+     - 0.137
+     - 0.16
+   * - control
+     - 0.02
+     - 0.131
+     - 0.16
+
+Every estimate was low. By hand the extra 0.09 fF from the gate, which falls by about 2.3 V at
+1.0 V and 1.26 V, and the extra 0.24 fF from the other three, which swing by up to 1 V, move the
+pedestal by about 1.3 mV onto 346 fF, more than the 0.80 mV that the study's point kept at
+ff_cold and 1.26 V with its estimates (-3.20 mV). So the study's sizing did not hold, and the
+point was resized on the extracted netlist, which carries every extracted capacitance, and redrawn
+(above). The extracted in to out capacitance (0.61 fF, mostly the switch's own strips) also feeds
+the moving input of the droop deck through in hold. The stretch row droop reads 1.51 mV at ff_hot
+on the extracted cell against 0.022 mV on the schematic. By hand 0.61 fF and 0.8 V onto 346 fF
+give 1.4 mV.
+
+Rows of the drawn point
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives every row at its worst place on the schematic and on the extracted cell. The
+extracted run took 5 min 32 s on eight cores.
+
+.. include:: boot_layout_rows.rst
+
+Rows whose margin moved by more than a third of their schematic margin: every acquisition row
+(for example acquisition at ss_hot from +0.42 to +0.12 of the limit, and acquisition_low_supply
+from +0.35 to -0.009), acquisition_mc_ss_hot (+0.39 to +0.09), pedestal_high_supply (+0.026 to
++0.007), and three spread rows that gained margin (pedestal_spread_mc, and pedestal_spread_edges
+at clk 50 ps and 100 ps). The spread rows at ff_hot, missed on the schematic, are met on the
+extracted cell.
+
 Open items
 ----------
 
 The variant's open rows are in ``signoff/pending``, under ``sample_hold_boot:spec:*`` and
-``plan:boot:*``. Each ``sample_hold_boot:spec:ROW`` covers only the layout item, so the
-``ROW/schematic`` items stay judged on the schematic.
+``plan:boot:*``: acquisition at ss_hot and vdd 1.14 V (5.044 ns extracted), the sampled noise,
+which no bench of this variant measures yet, and its spec faults. Every other row is met on the
+extracted cell and fails CI when it is missed.

@@ -194,8 +194,12 @@ Review of the plan change before the bootstrapped layout
      - Every candidate netlist of the second sizing study carries fixed capacitors from gate,
        top, bottom and control to out (0.02 fF plus 0.03 fF per um of switch width from the
        gate, 0.02 fF from each of the others), held against a hand figure at one point
-       (``test_estimated_couplings_add_the_hand_spread``). The own rows that read all four
-       nets to out from the extracted cell come with the layout (``plan:boot:layout``).
+       (``test_estimated_couplings_add_the_hand_spread``). Four own rows read all four nets to
+       out from the extracted cell (``gate_coupling``, ``top_coupling``, ``bottom_coupling``,
+       ``control_coupling``): 0.191 fF, 0.033 fF, 0.137 fF and 0.131 fF in the sign-off run of
+       2026-12-25, each held to its value plus 0.02 fF. Every estimate was low, by about 1.3 mV
+       of pedestal in all, more than the study's margin, so the point was resized on the
+       extracted netlist and redrawn (doc/bootstrap.rst, "Resizing after extraction").
    * - 20
      - ``--release`` of the transmission gate cannot pass with out_of_reach on the acquisition row
        alone
@@ -212,8 +216,8 @@ Review of the plan change before the bootstrapped layout
        keys. ``test_cell_has_the_six_ports`` and ``test_only_kit_devices_and_no_multiplier`` hold
        the names of the rendered netlist, ``signoff lock`` passes with both locked copies, and the
        figures of ``signoff run signoff/sample_hold_boot.toml`` were the same before and after the
-       rename (``doc/bootstrap.rst``). Its GDS cell names and LVS come with the layout
-       (``plan:boot:layout``).
+       rename (``doc/bootstrap.rst``). The GDS has the top cell ``sample_hold_boot`` with
+       subcells named after it (``test_subcells_named_after_the_cell``), and it passes LVS.
 
 Found while building the first cut
 ----------------------------------

@@ -1,11 +1,11 @@
 Layout primitives and own layout checks
 =======================================
 
-The layout of our cells is built from three primitives in ``fujsampleprims.layout``. Each draws
+The layout of our cells is built from four primitives in ``fujsampleprims.layout``. Each draws
 one cell from its parameters, with the devices from Magic's sky130 generators (a generated Tcl
-script run by ``devices.draw``) and the placement and wiring in ``klayout.db``. Two of them are
+script run by ``devices.draw``) and the placement and wiring in ``klayout.db``. Three of them are
 also built as cells of their own and signed off in ``signoff/primitives.toml``, so that DRC and
-LVS judge them outside sample_hold as well as inside it. ``fujsampleprims.layoutcheck`` checks
+LVS judge them outside the sampling cells as well as inside them. ``fujsampleprims.layoutcheck`` checks
 what sign-off cannot see, the guard rings that the devices need and the order of a
 common-centroid array.
 
@@ -32,6 +32,19 @@ Primitives
        gates are strapped in met1 with the straps 0.3 um off the pads. It draws a new cell in the
        caller's layout and returns it with the places of its trunks and rings (``Ports``), with
        or without port labels.
+   * - ``boot_switch``
+     - ``layout/boot.py``
+     - The bootstrapped switch of sample_hold_boot: the switch, its NMOS and PMOS dummies and the
+       nine bootstrap devices, each one finger. The eight NMOS devices stand in one row inside a
+       P-tap ring on vss that also holds both n-wells, the well on ``top`` (top_charge and
+       gate_pass) with its own N-tap loop on top, and the well on vdd (control_up and the PMOS
+       dummy) with its loop on vdd. The wells sit on either side of a slot of met2 connectors,
+       1.3 um or more apart. Every terminal drops a met2 stub to a met1 track of its net in one of
+       three channels (under the row, between the row and the wells, over the wells), so met2
+       crosses only met1 and the rings are crossed in met2. Each device that the switch gate
+       drives is turned over (gate contact on the side of the middle channel), which puts the
+       whole gate net on one track with no connector, because every fF on it divides the boost.
+       A spacing check of the wiring by net runs before the GDS is written.
    * - ``mim_array``
      - ``layout/mim.py``
      - ``cap_mim_m3_1`` units in a grid with a complete ring of dummy units on vss. Each inner
@@ -49,9 +62,10 @@ order of the units.
 Standalone cells
 ----------------
 
-``python -m fujsampleprims.layout.standalone`` writes both cells to ``build/gds`` and their
-schematic netlists to ``build/cells``. The committed copies in ``cells/`` must equal them (two
-``[[rebuilt]]`` entries). Every transistor finger has its own line with ad, as, pd and ps, and no
+``python -m fujsampleprims.layout.standalone`` writes the three cells to ``build/gds`` and their
+schematic netlists to ``build/cells``. The committed copies in ``cells/`` must equal them (three
+``[[rebuilt]]`` entries). boot_switch takes its sizes from ``designs/sample_hold_boot.toml``, and
+the unit tests build it from ``tests/cases/boot_upper_dummy.toml`` instead. Every transistor finger has its own line with ad, as, pd and ps, and no
 line uses ``m=``.
 
 .. list-table::
@@ -66,6 +80,11 @@ line uses ``m=``.
        dummy 4/0.15 um in 1 finger, PMOS dummy 7.5/0.35 um in 3 fingers
      - in out clk clkb vdd vss
      - 149.47 um\ :sup:`2`
+   * - boot_switch
+     - the devices of sample_hold_boot's design point, without its boost capacitor, whose plates
+       are the ports top and bottom; gate, control and middle are labelled inside
+     - in out clk clkb vdd vss top bottom
+     - 368.83 um\ :sup:`2`
    * - mim_array
      - 2 by 4 matched units of 4 um by 4 um on a and b inside 16 dummy units, 4 rows by 6 columns
      - a b vss
@@ -99,7 +118,9 @@ the net that the ring around the finger must be on. The rules are:
 
 Because the required rings come from the devices, a deleted ring leaves its devices without one
 and fails. Because the net comes from the schematic's bulk terminal, a bootstrap's pass PMOS may
-have its well on the boosted node, and a well tied to vdd there fails. The first cut of
+have its well on the boosted node, and a well tied to vdd there fails. A label in the top cell
+names an inner net by its own name, so the ring of sample_hold_boot's well on ``top`` matches the
+schematic's bulk net ``xgate/top``. The first cut of
 sample_hold passes with its rings as drawn today, and the same layout fails on all 11 PMOS
 fingers against a schematic that puts the n-well on a node of its own (``well="vbody"``).
 
@@ -164,17 +185,23 @@ Faults
      - ``tests/faults/open_gate.patch``, the clk wire stopping short of the main NMOS gate
      - lvs of tg_switch
      - caught: port clk lacks 1 nfet_01v8_lvt gate
+   * - boot_no_top_ring
+     - ``tests/faults/boot_no_top_ring.patch``, the N-tap loop of boot_switch's well on top not
+       drawn, and with it the n-well over the loop
+     - ``layoutcheck rings``, printing "no closed N-tap ring around it (bulk top)"
+     - caught, exit 1
 
 Sign-off run
 ------------
 
-``signoff run signoff/primitives.toml`` on 2026-12-25 ended with::
+``signoff run signoff/primitives.toml`` on 2026-12-25, with boot_switch drawn at the design point
+of sample_hold_boot, ended with::
 
-   PASS  faults       3 of 3 items passed, 5 s
-   figures: mim_array.area_um2=947.78 tg_switch.area_um2=149.47
+   PASS  faults       4 of 4 items passed, 7 s
+   figures: tg_switch.area_um2=149.47 mim_array.area_um2=947.78 boot_switch.area_um2=368.83
    SIGNOFF PASS primitives: 7 passed; not applicable: lef, goals
 
-It took 11.7 s of wall time. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction,
+It took 11.1 s of wall time. DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction,
 the two spec rows and the faults all passed.
 
 sample_hold from the primitives

@@ -9,6 +9,9 @@ from fujsampleprims.layout.primitives import LABELS, LAYERS, Canvas, guard_ring
 from fujsampleprims.layoutcheck import check_centroid, check_rings
 
 
+BOOT_CASE = Path(__file__).parent / "cases" / "boot_upper_dummy.toml"
+
+
 def labels(path):
     layout = db.Layout()
     layout.read(str(path))
@@ -25,7 +28,7 @@ def labels(path):
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("primitives")
     for cell in standalone.CELLS:
-        standalone.build(cell, folder / "gds", folder / "cells", folder / "work")
+        standalone.build(cell, folder / "gds", folder / "cells", folder / "work", boot_design=BOOT_CASE)
     return folder
 
 
@@ -38,6 +41,17 @@ def test_switch_passes_ring_check(built):
 def test_switch_ports_labelled(built):
     _, found = labels(built / "gds" / "tg_switch.gds")
     assert found == {"in", "out", "clk", "clkb", "vdd", "vss"}
+
+
+def test_boot_switch_passes_ring_check_and_names_its_ports(built):
+    failures, lines = check_rings(built / "gds" / "boot_switch.gds", built / "cells" / "boot_switch.spice")
+    assert failures == []
+    assert lines[-1] == "boot_switch.gds: 12 transistor fingers, rings in use: 3"
+    _, found = labels(built / "gds" / "boot_switch.gds")
+    assert found == {"in", "out", "clk", "clkb", "vdd", "vss", "top", "bottom", "gate", "control", "middle"}
+    text = (built / "cells" / "boot_switch.spice").read_text()
+    assert ".subckt boot_switch in out clk clkb vdd vss top bottom" in text
+    assert "cases/boot_upper_dummy.toml" in text.splitlines()[0]
 
 
 def test_array_passes_centroid_check_and_has_dummy_ring(built):

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .. import design, kit
-from . import LayoutError, sample_hold
+from . import LayoutError, sample_hold, sample_hold_boot
 
 
 def main(argv=None):
@@ -15,8 +15,9 @@ def main(argv=None):
     out = Path(args.out)
     work = Path(args.work) if args.work else out.parent / f"{out.stem}_devices"
     try:
-        point = design.load(args.design)
-        box = sample_hold.build(point, out, work)
+        point = design.load_any(args.design)
+        builder = sample_hold_boot if isinstance(point, design.BootSampleHold) else sample_hold
+        box = builder.build(point, out, work)
     except (design.DesignError, kit.KitError, LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

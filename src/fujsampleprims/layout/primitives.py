@@ -57,6 +57,14 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def layer_box(layout, cell, name):
+    """Bounding box of every shape of cell on the named layer; a cell without any fails."""
+    shapes = region(layout, cell, name)
+    if shapes.is_empty():
+        raise LayoutError(f"{cell.name}: no {name}")
+    return shapes.bbox()
+
+
 class Canvas:
     """Rectangles on named layers of one cell, in nm."""
 
@@ -116,6 +124,10 @@ class Canvas:
 
     def label(self, metal, text, box):
         self.cell.shapes(self.layer(f"{metal}.pin")).insert(box)
+        self.text(metal, text, box)
+
+    def text(self, metal, text, box):
+        """A label without a pin shape, which names an inner net."""
         centre = box.center()
         self.cell.shapes(self.layer(f"{metal}.label")).insert(db.Text(text, db.Trans(centre.x, centre.y)))
 
@@ -243,6 +255,17 @@ def guard_ring(canvas, inner, kind, net, well_enclosure=180, label=True):
         middle = snap(met1.center().x)
         canvas.label("met1", net, db.Box(middle - 100, met1.top - 230, middle + 100, met1.top))
     return ring, met1
+
+
+def implant(canvas, layout, name, views):
+    """One implant box over a row, because the gap between two devices' own implants is too narrow."""
+    box = db.Box()
+    for view in views:
+        own = region(layout, view.cell, name)
+        if own.is_empty():
+            raise LayoutError(f"{view.cell.name}: no {name}")
+        box += own.bbox().moved(view.offset)
+    canvas.box(name, box.left, box.bottom, box.right, box.top)
 
 
 def write_gds(layout, gds_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .primitives import MET3_MIN_SIDE, VIA1_PAD, Canvas, import_gds, region, snap, write_gds
+from .primitives import MET3_MIN_SIDE, VIA1_PAD, Canvas, import_gds, layer_box, region, snap, write_gds
 from .switch import tg_switch
 
 # distances in nm
@@ -44,8 +44,8 @@ def build(point, gds_path, work):
     hold_name = hold_request(point)[0]
     drawn = devices.draw([hold_request(point)], work / "hold")
     hold = import_gds(layout, drawn[hold_name], hold_name)
-    capm = _bbox(layout, hold, "capm")
-    plate = _bbox(layout, hold, "met3")
+    capm = layer_box(layout, hold, "capm")
+    plate = layer_box(layout, hold, "met3")
     top_plate = _largest(layout, hold, "met4")
     capm_right = x_out - MET3_MIN_SIDE // 2 - CAPM_TO_MET3 - CAPM_MARGIN
     centre_y = snap((y_lower + y_higher) // 2)
@@ -94,13 +94,6 @@ def build(point, gds_path, work):
 
     write_gds(layout, gds_path)
     return top.bbox()
-
-
-def _bbox(layout, cell, name):
-    shapes = region(layout, cell, name)
-    if shapes.is_empty():
-        raise LayoutError(f"{cell.name}: no {name}")
-    return shapes.bbox()
 
 
 def _largest(layout, cell, name):

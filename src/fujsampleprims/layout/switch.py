@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .primitives import VIA1_PAD, Canvas, DeviceView, guard_ring, import_gds, region, write_gds
+from .primitives import VIA1_PAD, Canvas, DeviceView, guard_ring, implant, import_gds, write_gds
 
 # distances in nm
 DEVICE_GAP = 400
@@ -81,7 +81,7 @@ def tg_switch(layout, name, parts, work, labels=True):
     dn = _place(cell, view["dn"], mn.core.right + DEVICE_GAP - view["dn"].core.left, -view["dn"].diff.bottom)
     clk_n, keep_mn = _gates(canvas, mn, "left", "left")
     clkb_n, keep_dn = _gates(canvas, dn, "right", "right")
-    _implant(canvas, layout, "nsdm", [mn, dn])
+    implant(canvas, layout, "nsdm", [mn, dn])
     inner_a = (mn.core + dn.core + keep_mn + keep_dn).enlarged(RING_MARGIN, RING_MARGIN)
     ring_a, met1_a = guard_ring(canvas, inner_a, "p", "vss", label=labels)
 
@@ -97,7 +97,7 @@ def tg_switch(layout, name, parts, work, labels=True):
     mp = _place(cell, view["mp"], dp.core.right + DEVICE_GAP - view["mp"].core.left, shift_y - view["mp"].diff.bottom)
     clk_p, keep_dp = _gates(canvas, dp, "left", "left")
     clkb_p, keep_mp = _gates(canvas, mp, "right", "left")
-    _implant(canvas, layout, "psdm", [dp, mp])
+    implant(canvas, layout, "psdm", [dp, mp])
 
     # PMOS out strips meet below the diffusion in met1, so that no out wire crosses a PMOS gate
     joined = list(dp.strips) + [mp.strips[index] for index in range(1, len(mp.strips), 2)]
@@ -229,14 +229,3 @@ def _strip_vias(canvas, view, indices, y):
         canvas.via1(strip.center().x, y)
         xs.append(strip.center().x)
     return xs
-
-
-def _implant(canvas, layout, name, views):
-    """One implant box over a row, because the gap between two devices' own implants is too narrow."""
-    box = db.Box()
-    for view in views:
-        own = region(layout, view.cell, name)
-        if own.is_empty():
-            raise LayoutError(f"{view.cell.name}: no {name}")
-        box += own.bbox().moved(view.offset)
-    canvas.box(name, box.left, box.bottom, box.right, box.top)

@@ -56,13 +56,22 @@ and runs `benches/study_nwell_acquire.sp` and `benches/study_nwell_hold.sp` from
 The layout primitives (`doc/layout_primitives.rst`) are signed off on their own, and the own layout
 checks run on every built GDS:
 
-    make primitives       # tg_switch and mim_array with their netlists
+    make primitives       # tg_switch, mim_array and boot_switch with their netlists
     make check-layout     # rings required from the devices, common-centroid placement
     signoff run signoff/primitives.toml
 
 The bootstrapped variant is the cell `sample_hold_boot` (`doc/bootstrap.rst`), with its own locked
-copy of the table, `signoff/sample_hold_boot.limits.toml`. It has a schematic only so far, and
-`signoff run signoff/sample_hold_boot.toml` judges every row on it. It runs the transmission gate's
+copy of the table, `signoff/sample_hold_boot.limits.toml`. `make layout` draws it from the
+primitive `boot_switch` and its two capacitors, and `signoff run signoff/sample_hold_boot.toml`
+judges every row on the extracted cell. `make pictures` draws `doc/images/sample_hold_boot.png`
+from the GDS. A what-if netlist of the extracted cell with other device sizes runs like a
+schematic (`doc/bootstrap.rst`, "Loads on the boosted nets"):
+
+    signoff extract signoff/sample_hold_boot.toml     # writes build/extracted/sample_hold_boot.spice
+    python -m fujsampleprims.sizing.whatif build/extracted/sample_hold_boot.spice build/whatif.spice --width mn=2.7 --boost 12.2,10.2
+    signoff sim signoff/sample_hold_boot.toml acquire --schematic -D schematic=build/whatif.spice --samples 0 -j 1 --out build/sim/whatif
+
+It runs the transmission gate's
 acquire, track, sweep and droop decks under its own name, from copies that `make benches` writes
 into `build/benches/sample_hold_boot/`, so make them before a `signoff sim` of this variant:
 
