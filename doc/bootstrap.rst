@@ -874,12 +874,13 @@ subcells: ``sample_hold_boot_hold`` (13 um square, 346 fF, 303 fF at the low cor
 by 25.14 um, 396.2 um\ :sup:`2` against the area row's 400 um\ :sup:`2`.
 
 Both capacitors are ``cap_mim_m3_1`` from Magic's generator, mirrored so that their bottom-plate
-strips lie on the left. The boost capacitor sits 1.34 um above the hold capacitor's capm, the
-least distance that Magic allows between a capacitor and unrelated met3 (capm.11), and both lie
-over the switch. We put the boosted node ``top`` on the top plate (capm and met4) and ``bottom``
+strips lie on the left. The boost capacitor's met3 plate starts 1.34 um above the hold
+capacitor's capm, the least distance that Magic allows between a capacitor and unrelated met3
+(capm.11), and both capacitors lie over the switch. We put the boosted node ``top`` on the top plate (capm and met4) and ``bottom``
 on the met3 plate. The met3 plate faces the substrate and every wire under it, and in the
-extraction the bottom net has 10.3 fF to vss, against 6.3 fF on top, most of which is the
-n-well and ring of the well on top. Every fF on top or on the gate divides the boost, while the
+extraction the bottom net has 10.3 fF to vss, against 6.3 fF on top. Of top's, 3.8 fF is already
+there in the standalone boot_switch, which has no capacitors (its well on top with the ring and
+stubs), and the rest comes with the route to the boost capacitor. Every fF on top or on the gate divides the boost, while the
 bottom plate is driven from in through bottom_pass in track, so its parasitic only slows the
 second step of the gate.
 
@@ -954,7 +955,8 @@ its out strips away from the switch's gate stub, which took the gate's coupling 
      - vdd 2.83, bottom 1.69, gate 0.94, top 0.80
 
 The capacitance between top and bottom (13.8 fF) lies in parallel with the boost capacitor and
-does no harm.
+does no harm. The hold capacitor's vss plate over the wiring adds to every net under it: the
+standalone boot_switch has 1.4 fF from the gate to vss, the cell 3.7 fF.
 
 Resizing after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~

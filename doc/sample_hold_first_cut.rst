@@ -482,13 +482,13 @@ the thresholds, which ``doc/noise.rst`` shows at every corner.
 CI
 --
 
-``.ci/run`` on a clean clone of commit 5296336 ("doc/bootstrap.rst: the trials behind each edge of
-attempt 1, ..."), with a copy of ``../shared`` beside it as CI's clone has, an empty HOME and two
-cores (``taskset -c 0,1``), on 2026-12-25: pytest passed 514 with the 2 listed misses (xfail) in
-246 s, and the three sign-off runs ended ``SIGNOFF OPEN`` (sample_hold, 31 of 36 spec items met,
-the six faults caught), ``SIGNOFF OPEN`` (sample_hold_boot, schematic only, 43 of 90 spec items)
-and ``SIGNOFF PASS`` (primitives), with the lock check passed in each. The whole run took 1686 s
-of wall time against the 60 minute limit. The run on f72d1ae with all eight cores took 511 s, the
-run on f67d7ef held to six cores 542 s, earlier runs of that day 785 s to 1414 s on two to six
-cores, and the first cut's run of 2026-12-24 606 s, before the faults, the noise and sizing
-studies and the two new configurations.
+``.ci/run`` on a clean clone of commit 17f3922 ("sample_hold_boot drawn and judged on its extracted
+netlist, ..."), with a copy of ``../shared`` beside it as CI's clone has, an empty HOME and two
+cores (``taskset -c 0,1``), on 2026-12-25: pytest passed 574 with the 2 listed misses (xfail) in
+214 s, and the three sign-off runs ended ``SIGNOFF OPEN`` (sample_hold, 31 of 36 spec items met,
+the six faults caught), ``SIGNOFF OPEN`` (sample_hold_boot on its extracted layout, 47 of 50 spec
+items met, both layout faults caught) and ``SIGNOFF PASS`` (primitives, with boot_switch and four
+faults), with the lock check passed in each. The whole run took 2301 s of wall time against the
+60 minute limit, of which the bootstrapped cell's sign-off took about 20 minutes. Before the
+bootstrapped cell was drawn, the run on 5296336 took 1686 s on two cores, the run on f72d1ae with
+all eight cores 511 s, and the first cut's run of 2026-12-24 606 s.
