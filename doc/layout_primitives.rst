@@ -44,7 +44,9 @@ Primitives
        crosses only met1 and the rings are crossed in met2. Each device that the switch gate
        drives is turned over (gate contact on the side of the middle channel), which puts the
        whole gate net on one track with no connector, because every fF on it divides the boost.
-       A spacing check of the wiring by net runs before the GDS is written.
+       ``boot_switch`` draws the devices, rings and channels, and ``route`` then takes out, top
+       and bottom to the places where the caller brings them up to met3 and checks the spacing of
+       the wiring by net, so a cell can place its via stacks from the drawn ring.
    * - ``mim_array``
      - ``layout/mim.py``
      - ``cap_mim_m3_1`` units in a grid with a complete ring of dummy units on vss. Each inner

@@ -91,12 +91,25 @@ class Ports:
     ring: db.Box
 
 
+@dataclass
+class Switch:
+    """A drawn switch whose out, top and bottom still end inside it, in the switch cell's nm."""
+
+    cell: object
+    canvas: Canvas
+    wiring: object
+    ring: db.Box
+    tracks: dict
+    starts: dict
+    labels: dict
+    out_exit: int
+    x_bottom: int
+    top_ring: db.Box
+
+
 def terminals():
     """Drain, gate, source and bulk of every device of boot_switch, keyed as PARTS."""
-    found = dict(OWN)
-    for role, (kind, drain, gate, source, bulk) in design.BOOTSTRAP.items():
-        found[role] = (kind, drain, gate, source, bulk)
-    return found
+    return {**OWN, **design.BOOTSTRAP}
 
 
 def parts(point):
@@ -185,16 +198,13 @@ class Pin:
     net: str
     x: int
     y: int
-    # the stub runs up from a pin below its channel, down from one above
-    below: bool
 
 
-def boot_switch(layout, name, fets, work, labels=True, origin=(0, 0), targets=None):
-    """Draw the switch as a new cell called name and return (cell, Ports).
+def boot_switch(layout, name, fets, work, origin=(0, 0)):
+    """Draw the switch as a new cell called name and return it as a Switch, to be finished by route.
 
-    fets maps PARTS to design.Transistor. origin is where the P-tap ring's met1 starts (lower
-    left). targets maps out, top and bottom to the (x, y) where the cell takes each net up to
-    met3; without them the nets end just above the ring.
+    fets maps PARTS to design.Transistor. origin is where the exits start on the left and the
+    P-tap ring's met1 at the bottom.
     """
     _check_wiring()
     if set(fets) != set(PARTS):
@@ -229,21 +239,21 @@ def boot_switch(layout, name, fets, work, labels=True, origin=(0, 0), targets=No
             if turned:
                 y = device.diff.bottom - 200
                 wiring.box("met1", net, strip.left, y, strip.right, strip.top)
-                pins["C"].append(Pin(net, strip.center().x, y, False))
+                pins["C"].append(Pin(net, strip.center().x, y))
             else:
                 y = device.diff.top + 200
                 wiring.box("met1", net, strip.left, strip.bottom, strip.right, y)
-                pins["A"].append(Pin(net, strip.center().x, y, True))
+                pins["A"].append(Pin(net, strip.center().x, y))
             wiring.via1(net, strip.center().x, y, met1_vertical=True)
             wiring.add("met1", net, db.Region(strip))
         if turned:
             pad = device.top_pads[0]
             y = pad.bottom + 175
-            pins["A"].append(Pin(gate, pad.center().x, y, True))
+            pins["A"].append(Pin(gate, pad.center().x, y))
         else:
             pad = device.bottom_pads[0]
             y = pad.top - 175
-            pins["C"].append(Pin(gate, pad.center().x, y, False))
+            pins["C"].append(Pin(gate, pad.center().x, y))
         wiring.via1(gate, pad.center().x, y, met1_vertical=True)
         wiring.add("met1", gate, db.Region(pad))
         inner += device.core
@@ -259,16 +269,20 @@ def boot_switch(layout, name, fets, work, labels=True, origin=(0, 0), targets=No
         wells[key] = _well(cell, layout, view, rows, key, tie_down)
     top_ring, vdd_ring = wells["top"], wells["vdd"]
     # the wells stand on either side of the slot, the top well left of it
-    shift_top = db.Vector(slot_left - SLOT_CLEARANCE - top_ring["outer"].right, well_floor - top_ring["outer"].bottom)
-    shift_vdd = db.Vector(slot_left + slot_width + SLOT_CLEARANCE - vdd_ring["outer"].left, well_floor - vdd_ring["outer"].bottom)
+    shift_top = db.Vector(slot_left - SLOT_CLEARANCE - top_ring["met1"].right, well_floor - top_ring["met1"].bottom)
+    shift_vdd = db.Vector(slot_left + slot_width + SLOT_CLEARANCE - vdd_ring["met1"].left, well_floor - vdd_ring["met1"].bottom)
     if slot_width + 2 * SLOT_CLEARANCE < WELL_GAP:
         raise LayoutError("the slot leaves the two wells closer than the n-well spacing")
     for well, shift in ((top_ring, shift_top), (vdd_ring, shift_vdd)):
-        _shift_well(cell, canvas, wiring, layout, well, shift)
-        pins["A"] += [Pin(pin.net, pin.x + shift.x, pin.y + shift.y, False) for pin in well["down"]]
-        pins["B"] += [Pin(pin.net, pin.x + shift.x, pin.y + shift.y, True) for pin in well["up"]]
-        inner += well["outer"]
-    wells_top = max(top_ring["outer"].top, vdd_ring["outer"].top)
+        cell.insert(db.CellInstArray(well["cell"].cell_index(), db.Trans(shift)))
+        for layer, nets in well["wiring"].shapes.items():
+            for net, shapes in nets.items():
+                wiring.add(layer, net, shapes.moved(shift))
+        well["met1"] = well["met1"].moved(shift)
+        pins["A"] += [Pin(pin.net, pin.x + shift.x, pin.y + shift.y) for pin in well["down"]]
+        pins["B"] += [Pin(pin.net, pin.x + shift.x, pin.y + shift.y) for pin in well["up"]]
+        inner += well["met1"]
+    wells_top = max(top_ring["met1"].top, vdd_ring["met1"].top)
 
     # channel tracks
     channel_c = row_bottom - CHANNEL_CLEARANCE - HALF
@@ -284,14 +298,13 @@ def boot_switch(layout, name, fets, work, labels=True, origin=(0, 0), targets=No
     ring_inner_left = exit_x - PAD_LONG // 2 - RING_MARGIN
     out_exit = inner.right + EXIT_GAP
 
-    exit_channel = {net: "C" for net in LEFT_EXITS}
-    spans = {}
+    spans, starts = {}, {}
     for channel, order in tracks.items():
         for net, y in order.items():
             xs = [pin.x for pin in pins[channel] if pin.net == net]
             if net in connectors:
                 xs.append(connectors[net])
-            if exit_channel.get(net) == channel:
+            if net in LEFT_EXITS and channel == "C":
                 xs.append(exit_x)
             if net == "out":
                 xs.append(out_exit)
@@ -301,6 +314,7 @@ def boot_switch(layout, name, fets, work, labels=True, origin=(0, 0), targets=No
                 continue
             wiring.horizontal("met1", net, y, min(xs), max(xs))
             spans.setdefault(net, []).append(y)
+            starts[(channel, net)] = min(xs)
             vias = []
             for pin in sorted((pin for pin in pins[channel] if pin.net == net), key=lambda pin: pin.x):
                 wiring.vertical("met2", net, pin.x, pin.y, y)
@@ -321,91 +335,94 @@ def boot_switch(layout, name, fets, work, labels=True, origin=(0, 0), targets=No
     # P-tap ring on vss around everything
     inner_box = db.Box(ring_inner_left, min(tracks["C"].values()) - HALF - RING_MARGIN,
                        out_exit + PAD_LONG // 2 + RING_MARGIN, max(tracks["B"].values()) + HALF + RING_MARGIN)
-    ring, met1 = guard_ring(canvas, inner_box, "p", "vss", label=False)
+    _, met1 = guard_ring(canvas, inner_box, "p", "vss", label=False)
     wiring.add("met1", "vss", db.Region(met1) - db.Region(inner_box.enlarged(-30, -30)))
 
     # exits: in and the clocks and vdd leave through the ring's left side in met2
     label_boxes = {}
     edge_left = met1.left - 400
     for net in LEFT_EXITS:
-        y = tracks[exit_channel[net]][net]
+        y = tracks["C"][net]
         wiring.via1(net, exit_x, y, met2_vertical=False)
-        box = wiring.horizontal("met2", net, y, edge_left, exit_x)
+        wiring.horizontal("met2", net, y, edge_left, exit_x)
         label_boxes[net] = ("met2", db.Box(edge_left - 100, y - HALF, edge_left + 160, y + HALF))
-    outs = [order["out"] for order in tracks.values() if "out" in order]
-    for y in outs:
-        wiring.via1("out", out_exit, y, met2_vertical=False)
+    for order in tracks.values():
+        if "out" in order:
+            wiring.via1("out", out_exit, order["out"], met2_vertical=False)
 
-    # move everything so that the ring's met1 starts at origin
+    # move everything so that the exits and the ring's met1 start at origin
     shift = db.Vector(origin[0] - (edge_left - 160), origin[1] - met1.bottom)
     cell.transform(db.Trans(shift))
     for layer in wiring.shapes:
         for net in wiring.shapes[layer]:
             wiring.shapes[layer][net] = wiring.shapes[layer][net].moved(shift)
-    met1 = met1.moved(shift)
-    tracks = {channel: {net: y + shift.y for net, y in order.items()} for channel, order in tracks.items()}
-    connectors = {net: x + shift.x for net, x in connectors.items()}
-    out_exit += shift.x
-    outs = [y + shift.y for y in outs]
-    label_boxes = {net: (metal, box.moved(shift)) for net, (metal, box) in label_boxes.items()}
-    top_ring_met1 = top_ring["met1"].moved(shift)
+    return Switch(
+        cell, canvas, wiring, met1.moved(shift),
+        {channel: {net: y + shift.y for net, y in order.items()} for channel, order in tracks.items()},
+        {key: x + shift.x for key, x in starts.items()},
+        {net: (metal, box.moved(shift)) for net, (metal, box) in label_boxes.items()},
+        out_exit + shift.x, connectors["bottom"] + shift.x, top_ring["met1"].moved(shift),
+    )
 
-    # out, top and bottom leave upwards to where the cell takes them to met3
-    above = met1.top + ROUTE_CLEARANCE
+
+def route(switch, targets=None, labels=True):
+    """Take out, top and bottom up to where the cell brings each to met3, check the wiring, and
+    return the Ports.
+
+    targets maps out, top and bottom to an (x, y); without them the nets end just above the ring.
+    With labels the ports are labelled on their metal and gate, control and middle named.
+    """
+    ring, tracks, wiring = switch.ring, switch.tracks, switch.wiring
+    above = ring.top + ROUTE_CLEARANCE
     targets = dict(targets or {})
-    targets.setdefault("out", (met1.right + 600, above + 1200))
-    targets.setdefault("top", (snap((met1.left + met1.right) // 2), above + 2400))
-    targets.setdefault("bottom", (connectors["bottom"], above + 600))
+    targets.setdefault("out", (ring.right + 600, above + 1200))
+    targets.setdefault("top", (snap((ring.left + ring.right) // 2), above + 2400))
+    targets.setdefault("bottom", (switch.x_bottom, above + 600))
+
+    # out: every out track to a trunk right of the ring
+    outs = [order["out"] for order in tracks.values() if "out" in order]
     x_trunk, y_target = targets["out"]
-    if x_trunk < met1.right + 400:
+    if x_trunk < ring.right + 400:
         raise LayoutError("the out trunk must pass right of the P-tap ring")
     for y in outs:
-        wiring.horizontal("met2", "out", y, out_exit, x_trunk)
+        wiring.horizontal("met2", "out", y, switch.out_exit, x_trunk)
     wiring.vertical("met2", "out", x_trunk, min(outs), y_target)
 
-    # the via's pad runs into the ring's left side, which leaves no notch in the met1
-    x_top = top_ring_met1.left + 360
-    y_ring = top_ring_met1.top - 115
+    # top: from its ring; the via's pad runs into the ring's left side, which leaves no notch
+    x_top = switch.top_ring.left + 360
+    y_ring = switch.top_ring.top - 115
     wiring.via1("top", x_top, y_ring)
     x_target, y_target = targets["top"]
     wiring.vertical("met2", "top", x_top, y_ring, y_target)
     wiring.horizontal("met2", "top", y_target, x_top, x_target)
 
-    x_bottom = connectors["bottom"]
+    # bottom: on from its connector
+    x_bottom = switch.x_bottom
     x_target, y_target = targets["bottom"]
-    wiring.vertical("met2", "bottom", x_bottom, min(y for channel in tracks.values() for net, y in channel.items() if net == "bottom"), y_target)
+    y_track = min(order["bottom"] for order in tracks.values() if "bottom" in order)
+    wiring.vertical("met2", "bottom", x_bottom, y_track, y_target)
     wiring.horizontal("met2", "bottom", y_target, x_bottom, x_target)
 
     wiring.check()
 
     # labels
-    label_boxes["out"] = ("met2", db.Box(x_trunk - HALF, outs[0] - HALF, x_trunk + HALF, outs[0] + HALF))
-    label_boxes["vss"] = ("met1", db.Box(met1.left, met1.bottom, met1.left + 230, met1.bottom + 400))
+    boxes = dict(switch.labels)
+    boxes["out"] = ("met2", db.Box(x_trunk - HALF, outs[0] - HALF, x_trunk + HALF, outs[0] + HALF))
+    boxes["vss"] = ("met1", db.Box(ring.left, ring.bottom, ring.left + 230, ring.bottom + 400))
     for net in ("gate", "control", "middle"):
-        y = tracks["A"][net]
-        xs = [x for x in _track_xs(wiring, net, y)]
-        label_boxes[net] = ("met1", db.Box(xs[0], y - HALF, xs[0] + 400, y + HALF))
-    label_boxes["top"] = ("met2", db.Box(x_top - HALF, top_ring_met1.top + 200, x_top + HALF, top_ring_met1.top + 600))
+        y, x = tracks["A"][net], switch.starts[("A", net)]
+        boxes[net] = ("met1", db.Box(x, y - HALF, x + 400, y + HALF))
+    boxes["top"] = ("met2", db.Box(x_top - HALF, switch.top_ring.top + 200, x_top + HALF, switch.top_ring.top + 600))
     y = tracks["A"]["bottom"]
-    label_boxes["bottom"] = ("met2", db.Box(x_bottom - HALF, y - HALF, x_bottom + HALF, y + HALF))
+    boxes["bottom"] = ("met2", db.Box(x_bottom - HALF, y - HALF, x_bottom + HALF, y + HALF))
     if labels:
         for net in ("in", "out", "clk", "clkb", "vdd", "vss", "top", "bottom"):
-            metal, box = label_boxes[net]
-            canvas.label(metal, net, box)
-        for net in INNER:
-            if net in ("top", "bottom"):
-                continue
-            metal, box = label_boxes[net]
-            canvas.text(metal, net, box)
-    return cell, Ports(label_boxes, met1)
-
-
-def _track_xs(wiring, net, y):
-    for polygon in wiring.shapes["met1"][net].each():
-        box = polygon.bbox()
-        if box.bottom <= y <= box.top and box.width() > box.height():
-            return [box.left + 160, box.right - 160]
-    raise LayoutError(f"no met1 track of {net} at y {y}")
+            metal, box = boxes[net]
+            switch.canvas.label(metal, net, box)
+        for net in ("gate", "control", "middle"):
+            metal, box = boxes[net]
+            switch.canvas.text(metal, net, box)
+    return Ports(boxes, ring)
 
 
 def _place(parent, view, dx, dy):
@@ -414,7 +431,8 @@ def _place(parent, view, dx, dy):
 
 
 def _well(cell, layout, view, rows, net, tie_down):
-    """PMOS devices of one well with their N-tap ring, drawn at the origin in a cell of their own.
+    """PMOS devices of one well with their N-tap ring, drawn at the origin in a cell of their own,
+    which the caller places.
 
     With tie_down the ring also drops a stub to channel A, which joins the well to its net there.
     """
@@ -442,29 +460,29 @@ def _well(cell, layout, view, rows, net, tie_down):
             if turned:
                 y = device.diff.top + 350
                 well_wiring.box("met1", strip_net, strip.left, strip.bottom, strip.right, y)
-                up.append(Pin(strip_net, x, y, True))
+                up.append(Pin(strip_net, x, y))
                 keep += db.Box(strip.left, y, strip.right, y + PAD_LONG // 2)
             else:
                 y = device.diff.bottom - 350
                 well_wiring.box("met1", strip_net, strip.left, y, strip.right, strip.top)
-                down.append(Pin(strip_net, x, y, False))
+                down.append(Pin(strip_net, x, y))
                 keep += db.Box(strip.left, y - PAD_LONG // 2, strip.right, y)
             well_wiring.via1(strip_net, x, y, met1_vertical=True)
         if turned:
             pad = device.bottom_pads[0]
             y = pad.top - 175
-            down.append(Pin(gate, pad.center().x, y, False))
+            down.append(Pin(gate, pad.center().x, y))
             keep += db.Box(pad.left, y - PAD_LONG // 2, pad.right, pad.top)
         else:
             pad = device.top_pads[0]
             y = pad.bottom + 175
-            up.append(Pin(gate, pad.center().x, y, True))
+            up.append(Pin(gate, pad.center().x, y))
             keep += db.Box(pad.left, pad.bottom, pad.right, y + PAD_LONG // 2)
         well_wiring.add("met1", gate, db.Region(pad))
         well_wiring.via1(gate, pad.center().x, y, met1_vertical=True)
 
     inner = keep.enlarged(RING_MARGIN, RING_MARGIN)
-    ring, met1 = guard_ring(well_canvas, inner, "n", net, label=False)
+    _, met1 = guard_ring(well_canvas, inner, "n", net, label=False)
     well_wiring.add("met1", net, db.Region(met1) - db.Region(inner.enlarged(-30, -30)))
 
     # strips on the well's own net go straight to the ring on their side
@@ -477,29 +495,16 @@ def _well(cell, layout, view, rows, net, tie_down):
         x = met1.left + 230
         y = met1.bottom + 115
         well_wiring.via1(net, x, y, met1_vertical=True)
-        down.append(Pin(net, x, y, False))
+        down.append(Pin(net, x, y))
 
-    cell.insert(db.CellInstArray(well_cell.cell_index(), db.Trans()))
-    return {"cell": well_cell, "wiring": well_wiring, "down": down, "up": up, "outer": met1, "met1": met1, "ring": ring}
-
-
-def _shift_well(cell, canvas, wiring, layout, well, shift):
-    """Move a well drawn at the origin to its place and take its wiring into the switch's."""
-    for instance in cell.each_inst():
-        if instance.cell_index == well["cell"].cell_index():
-            instance.transform(db.Trans(shift))
-    for layer, nets in well["wiring"].shapes.items():
-        for net, shapes in nets.items():
-            wiring.add(layer, net, shapes.moved(shift))
-    well["outer"] = well["outer"].moved(shift)
-    well["met1"] = well["met1"].moved(shift)
+    return {"cell": well_cell, "wiring": well_wiring, "down": down, "up": up, "met1": met1}
 
 
 def write_cell(name, fets, gds_path, work):
     """The switch as a labelled cell of its own in gds_path; returns its bounding box."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, _ = boot_switch(layout, name, fets, work)
-    cell.flatten(True)
+    switch = boot_switch(layout, name, fets, work)
+    route(switch)
     write_gds(layout, gds_path)
-    return cell.bbox()
+    return switch.cell.bbox()

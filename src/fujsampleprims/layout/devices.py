@@ -35,6 +35,11 @@ def transistor_params(transistor):
     return f"w {transistor.finger_w:g} l {transistor.l:g} nf {transistor.nf} {options}"
 
 
+def mim_request(name, capacitor):
+    """A request for a cap_mim_m3_1 of the capacitor's sides (design.HoldCap)."""
+    return (name, kit.MIM_MODEL, f"w {capacitor.w:g} l {capacitor.l:g}")
+
+
 def script(requests, folder):
     """Magic batch script that writes each requested device to folder/NAME.gds."""
     parts = []

@@ -57,6 +57,14 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index))
 
 
+def new_layout(name):
+    """A layout in nm with one top cell called name; returns (layout, cell, Canvas of the cell)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    return layout, cell, Canvas(layout, cell)
+
+
 def layer_box(layout, cell, name):
     """Bounding box of every shape of cell on the named layer; a cell without any fails."""
     shapes = region(layout, cell, name)

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .primitives import MET3_MIN_SIDE, VIA1_PAD, Canvas, import_gds, layer_box, region, snap, write_gds
+from .primitives import MET3_MIN_SIDE, VIA1_PAD, import_gds, layer_box, new_layout, region, snap, write_gds
 from .switch import tg_switch
 
 # distances in nm
@@ -26,10 +26,7 @@ def hold_request(point):
 
 def build(point, gds_path, work):
     work = Path(work)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(point.name)
-    canvas = Canvas(layout, top)
+    layout, top, canvas = new_layout(point.name)
 
     # the switch at the origin, so that its ports are in the top cell's own nm; it is drawn
     # without labels, because out and vss are labelled on the capacitor's plates below

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .boot import INNER, boot_switch, parts
-from .primitives import MET3_MIN_SIDE, Canvas, import_gds, layer_box, region, snap, write_gds
+from .boot import INNER, LEFT_EXITS, boot_switch, parts, route
+from .primitives import MET3_MIN_SIDE, import_gds, layer_box, new_layout, region, snap, write_gds
 
 # distances in nm
 # Magic keeps unrelated met3 1.34 um from a capacitor (capm.11), which also sets the gap between the two
@@ -20,10 +20,6 @@ ROUTE_ABOVE_RING = 1000
 SWITCH_ORIGIN = (0, 100)
 SHIELD_WIDTH = 600
 STRAP = 400
-
-
-def mim_request(name, capacitor):
-    return (name, "sky130_fd_pr__cap_mim_m3_1", f"w {capacitor.w:g} l {capacitor.l:g}")
 
 
 class Capacitor:
@@ -45,30 +41,27 @@ class Capacitor:
 
 def build(point, gds_path, work):
     work = Path(work)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(point.name)
-    canvas = Canvas(layout, top)
+    layout, top, canvas = new_layout(point.name)
 
     # hold capacitor at the origin, boost capacitor above it at Magic's spacing
     names = {"hold": f"{point.name}_hold", "boost": f"{point.name}_boost"}
-    drawn = devices.draw([mim_request(names["hold"], point.hold), mim_request(names["boost"], point.bootstrap.boost)], work / "capacitors")
+    drawn = devices.draw([devices.mim_request(names["hold"], point.hold), devices.mim_request(names["boost"], point.bootstrap.boost)],
+                         work / "capacitors")
     hold = Capacitor(layout, top, drawn[names["hold"]], names["hold"], 0, 0)
     boost_bottom = max(hold.capm.top + CAPM_TO_MET3, hold.plate3.top + 300)
     boost = Capacitor(layout, top, drawn[names["boost"]], names["boost"], 0, boost_bottom)
     outline = hold.plate3 + boost.plate3
 
-    # The switch is drawn once on its own first, because the out trunk must pass right of its ring
-    # and that sets where out comes up to met3.
-    switch_name = f"{point.name}_switch"
-    _, probe = boot_switch(db.Layout(), switch_name, parts(point), work / "switch", labels=False, origin=SWITCH_ORIGIN)
+    # the switch first, because out's trunk must pass right of its ring
+    switch = boot_switch(layout, f"{point.name}_switch", parts(point), work / "switch", origin=SWITCH_ORIGIN)
+    top.insert(db.CellInstArray(switch.cell.cell_index(), db.Trans()))
 
     # where out and top come up to met3: right of the boost, clear of both capacitors
     island = MET3_MIN_SIDE // 2
-    out_x = max(outline.right - island - 100, probe.ring.right + TRUNK_TO_RING + island)
+    out_x = max(outline.right - island - 100, switch.ring.right + TRUNK_TO_RING + island)
     out_stack = (snap(out_x), snap(hold.capm.top + CAPM_TO_MET3 + island))
     # top's route runs above the switch's ring, so its stack sits no lower than that
-    top_y = max(boost.plate4.center().y, probe.ring.top + ROUTE_ABOVE_RING)
+    top_y = max(boost.plate4.center().y, switch.ring.top + ROUTE_ABOVE_RING)
     if top_y > boost.plate4.top - STRAP:
         raise LayoutError("the switch's ring reaches too high for top's route over it")
     top_stack = (snap(boost.capm.right + CAPM_TO_MET3 + island), snap(top_y))
@@ -76,11 +69,10 @@ def build(point, gds_path, work):
     if abs(out_stack[1] - top_stack[1]) < 2 * island + 300 and abs(out_stack[0] - top_stack[0]) < 2 * island + 300:
         raise LayoutError("no room beside the boost capacitor for the out and top stacks")
 
-    switch, ports = boot_switch(layout, switch_name, parts(point), work / "switch", labels=False,
-                                origin=SWITCH_ORIGIN, targets={"out": out_stack, "top": top_stack, "bottom": bottom_via})
-    top.insert(db.CellInstArray(switch.cell_index(), db.Trans()))
-    if switch.bbox().top > outline.top or switch.bbox().left < outline.left or switch.bbox().bottom < outline.bottom:
-        raise LayoutError(f"boot_switch {switch.bbox()} reaches out of the capacitors' outline {outline}")
+    ports = route(switch, {"out": out_stack, "top": top_stack, "bottom": bottom_via}, labels=False)
+    drawn_box = switch.cell.bbox()
+    if drawn_box.top > outline.top or drawn_box.left < outline.left or drawn_box.bottom < outline.bottom:
+        raise LayoutError(f"boot_switch {drawn_box} reaches out of the capacitors' outline {outline}")
 
     # out: met2 to met4 beside the hold capacitor, then a strap onto its top plate
     canvas.via2(*out_stack)
@@ -109,7 +101,7 @@ def build(point, gds_path, work):
     # vss: the P-tap ring's left side up to the hold capacitor's bottom plate
     ring = ports.ring
     x_vss = ring.left + 115
-    exits = [box.center().y for net, (_, box) in ports.labels.items() if net in ("in", "clk", "clkb", "vdd")]
+    exits = [ports.labels[net][1].center().y for net in LEFT_EXITS]
     rows = []
     # only under the hold capacitor's plate, since the ring may reach under the boost capacitor
     high = min(ring.top, hold.capm.top) - 1000
@@ -119,15 +111,13 @@ def build(point, gds_path, work):
     if not rows:
         raise LayoutError("no place on the P-tap ring's left side for a vss contact")
     for y in rows:
-        canvas.box("met1", x_vss - 130, y - 160, x_vss + 130, y + 160)
-        canvas.square("via1", x_vss, y, 150)
-        canvas.box("met2", x_vss - 130, y - 185, x_vss + 130, y + 185)
+        canvas.via1(x_vss, y)
         canvas.via2(x_vss, y)
     if x_vss > hold.capm.left - VIA2_TO_CAPM - 185:
         raise LayoutError("the vss contact falls under the hold capacitor")
 
     # ports on metal; out and vss on the plates, so that no wiring sits in series with the held voltage
-    for net in ("in", "clk", "clkb", "vdd"):
+    for net in LEFT_EXITS:
         metal, box = ports.labels[net]
         canvas.label(metal, net, box)
     middle = hold.plate4.center()
