@@ -898,6 +898,17 @@ The rest of the cell:
   bottom, control and middle are labelled (text only) on their tracks in the top cell, so that
   the stress bench's probes (v(xdut.xgate.gate) and so on) reach the extracted nets.
 
+Every met3 shape that is not a capacitor's own plate must stay 1.34 um from that capacitor's capm
+(capm.11). We measure it as a square around the capm box, which at the corners is at least as
+strict as Magic. out's via stack sits just above the hold capacitor's keep-out and so level with
+the boost capacitor's lower edge, and it is placed right of both the switch's ring and the boost
+capacitor's keep-out. At the design point the ring decides, with 0.06 um to spare. A shorter NMOS
+row lets the keep-out decide instead: with gate_reset at l = 0.15 um the row is 0.35 um shorter,
+and a stack placed by the ring alone came 1.05 um from the boost capacitor
+(``tests/cases/boot_short_reset.toml``). The generator checks the keep-out on the finished cell
+(``sample_hold_boot.check_keepout``) and refuses a cell that breaks it with a LayoutError that
+names the met3 shape and the capacitor.
+
 ``signoff run signoff/sample_hold_boot.toml`` judges every row on the extracted cell (Magic,
 ``parasitics = "rc"``) at the five corners and over the Monte Carlo. DRC (the kit's KLayout deck
 and Magic's full rules), LVS, extraction and both layout faults pass, and ``make check-layout``
