@@ -4,10 +4,28 @@ Dead-zone study of the transmission gate
 The sample_hold switch is a transmission gate at 1.2 V. In the middle of the input range neither
 device is well on, so at ss_cold the cell is slow to acquire there. The first cut's sign-off run of
 2026-12-24 gave 83.1 ns at ss_cold and 0.6 V on the extracted netlist against the 5 ns row, with
-0.44 V to 0.76 V all over 5 ns. Before the acquisition row may be declared out of reach, three
-attempts are recorded here: sizing, body bias of the PMOS, and the bootstrapped NMOS switch
-(``sample_hold_boot``). The first two leave the row far out of reach, and the third meets it on
-the schematic.
+0.44 V to 0.76 V all over 5 ns, and the run on commit 1b0055a gave the same (83.10 ns). Three
+attempts were made before the row was declared out of reach, and each has its own record, which
+the locked acquisition row names in its ``out_of_reach`` list:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Record
+     - Best acquisition at ss_cold
+   * - 1, the sizing loop over the four widths
+     - ``doc/attempts/tgate_acquisition_sizing.rst``
+     - 32.8 ns at 0.6 V (schematic), on a trial that misses 30 pedestal and spread constraints
+   * - 2, the PMOS n-well on its own node down to 1.0 V
+     - ``doc/attempts/tgate_acquisition_nwell_bias.rst``
+     - 44.9 ns at 0.6 V (schematic), with the droop at ff_hot doubled to 179 mV
+   * - 3, the bootstrapped NMOS switch as a cell of its own
+     - ``doc/attempts/tgate_acquisition_bootstrap.rst``
+     - 3.45 ns for ``sample_hold_boot`` (extracted), while the transmission gate stays at 83.1 ns
+
+This report describes the sizing loop and the side-by-side comparison of the two variants that
+led to the decision. The records hold the runs, figures and costs of each attempt.
 
 Attempt 1: sizing
 -----------------
@@ -129,7 +147,7 @@ Commands
    python -m fujsampleprims.sizing --trials 60 --seed 2026 --out build/size --write designs/sample_hold.toml
 
 and writes the chosen point, with a first line naming the generator and the trial. It also leaves
-``build/size/trials.csv`` (one line per trial), ``build/size/study.json`` (the summary below), a
+``build/size/trials.csv`` (one line per trial), ``build/size/study.json`` (the study's summary), a
 ``trial.json`` in each trial's folder, the track run for the residual and the hand-model runs.
 ``python -m fujsampleprims.sizing --check POINT --out DIR`` runs the hand-model comparison alone.
 
@@ -146,58 +164,9 @@ study, which the CI budget cannot hold.
 Result
 ~~~~~~
 
-Run of 2026-12-25: ``python -m fujsampleprims.sizing --trials 60 --seed 2026 --out build/size
---write build/size/chosen.toml``, 1808 s on five cores.
-
-.. list-table::
-   :header-rows: 1
-
-   * - item
-     - value
-   * - trials
-     - 60, none failed
-   * - feasible trials
-     - none
-   * - chosen
-     - trial 0, the first cut (Wn 8 um, Wp 16 um, NMOS dummy 4 um, PMOS dummy 7.5 um), least violation 1.17
-   * - ss_cold acquisition of the chosen point
-     - 77.2 ns at 0.6 V, with both clock edges at 150 ps (77.19 ns with 100 ps edges)
-   * - residual at the end of the 5 ns window
-     - out is 100.9 mV short of 0.6 V at ss_cold (track bench, ``track_error_mV``)
-   * - tightest constraint of the chosen point
-     - pedestal_spread_edges_clk100_ff_hot, 3.18 mV against 2 mV (clk's edges at 100 ps, clkb's at 50 ps)
-   * - other misses of the chosen point
-     - pedestal_spread_edges_clk50_ff_hot 3.16 mV, pedestal_edges_clk100_ff_hot 4.00 mV
-   * - best ss_cold acquisition of any trial
-     - 32.8 ns at 0.6 V (trial 54, Wn 25 um, Wp 58 um, dummies 11 um and 15.75 um), which misses 30 constraints
-   * - area of the chosen point
-     - 201.2 um^2 (estimate)
-
-The schematic figures of the first cut differ slightly from the extracted ones of the sign-off run
-(77.2 ns against 83.1 ns at ss_cold).
-
-No trial meets every constraint, so there is no best feasible ss_cold acquisition to record. The
-first cut is the only trial that meets the locked rows (pedestal, pedestal_spread, acquisition at
-tt and ff_hot, and area), and also the only one that meets every row except the edge rows. It
-misses only the three edge rows at ff_hot that ``signoff/pending`` already lists. The study moves
-the first cut nowhere, so ``designs/sample_hold.toml`` stays as it is.
-
-The binding constraint is the pedestal and its spread. Of the 59 other trials, 55 acquire faster
-at ss_cold than the first cut (32.8 ns to 77.2 ns), and every one of those 55 misses pedestal_spread
-at tt and at ff_hot and most of the pedestal edge rows. Their worst spread is 10.1 mV or more,
-against 3.18 mV for the first cut. So a wider switch buys at most a factor of 2.4 in ss_cold
-acquisition, still more than six times the 5 ns limit, and pays for it with several times the
-allowed spread. The loop cannot go further, because the dummy widths that cancel the charge of a
-wider switch lie in a narrow band that depends on both main widths and on the clock edges, and
-even at the first cut, where the dummies were trimmed by hand, the ff_hot edge rows are missed.
-Note that 60 trials over four independent grids of about 30 steps each land in that band rarely,
-so the study shows that no wide point is close, not that none exists.
-
-.. figure:: plots/dead_zone.png
-
-   ss_cold acquisition against the worst pedestal spread of every trial (all three corners, skews
-   and clock windows), from ``build/size/trials.csv`` of the run above, drawn by
-   ``python doc/plots/dead_zone.py build/size``.
+The study found no trial that meets every constraint, and it moved the first cut nowhere, so
+``designs/sample_hold.toml`` stays as it is. Its runs, the best figure and the plot of every trial
+are in ``doc/attempts/tgate_acquisition_sizing.rst``.
 
 Hand model at the chosen point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -249,88 +218,20 @@ high, and most of the tau ratio comes from there.
 Attempt 2: PMOS n-well below vdd
 --------------------------------
 
-The PMOS devices (the main switch and its dummy) get their n-well on a node of their own, driven
-from the testbench, while the NMOS bodies stay on vss. ``netlist.render(point, well="nwell")``
-renders the cell with the wells on a global node ``nwell``, and two study decks drive it with a
-source ``vwell``:
-
-- ``benches/study_nwell_acquire.sp`` is the acquire deck (twelve inputs from an empty hold node),
-  run at ss_cold.
-- ``benches/study_nwell_hold.sp`` is one sample per input with the droop deck's moving input. It
-  prints the pedestal (out at 8 ns less out at 6 ns), the droop over 100 ns with the input stepped
-  to the far end of the range, and the current into the well at 108 ns. It runs at tt and ff_hot.
-
-A lower well lowers the PMOS threshold through the body effect, which is what the dead zone needs.
-The lower bound is 1.0 V. Below it, the p+ strips of a switch that holds 1.0 V (the top of the
-input range) are forward-biased against the well. The study steps from vdd down to that bound at
-the chosen widths, which are the first cut's (attempt 1). With the well at vdd the two decks give
-the same figures as the acquire, track and droop decks (``test_well_at_vdd_repeats_the_signoff_decks``).
-
-Run of 2026-12-25: ``python -m fujsampleprims.bodybias designs/sample_hold.toml --out
-build/bodybias``, on the schematic. The worst input is given after each figure. The well current is
-the current at ff_hot with in and out at 1.0 V in hold.
-
-.. list-table::
-   :header-rows: 1
-
-   * - well (V)
-     - acquisition ss_cold (ns)
-     - pedestal tt (mV)
-     - pedestal ff_hot (mV)
-     - spread ff_hot (mV)
-     - droop ff_hot (mV)
-     - well current (nA)
-   * - 1.20
-     - 77.2 at 0.60 V
-     - +1.221 at 0.84 V
-     - +1.344 at 0.68 V
-     - 1.536
-     - +91.97 at 0.20 V
-     - 7.48
-   * - 1.15
-     - 67.5 at 0.60 V
-     - +1.242 at 0.84 V
-     - +1.369 at 0.68 V
-     - 1.572
-     - +109.14 at 0.20 V
-     - 8.01
-   * - 1.10
-     - 59.0 at 0.60 V
-     - +1.225 at 0.84 V
-     - +1.389 at 0.68 V
-     - 1.602
-     - +129.15 at 0.20 V
-     - 8.78
-   * - 1.05
-     - 51.5 at 0.60 V
-     - +1.227 at 0.84 V
-     - +1.409 at 1.00 V
-     - 1.628
-     - +152.33 at 0.20 V
-     - 9.62
-   * - 1.00
-     - 44.9 at 0.60 V
-     - +1.232 at 0.84 V
-     - +1.489 at 1.00 V
-     - 1.715
-     - +179.01 at 0.20 V
-     - 10.5
-
-The body bias does not close the row. At the bound the worst ss_cold acquisition falls from 77.2 ns
-to 44.9 ns, still nine times the 5 ns limit. The 0.2 V lower well moves the PMOS threshold at
-0.6 V by only about 26 mV at ss_cold (``data/kit_params.toml``: 0.728 V at 0.6 V source-to-body
-against 0.702 V at 0.4 V), and the PMOS stays below its threshold there. The cost is in hold. The
-off PMOS leaks more, and the ff_hot droop with the input stepped from 0.2 V to 1.0 V doubles from
-+92 mV to +179 mV (the stretch row asks for 1 mV). The pedestal and its spread move by less than
-0.2 mV. The current into the well at the bound is 10.5 nA, where the p+ strips at 1.0 V sit at
-zero bias (out a pedestal above it), so almost none of it is forward current of the p+ junctions. It is leakage of the well and its
-devices. A well below 1.0 V would start to forward-bias those strips and is not tried.
+The PMOS devices get their n-well on a node of their own below vdd, down to 1.0 V.
+``netlist.render(point, well="nwell")`` renders the cell with the wells on a global node ``nwell``,
+and ``python -m fujsampleprims.bodybias`` runs the two study decks, ``benches/study_nwell_acquire.sp``
+and ``benches/study_nwell_hold.sp``, from vdd down to the bound. The decks, the runs and the table
+are in ``doc/attempts/tgate_acquisition_nwell_bias.rst``.
 
 Attempt 3: bootstrapped NMOS switch
 -----------------------------------
 
-``sample_hold_boot`` replaces the transmission gate with one 1.1 um ``nfet_01v8_lvt`` whose gate is
-driven from a boost capacitor charged to vdd in hold, with a 0.55 um dummy on clkb. The circuit,
+The record of this attempt, with the extracted figures of the drawn cell, is
+``doc/attempts/tgate_acquisition_bootstrap.rst``. This section keeps the comparison on the
+schematic that decided it. At its first point, ``sample_hold_boot`` replaced the transmission gate
+with one 1.1 um ``nfet_01v8_lvt`` whose gate is driven from a boost capacitor charged to vdd in
+hold, with a 0.55 um dummy on clkb. The circuit,
 its device stress and the choice of the plain dummy over a bootstrapped one are in
 ``doc/bootstrap.rst``. Both variants were run on the schematic at all five corners and over the
 40-sample Monte Carlo at tt, against every row of the table.
@@ -424,10 +325,12 @@ as ``sample_hold_boot`` and become the sampler inside cap_frontend. The transmis
 the library as the reference switch, with its layout and sign-off, and its acquisition row stays
 open with the three records of this study and its best figure (77.2 ns on the schematic, 83.1 ns
 extracted at ss_cold). The decision is reopened if the noise bench or the extracted layout of the
-bootstrapped switch misses a row. Still to come for the variant: its layout (``plan:boot:layout``),
-its noise bench and its faults. Its sizing, with the stress and supply rows as constraints, was
-done before the layout by two studies, which changed its circuit (a PMOS dummy on clkb) and its
-sizes (doc/bootstrap.rst, "Second sizing study").
+bootstrapped switch misses a row. Since then the variant was resized by two studies with the
+stress and supply rows as constraints, which changed its circuit (a PMOS dummy on clkb) and its
+sizes (doc/bootstrap.rst, "Second sizing study"), then drawn and resized again on its extracted
+netlist. It meets every locked row on the extracted cell except sampled_noise, which has no figure
+yet (``plan:boot:noise``), and misses its own row at ss_hot and vdd 1.14 V by 0.9 %. Its spec
+faults are still to come.
 
 Release run
 ~~~~~~~~~~~

@@ -153,12 +153,15 @@ Review of the plan change after the first cut
        reaches 1.94 V at 1.26 V, as the review found (``doc/bootstrap.rst``).
    * - 15
      - A ``cap_mim_m3_2`` boost capacitor over the hold capacitor
-     - The boost capacitor is a ``cap_mim_m3_1`` of about 72 um^2 in the schematic, to be placed
-       beside the hold capacitor; the layout is ``plan:boot:layout``.
+     - The boost capacitor is a ``cap_mim_m3_1`` (12.2 um by 10.2 um) drawn beside the hold
+       capacitor, both over the switch. The area row reads 396.2 um^2 on the drawn cell
+       (``signoff run signoff/sample_hold_boot.toml`` on commit 1b0055a).
    * - 16
      - The project cannot add ``out_of_reach`` to a locked row
-     - No project file adds it. The acquisition row stays in ``signoff/pending``, and the own row
-       ``acquisition_held_corners`` holds the four corners where it is met.
+     - No project file adds it. The lock's row names the three records, and the project's copy
+       is the lock's, unchanged (``signoff lock``). The acquisition row stays in
+       ``signoff/pending``, and the own row ``acquisition_held_corners`` holds the four corners
+       where it is met.
 
 Review of the plan change before the bootstrapped layout
 --------------------------------------------------------
@@ -177,8 +180,8 @@ Review of the plan change before the bootstrapped layout
        (``plan:cap-frontend:settle``, ``plan:cap-frontend:gain`` and ``plan:cap-frontend:fe-noise``).
        Those rows now state the rule: every bench starts in hold and enters track through a clk
        edge before rst is released and the drive steps, with a case that starts with clk high and
-       must fail, and fe_noise adds the sampler's own held noise to a ``.noise`` run that stops at
-       the sampler's input.
+       must fail. fe_noise forces the sampler's gate as the sampler's own noise bench does
+       (finding 23 replaced the earlier sum of two parts).
    * - 18
      - The first bootstrapped point misses acquisition at ss_hot and 1.14 V, and keeps under
        0.1 mV of spread margin at ff_hot and 1.26 V
@@ -203,10 +206,10 @@ Review of the plan change before the bootstrapped layout
    * - 20
      - ``--release`` of the transmission gate cannot pass with out_of_reach on the acquisition row
        alone
-     - The lock's acquisition row of ``signoff/sample_hold.limits.toml`` now carries the three
-       attempts as ``out_of_reach``. ``signoff run signoff/sample_hold.toml --release`` ran once,
-       and ``doc/dead_zone.rst`` ("Release run") lists the rows that still keep the transmission
-       gate from a release.
+     - The lock's acquisition row of ``signoff/sample_hold.limits.toml`` names the three attempts'
+       records as ``out_of_reach``, one file each in ``doc/attempts/``, and sign-off judges the row
+       as unmet and out of reach. ``doc/dead_zone.rst`` ("Release run") lists the own rows that
+       still keep the transmission gate from a release.
    * - 21
      - Both variants were the cell ``sample_hold``, so no netlist, chip or front end could hold
        both
@@ -218,6 +221,46 @@ Review of the plan change before the bootstrapped layout
        figures of ``signoff run signoff/sample_hold_boot.toml`` were the same before and after the
        rename (``doc/bootstrap.rst``). The GDS has the top cell ``sample_hold_boot`` with
        subcells named after it (``test_subcells_named_after_the_cell``), and it passes LVS.
+
+Review of the plan change before the front end
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - Finding
+     - Covered by
+   * - 22
+     - The margin study offered the NMOS dummy on its own bootstrap referenced to out as a lever,
+       though it had been simulated and failed
+     - The first boot study's record (doc/bootstrap.rst, "The dummy question") holds that run:
+       pedestal -21.03 mV and spread 17.69 mV at ff_hot with a 1.1 um switch, from
+       ``signoff sim benches/boot_studies.toml acquire sweep`` on
+       ``tests/cases/boot_dummy_bootstrap.toml``. The margin study that would cite it, with its
+       three new levers as recorded attempts, is not built yet.
+   * - 23
+     - The front end's noise added the sampler's held noise and the follower's channel noise,
+       though both are one kT/C_h
+     - Not built yet. The fe_noise deck, one ``.noise`` at out over the whole front end with the
+       sampler's gate forced plus the frozen bridge kT/C, and its stand-in case at 0.5 kohm and
+       5 kohm, are ``plan:cap-frontend:fe-noise``.
+   * - 24
+     - The Verilog-A tables had no source for R_on of the bootstrapped cell, whose gate a DC run
+       leaves at vdd
+     - Not built yet. The boot noise deck that prints ``ron_ohm`` at its forced-gate operating
+       point is ``plan:boot:noise``, and the model with its leak conductance and its test at tt and
+       ff_hot are ``plan:views:sample-hold-boot``.
+   * - 25
+     - The bridge could not be one ``mim_array``, whose bottom plates are one met3 sheet on vss
+     - Not built yet. The split-plate bridge, its centroid check and the own row for the
+       extracted sense-to-vss capacitance belong to the front end's layout (``plan:cap-frontend``).
+   * - 26
+     - The SFDR reader's hand check was a linear RC stand-in, which makes no harmonics
+     - Not built yet. The dynamic-linearity bench and its reader, with the third-harmonic case
+       at -60 dBc, belong to the views (``plan:views:sample-hold`` and
+       ``plan:views:sample-hold-boot``).
 
 Found while building the first cut
 ----------------------------------
