@@ -335,39 +335,29 @@ faults are still to come.
 Release run
 ~~~~~~~~~~~
 
-The locked acquisition row of ``signoff/sample_hold.limits.toml`` now carries the three attempts
-above as ``out_of_reach``, which lets a measured, unmet and pending row stand at a release.
-``signoff run signoff/sample_hold.toml --release`` ran once on 2026-12-25 on the extracted cell
-(13 min 25 s, signoff 1.6c). Its verdict was SIGNOFF FAIL. drc, lvs, pex, rebuilt and lock passed,
-and the six faults were caught. Five rows keep the transmission gate from a release:
+The locked acquisition row of ``signoff/sample_hold.limits.toml`` names the three records as
+``out_of_reach``, which lets a measured, unmet and pending row stand at a release.
+``signoff run signoff/sample_hold.toml --release -j 3 --out build/signoff_release`` ran on commit
+3ee0985 (8 min 6 s, signoff 1.6c). Its verdict was SIGNOFF FAIL. drc, lvs, pex, rebuilt and lock
+passed, and the six faults were caught. The acquisition row was judged unmet at 83.10 ns and marked
+in report.json as one that may stand. Four own rows keep the transmission gate from a release:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Kind
      - Release run
-   * - acquisition
-     - locked, with ``out_of_reach``
-     - error. signoff looks for a file named by each ``out_of_reach`` entry and stops at the
-       first ("there is no file attempt 1, the sizing loop over the four widths ..."). The
-       entries of the lock are sentences, not files. The row's figure is 83.1 ns at ss_cold and
-       0.6 V.
    * - acquisition_slow_edges_ss_cold
-     - own
-     - 83.1 ns at ss_cold with both edges at 150 ps (limit 5 ns)
+     - 83.11 ns at ss_cold with both edges at 150 ps (limit 5 ns)
    * - pedestal_edges_clk100_ff_hot
-     - own
      - 4.24 mV at ff_hot and 1.0 V, clk at 100 ps and clkb at 50 ps (limit 4 mV)
    * - pedestal_spread_edges_clk50_ff_hot
-     - own
      - 2.90 mV at ff_hot with both edges at 50 ps (limit 2 mV)
    * - pedestal_spread_edges_clk100_ff_hot
-     - own
      - 3.11 mV at ff_hot, clk at 100 ps and clkb at 50 ps (limit 2 mV)
 
-The four own rows are the dead zone again with slow edges, and the clock edge window at ff_hot
-(review finding 20). Each would need three recorded attempts of its own as ``out_of_reach``, or a
-fix, before a release. The droop stretch row missed as before (97.4 mV at ff_hot) and gates
-nothing. The form in which signoff wants the attempts' records is a question for the owner of the
-lock, so the acquisition row's entry in ``signoff/pending`` names the error.
+They are the dead zone again with slow edges, and the clock edge window at ff_hot (review finding
+20). Each would need three recorded attempts of its own as ``out_of_reach``, or a fix, before a
+release. The droop stretch row missed as before (97.4 mV at ff_hot) and gates nothing. The earlier
+release run of 2026-12-25, before the records were files, stopped the acquisition row with an error
+("there is no file attempt 1, ..."), because signoff reads each ``out_of_reach`` entry as a file.

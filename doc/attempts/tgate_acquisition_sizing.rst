@@ -31,7 +31,9 @@ Each trial runs ``signoff sim signoff/sample_hold.toml acquire sweep --schematic
 tt,ss_cold,ff_hot --samples 0 -j 1`` on its own netlist. The study ran first on 2026-12-25 (1808 s
 on five cores) and was recorded in commit 2e548ff. The commit that ran it was not written down
 then, and the sizing code has been reorganised since, so the study was run again on commit
-4ac2052 into ``build/size_rerun``. RERUN_RESULT
+4ac2052 into ``build/size_rerun`` (1228 s, five trials side by side beside other runs). It gave
+the same study: the same chosen trial and least violation, the same fastest trial with 32.8 ns,
+and the same 55 trials faster than the first cut. The figures below hold for both runs.
 
 Result
 ------
@@ -67,7 +69,8 @@ What it cost
 Of the 59 trials other than the first cut, 55 acquire faster at ss_cold (32.8 ns to 77.2 ns), and
 every one of those misses pedestal_spread at tt and at ff_hot and most of the pedestal edge rows,
 with a worst spread of 10.1 mV or more against 3.18 mV for the first cut. The fastest trial misses
-30 pedestal and spread constraints. The switch widths that buy acquisition also make channel charge
+30 pedestal and spread constraints, with pedestals up to 67.9 mV and a spread of 64.4 mV at
+ff_hot. The switch widths that buy acquisition also make channel charge
 that the dummies can cancel only in a narrow band of widths, which depends on both main widths and
 on the clock edges.
 
