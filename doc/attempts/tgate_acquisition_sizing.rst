@@ -69,10 +69,9 @@ What it cost
 Of the 59 trials other than the first cut, 55 acquire faster at ss_cold (32.8 ns to 77.2 ns), and
 every one of those misses pedestal_spread at tt and at ff_hot and most of the pedestal edge rows,
 with a worst spread of 10.1 mV or more against 3.18 mV for the first cut. The fastest trial misses
-30 pedestal and spread constraints, with pedestals up to 67.9 mV and a spread of 64.4 mV at
-ff_hot. The switch widths that buy acquisition also make channel charge
-that the dummies can cancel only in a narrow band of widths, which depends on both main widths and
-on the clock edges.
+30 pedestal and spread constraints, with a pedestal of 67.9 mV in magnitude and a spread of 64.4 mV
+at ff_hot. The switch widths that buy acquisition also make channel charge that the dummies can
+cancel only in a narrow band of widths, which depends on both main widths and on the clock edges.
 
 Why it does not meet the row
 ----------------------------
@@ -81,8 +80,8 @@ A wider switch buys at most a factor of 2.4 at ss_cold, still more than six time
 and pays for it with several times the allowed spread. The dead zone is a threshold problem. At
 ss_cold and 0.6 V neither device has overdrive, and width scales a current that is already
 subthreshold. The plan's dead-zone deck (``shared/studies/tg-dead-zone``, schematic level, nominal
-capacitance, 200 fF) shows the same: at ss and -40 C, 0.6 V is still 105, 73, 50, 38, 21 and
-9.5 mV short at the end of the window for Wn from 4 um to 96 um (Wp = 2 Wn). Its results.txt was
-read for this record; the deck was not run. Note that 60 trials over four grids of about 30 steps land rarely in the band where
-the dummies cancel, so the study shows that no wide point is close, not that none exists. No width
-brings the row near 5 ns, so a point of that band would not meet it either.
+capacitance, 200 fF) shows the same: at ss and -40 C, 0.6 V is still 105, 73, 50, 38, 21 and 9.5 mV
+short at the end of the window for Wn from 4 um to 96 um (Wp = 2 Wn). Its results.txt was read for
+this record; the deck was not run. Note that 60 trials over four grids of about 30 steps land rarely
+in the band where the dummies cancel, so the study shows that no wide point is close, not that none
+exists. No width brings the row near 5 ns, so a point of that band would not meet it either.
