@@ -906,8 +906,8 @@ capacitor's keep-out. At the design point the ring decides, with 0.06 um to spar
 row lets the keep-out decide instead: with gate_reset at l = 0.15 um the row is 0.35 um shorter,
 and a stack placed by the ring alone came 1.05 um from the boost capacitor
 (``tests/cases/boot_short_reset.toml``). The generator checks the keep-out on the finished cell
-(``sample_hold_boot.check_keepout``) and refuses a cell that breaks it with a LayoutError that
-names the met3 shape and the capacitor.
+(``primitives.check_keepout``, which the transmission gate's cell runs as well) and refuses a cell
+that breaks it with a LayoutError that names the met3 shape and the capacitor.
 
 ``signoff run signoff/sample_hold_boot.toml`` judges every row on the extracted cell (Magic,
 ``parasitics = "rc"``) at the five corners and over the Monte Carlo. DRC (the kit's KLayout deck

@@ -218,6 +218,8 @@ and via link from the NMOS ring to the bottom plate, and the port labels. The sw
 without its own labels, because out and vss are labelled on the capacitor's plates. A second
 out label on the switch's trunk would let extraction take the held voltage at the switch rather
 than across the capacitor. The placement helpers and distances now live in ``switch.py`` alone.
+Before the GDS is written, ``primitives.check_keepout`` refuses the cell if any met3 that is not
+the capacitor's own plate lies within 1.34 um of its capm (capm.11), as for sample_hold_boot.
 
 The first cut (commit 2a7d19b) and the redrawn cell were both built from
 ``designs/sample_hold.toml``. Their flattened layouts were compared layer by layer in KLayout,

@@ -6,7 +6,7 @@ import pytest
 
 from fujsampleprims import design, netlist
 from fujsampleprims.layout import LayoutError, boot, sample_hold_boot
-from fujsampleprims.layout.primitives import LABELS, LAYERS, PINS, Canvas, new_layout
+from fujsampleprims.layout.primitives import CAPM_TO_MET3, LABELS, LAYERS, PINS, Canvas, check_keepout, new_layout
 from fujsampleprims.layoutcheck import check_rings
 
 CASES = Path(__file__).parent / "cases"
@@ -158,7 +158,7 @@ def test_short_gate_reset_clears_the_capacitor_keepout(tmp_path):
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    sample_hold_boot.check_keepout(layout, top)
+    check_keepout(layout, top)
 
     # measured apart from the check: out's and top's islands both stand clear of the boost capacitor
     capm = layout.find_layer(*LAYERS["capm"])
@@ -166,7 +166,7 @@ def test_short_gate_reset_clears_the_capacitor_keepout(tmp_path):
     met3 = db.Region(top.shapes(layout.find_layer(*LAYERS["met3"]))).merged()
     islands = [polygon.bbox() for polygon in met3.each() if polygon.bbox().left > boost.right]
     assert len(islands) == 2
-    assert min(island.left for island in islands) - boost.right >= sample_hold_boot.CAPM_TO_MET3
+    assert min(island.left for island in islands) - boost.right >= CAPM_TO_MET3
 
 
 def keepout_probe(island, plate=True):
@@ -183,32 +183,32 @@ def test_keepout_just_past_limit(gap, fails):
     layout, top = keepout_probe((10000 + gap, 4000, 10500 + gap, 4500))
     if fails:
         with pytest.raises(LayoutError, match=r"is 1\.335 um from probe's capm, .* 1\.34 um away \(capm\.11\)"):
-            sample_hold_boot.check_keepout(layout, top)
+            check_keepout(layout, top)
     else:
-        sample_hold_boot.check_keepout(layout, top)
+        check_keepout(layout, top)
 
 
 def test_keepout_square_at_corners():
     # 1.41 um away on the diagonal, but the keep-out is a square around the capm
     layout, top = keepout_probe((11000, 11000, 11500, 11500))
     with pytest.raises(LayoutError, match=r"is 1\.000 um from"):
-        sample_hold_boot.check_keepout(layout, top)
+        check_keepout(layout, top)
 
 
 def test_keepout_names_the_stack():
     layout, top = keepout_probe((10600, 4000, 11100, 4500))
     with pytest.raises(LayoutError, match=r"out's via stack \(10\.6, 4; 11\.1, 4\.5\) is 0\.600 um"):
-        sample_hold_boot.check_keepout(layout, top, {"out's via stack": (10850, 4250)})
+        check_keepout(layout, top, {"out's via stack": (10850, 4250)})
 
 
 def test_keepout_without_capacitor_fails():
     layout, top, canvas = new_layout("probe")
     canvas.box("met3", 0, 0, 500, 500)
     with pytest.raises(LayoutError, match="no capm"):
-        sample_hold_boot.check_keepout(layout, top)
+        check_keepout(layout, top)
 
 
 def test_keepout_capacitor_without_plate_fails():
     layout, top = keepout_probe((20000, 4000, 20500, 4500), plate=False)
     with pytest.raises(LayoutError, match="no met3 plate under it"):
-        sample_hold_boot.check_keepout(layout, top)
+        check_keepout(layout, top)

@@ -43,6 +43,8 @@ VIA3_PAD = 400
 
 GRID = 5
 MET3_MIN_SIDE = 500
+# Magic keeps unrelated met3 1.34 um from a capacitor's capm (capm.11)
+CAPM_TO_MET3 = 1340
 
 
 def snap(value):
@@ -284,3 +286,48 @@ def write_gds(layout, gds_path):
     partial = gds_path.with_suffix(".partial.gds")
     layout.write(str(partial))
     partial.replace(gds_path)
+
+
+def check_keepout(layout, cell, stacks=None, space=CAPM_TO_MET3):
+    """Raise a LayoutError where met3 that is not a capacitor's own plate lies within space of its capm.
+
+    The keep-out is a square around the capm box, at least as strict as Magic at the corners. stacks
+    maps a name to an (x, y) inside a met3 shape, to name that shape in the message.
+    """
+    index = layout.find_layer(*LAYERS["capm"])
+    capacitors = []
+    if index is not None:
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            capacitors.append((shapes.cell().name, shapes.shape().bbox().transformed(shapes.trans())))
+            shapes.next()
+    if not capacitors:
+        raise LayoutError(f"{cell.name}: no capm, so the capacitor keep-out cannot be checked")
+    met3 = region(layout, cell, "met3").merged()
+
+    problems = []
+    for name, capm in capacitors:
+        plate = db.Region(capm)
+        if met3.interacting(plate).is_empty():
+            raise LayoutError(f"{name}: capm {_um(capm)} has no met3 plate under it")
+        zone = capm.enlarged(space, space)
+        for polygon in met3.not_interacting(plate).interacting(db.Region(zone)).each():
+            near = db.Region(polygon) & db.Region(zone)
+            if near.is_empty():
+                continue
+            gap = min(_gap(capm, piece.bbox()) for piece in near.decompose_convex_to_region().each())
+            label = next((stack for stack, (x, y) in (stacks or {}).items() if polygon.inside(db.Point(x, y))), "met3")
+            problems.append(f"{label} {_um(polygon.bbox())} is {gap / 1000:.3f} um from {name}'s capm, "
+                            f"which keeps unrelated met3 {space / 1000:.2f} um away (capm.11)")
+    if problems:
+        raise LayoutError(f"{cell.name}: " + "; ".join(problems[:6]))
+
+
+def _gap(first, second):
+    dx = max(second.left - first.right, first.left - second.right, 0)
+    dy = max(second.bottom - first.top, first.bottom - second.top, 0)
+    return max(dx, dy)
+
+
+def _um(box):
+    return f"({box.left / 1000:g}, {box.bottom / 1000:g}; {box.right / 1000:g}, {box.top / 1000:g})"

@@ -5,11 +5,11 @@ from pathlib import Path
 import klayout.db as db
 
 from . import LayoutError, devices
-from .primitives import MET3_MIN_SIDE, VIA1_PAD, import_gds, layer_box, new_layout, region, snap, write_gds
+from .primitives import (CAPM_TO_MET3, MET3_MIN_SIDE, VIA1_PAD, check_keepout, import_gds, layer_box, new_layout, region,
+                         snap, write_gds)
 from .switch import tg_switch
 
 # distances in nm
-CAPM_TO_MET3 = 1340
 CAPM_MARGIN = 100
 SHIELD_MARGIN = 500
 SHIELD_GAP = 400
@@ -89,6 +89,7 @@ def build(point, gds_path, work):
     canvas.label("met2", "clkb", db.Box(x_clkb - half, clock_mid - half, x_clkb + half, clock_mid + half))
     canvas.label("met1", "vdd", db.Box(met1_b.center().x - 100, met1_b.top - 230, met1_b.center().x + 100, met1_b.top))
 
+    check_keepout(layout, top, {"out's via stack": (x_out, y_stack)})
     write_gds(layout, gds_path)
     return top.bbox()
 
