@@ -169,6 +169,20 @@ def test_short_gate_reset_clears_the_capacitor_keepout(tmp_path):
     assert min(island.left for island in islands) - boost.right >= CAPM_TO_MET3
 
 
+def test_wide_switch_leaves_no_met2_notch(tmp_path):
+    # With the switch at 5.3 um, channel A's out track met the trunk 115 nm below out's via2 pad,
+    # a notch of one net that KLayout's and Magic's met2.2 found; the trunk is now widened there.
+    point = design.load_boot(CASES / "boot_wide_switch.toml")
+    assert point.switch.w == pytest.approx(5.3)
+    gds = tmp_path / "sample_hold_boot.gds"
+    sample_hold_boot.build(point, gds, tmp_path / "work")
+    layout = db.Layout()
+    layout.read(str(gds))
+    met2 = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*LAYERS["met2"]))).merged()
+    found = met2.space_check(140)
+    assert found.is_empty(), [str(pair.first) for pair in found.each()][:4]
+
+
 def keepout_probe(island, plate=True):
     layout, top, canvas = new_layout("probe")
     if plate:

@@ -16,7 +16,7 @@ import klayout.db as db
 
 from .. import design
 from . import LayoutError, devices
-from .primitives import Canvas, DeviceView, guard_ring, implant, import_gds, snap, write_gds
+from .primitives import VIA2_PAD, Canvas, DeviceView, guard_ring, implant, import_gds, snap, write_gds
 
 # distances in nm
 DEVICE_GAP = 400
@@ -28,6 +28,8 @@ HALF = TRACK // 2
 # a via1's met1 or met2 pad: 260 across the wire and 320 along it
 PAD_LONG = 320
 CHANNEL_CLEARANCE = 320
+# met2.2
+MET2_SPACE = 140
 CONNECTOR_GAP = 500
 SLOT_CLEARANCE = 450
 EXIT_GAP = 450
@@ -387,6 +389,15 @@ def route(switch, targets=None, labels=True):
     for y in outs:
         wiring.horizontal("met2", "out", y, switch.out_exit, x_trunk)
     wiring.vertical("met2", "out", x_trunk, min(outs), y_target)
+    # The cell's via2 pad at the trunk's end is wider than the trunk, so a track that meets the
+    # trunk less than a spacing from that pad leaves a notch of one net (met2.2). The trunk is
+    # then widened to the pad from the track to the pad. A switch twice as wide as the design
+    # point's put channel A's out track 115 nm below the pad.
+    pad = VIA2_PAD // 2
+    for y in outs:
+        if 0 < abs(y_target - y) - pad - HALF < MET2_SPACE:
+            wiring.box("met2", "out", x_trunk - pad, min(y - HALF, y_target - pad),
+                       x_trunk + pad, max(y + HALF, y_target + pad))
 
     # top: from its ring; the via's pad runs into the ring's left side, which leaves no notch
     x_top = switch.top_ring.left + 360
