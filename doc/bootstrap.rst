@@ -409,9 +409,10 @@ dummy and boost capacitor against these rows.
 Noise is not judged yet. The noise deck holds clk high at DC, and at that operating point the
 boost capacitor holds no charge, so the switch gate sits at vdd and the switch is off in the
 upper part of the range. The shared ``benches/noise.sp`` printed 7.5 uV on this cell at ss_cold
-and 1.0 V, which would have passed the row. ``benches/noise_boot.sp`` checks the gate at
-the operating point and prints no figure unless it is boosted at every input, so the noise rows
-fail until a transient noise bench for this variant exists.
+and 1.0 V, which would have passed the row. At that time ``benches/noise_boot.sp`` checked the
+gate at the operating point and printed no figure unless it was boosted at every input. It is now
+the two-pass deck of doc/noise.rst, "Sampled noise of the bootstrapped cell": the boosted gate is
+read from a transient and held by a noiseless source for ``.noise``.
 
 First sizing study
 ------------------
@@ -1094,7 +1095,9 @@ Rows of the drawn point
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives every row at its worst place on the schematic and on the extracted cell. The
-extracted run took 5 min 32 s on eight cores.
+extracted run took 6 min 33 s on six cores, its six faults included; it is the run that first
+judged the sampled noise, and its other figures differ from the run before it (5 min 32 s on
+eight cores, on the same GDS) in the last printed digit at most.
 
 .. include:: boot_layout_rows.rst
 
@@ -1109,6 +1112,7 @@ Open items
 ----------
 
 The variant's open rows are in ``signoff/pending``, under ``sample_hold_boot:spec:*`` and
-``plan:boot:*``: acquisition at ss_hot and vdd 1.14 V (5.044 ns extracted), the sampled noise,
-which no bench of this variant measures yet, and its spec faults. Every other row is met on the
-extracted cell and fails CI when it is missed.
+``plan:*``: acquisition at ss_hot and vdd 1.14 V (5.044 ns extracted), and the views. The sampled
+noise is measured on the extracted cell at every corner and over 40 samples and meets its rows
+(doc/noise.rst, "Sampled noise of the bootstrapped cell"), and the four spec faults and two layout
+faults are caught. Every other row is met on the extracted cell and fails CI when it is missed.

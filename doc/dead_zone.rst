@@ -312,9 +312,9 @@ against 2 mV), which its own sizing must widen.
 
 The noise rows could not be measured on the bootstrapped switch. The noise bench holds clk high at
 DC, where the boost capacitor holds no charge, so ``.noise`` would see the switch off. The variant's
-own deck prints no figure in that case, and the row stays open until a transient noise bench is
-written (``plan:boot:noise``). By kT/C the figure should match the transmission gate's, because the
-hold capacitor is the same.
+own deck printed no figure in that case, and the row stayed open until a transient noise bench was
+written. By kT/C the figure should match the transmission gate's, because the hold capacitor is
+the same. That bench now exists (doc/noise.rst, "Sampled noise of the bootstrapped cell").
 
 Decision
 ~~~~~~~~
@@ -328,9 +328,9 @@ extracted at ss_cold). The decision is reopened if the noise bench or the extrac
 bootstrapped switch misses a row. Since then the variant was resized by two studies with the
 stress and supply rows as constraints, which changed its circuit (a PMOS dummy on clkb) and its
 sizes (doc/bootstrap.rst, "Second sizing study"), then drawn and resized again on its extracted
-netlist. It meets every locked row on the extracted cell except sampled_noise, which has no figure
-yet (``plan:boot:noise``), and misses its own row at ss_hot and vdd 1.14 V by 0.9 %. Its spec
-faults are still to come.
+netlist. It meets every locked row on the extracted cell, sampled_noise included (124.8 uV at
+ff_hot, doc/noise.rst), and misses its own row at ss_hot and vdd 1.14 V by 0.9 %. Its four spec
+faults are planted and caught.
 
 Release run
 ~~~~~~~~~~~

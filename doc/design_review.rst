@@ -62,7 +62,10 @@ First review
        (``doc/noise.rst``). On the first cut at tt and 0.4 V the hand kT/C of
        the hold node is 128.6 uV against 119.2 uV from the noise bench (ratio 1.079;
        ``doc/hand_model.rst``, run of 2026-12-25), and the ratio is 1.07 to 1.11 at all five
-       corners.
+       corners. The bootstrapped cell's ``benches/noise_boot.sp`` prints ``onoise_total * 1e6``
+       as well: ``tests/test_boot_noise.py`` holds it to 143.9 uV on a 1 kohm and 200 fF stand-in,
+       and on the drawn point's schematic at tt to kT/C of the capacitance on out at 0.4 V and
+       1.0 V (doc/noise.rst, "Sampled noise of the bootstrapped cell").
    * - 8
      - Half-width dummies miss pedestal and spread at the fast corners
      - The first cut uses a 7.5 um PMOS dummy (0.47 Wp). At sign-off the pedestal was 0.22 mV to
@@ -181,7 +184,10 @@ Review of the plan change before the bootstrapped layout
        Those rows now state the rule: every bench starts in hold and enters track through a clk
        edge before rst is released and the drive steps, with a case that starts with clk high and
        must fail. fe_noise forces the sampler's gate as the sampler's own noise bench does
-       (finding 23 replaced the earlier sum of two parts).
+       (finding 23 replaced the earlier sum of two parts). That bench, ``benches/noise_boot.sp``,
+       is built: it enters track through a clk edge from an empty hold node and reads the boosted
+       gate before it forces it, and a copy that forces the gate at vdd fails its hand check at
+       1.0 V (``test_gate_at_vdd_fails_at_the_upper_input``).
    * - 18
      - The first bootstrapped point misses acquisition at ss_hot and 1.14 V, and keeps under
        0.1 mV of spread margin at ff_hot and 1.26 V
@@ -249,9 +255,9 @@ Review of the plan change before the front end
    * - 24
      - The Verilog-A tables had no source for R_on of the bootstrapped cell, whose gate a DC run
        leaves at vdd
-     - Not built yet. The boot noise deck that prints ``ron_ohm`` at its forced-gate operating
-       point is ``plan:boot:noise``, and the model with its leak conductance and its test at tt and
-       ff_hot are ``plan:views:sample-hold-boot``.
+     - Half built. ``benches/noise_boot.sp`` prints ``ron_ohm`` at its forced-gate operating point
+       at every corner (doc/noise.rst, "Sampled noise of the bootstrapped cell"). The model with
+       its leak conductance and its test at tt and ff_hot are ``plan:views:sample-hold-boot``.
    * - 25
      - The bridge could not be one ``mim_array``, whose bottom plates are one met3 sheet on vss
      - Not built yet. The split-plate bridge, its centroid check and the own row for the

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,3 +16,28 @@ def cases():
 @pytest.fixture
 def root():
     return ROOT
+
+
+def patched_deck(tmp_path, deck, patch, config):
+    """A copy of a bench deck with a planted-bug patch applied, and a copy of config that runs it.
+
+    deck is a file under benches/ that includes ../cells/sample_hold_boot.spice beside itself;
+    signoff stops on a missing include but drops the cell's own copy from the run, so any copy of
+    the cell will do. Returns the copied configuration's path.
+    """
+    assert (ROOT / patch).read_text().lower().startswith("deliberate test bug"), patch
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    (copy / "cells").mkdir()
+    shutil.copy(ROOT / "benches" / deck, copy / "benches")
+    shutil.copy(ROOT / "cells" / "sample_hold_boot.spice", copy / "cells")
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (copy / "benches" / deck).read_text() != (ROOT / "benches" / deck).read_text()
+
+    line = f'deck = "benches/{deck}"'
+    text = (ROOT / config).read_text()
+    assert text.count(line) == 1, f"{config} names benches/{deck} {text.count(line)} times"
+    copied = copy / Path(config).name
+    copied.write_text(text.replace(line, f'deck = "{copy / "benches" / deck}"'))
+    return copied

@@ -311,24 +311,3 @@ def test_fast_gate_stress_is_vin_plus_the_boost(cases, tmp_path):
     assert found["boost_V"][10] == pytest.approx(hand - 1.0, rel=0.05)
     assert 0.85 * hand < found["stress_V"][10] <= hand
     assert found["stress_V"][10] > 1.8
-
-
-# noise deck of the variant
-
-def test_noise_is_kt_over_c_with_the_gate_boosted(tmp_path):
-    folder = runs.simulate(STANDIN, "noise", tmp_path / "run", corners="tt",
-                           defines={"standin": "tests/cases/boot_rc_noise.spice"})
-    found = runs.log_figures(folder, "noise", "tt", {"sampled_noise_uV": 12})
-    assert found["sampled_noise_uV"] == pytest.approx([143.9] * 12, rel=0.01)
-
-
-def test_noise_without_a_boosted_gate_fails(cases, tmp_path):
-    # at the operating point with clk held high the real cell's gate is only about 0.9 V
-    cell = tmp_path / "cell.spice"
-    cell.write_text(netlist.render_boot(design.load_boot(cases / "boot_good.toml")))
-    folder = runs.simulate(STANDIN, "noise", tmp_path / "run", corners="tt", defines={"standin": cell})
-    with pytest.raises(runs.RunError, match="sampled_noise_uV was not printed"):
-        runs.log_figures(folder, "noise", "tt", {"sampled_noise_uV": 12})
-    log = (folder / "spec" / "noise" / "tt" / "run.log").read_text()
-    assert "sampled_noise_uV" not in log
-    assert "no track state at the operating point at 0.36 V" in log

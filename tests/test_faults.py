@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/sample_hold.toml", "signoff/primitives.toml")
+CONFIGS = ("signoff/sample_hold.toml", "signoff/sample_hold_boot.toml", "signoff/primitives.toml")
 
 
 def patches(root):

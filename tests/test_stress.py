@@ -1,13 +1,11 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
+from conftest import patched_deck
 from fujsampleprims import runs
 
 CONFIG = "tests/cases/stress_standin.toml"
-DECK = 'deck = "benches/stress.sp"'
 LEVELS = (0.2, 0.28, 0.36, 0.44, 0.52, 0.6, 0.68, 0.76, 0.84, 0.92, 1.0, 0.4)
 VDD = 1.2
 
@@ -59,24 +57,8 @@ def test_stand_in_stress_is_the_hand_value(cases, tmp_path, case):
 # planted faults in a copy of the deck
 
 @pytest.mark.parametrize("case", CASES)
-def test_stand_in_misses_without_its_term(root, cases, tmp_path, case):
+def test_stand_in_misses_without_its_term(cases, tmp_path, case):
     cell, _, hand, patch = CASES[case]
-    assert (root / patch).read_text().lower().startswith("deliberate test bug"), patch
-
-    copy = tmp_path / "copy"
-    (copy / "benches").mkdir(parents=True)
-    (copy / "cells").mkdir()
-    shutil.copy(root / "benches" / "stress.sp", copy / "benches")
-    # The deck includes ../cells/sample_hold_boot.spice beside itself, and signoff stops on a
-    # missing include. The cell's own copy is dropped from the run, so any copy will do.
-    shutil.copy(root / "cells" / "sample_hold_boot.spice", copy / "cells")
-    done = subprocess.run(["patch", "-p1", "-i", str(root / patch)], cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert (copy / "benches" / "stress.sp").read_text() != (root / "benches" / "stress.sp").read_text()
-
-    config = (root / CONFIG).read_text()
-    assert config.count(DECK) == 1
-    (copy / "stress_standin.toml").write_text(config.replace(DECK, f'deck = "{copy / "benches" / "stress.sp"}"'))
-
-    stress, _ = stress_run(tmp_path, cases / cell, copy / "stress_standin.toml")
+    config = patched_deck(tmp_path, "stress.sp", patch, CONFIG)
+    stress, _ = stress_run(tmp_path, cases / cell, config)
     assert off_hand(stress, hand) == list(LEVELS), stress

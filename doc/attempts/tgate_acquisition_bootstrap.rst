@@ -67,8 +67,9 @@ What it cost
 - Thin margins after extraction: pedestal -3.685 mV at ff_cold (8 %), -3.972 mV at ff_cold and vdd
   1.26 V (0.7 %), and a new own row missed, acquisition at ss_hot and vdd 1.14 V, 5.044 ns against
   5 ns (``signoff/pending``).
-- Its sampled noise has no figure yet, because a DC operating point of this cell has no boosted
-  state (``plan:boot:noise``).
+- Its sampled noise had no figure when this record was written, because a DC operating point of
+  this cell has no boosted state. The two-pass deck measured it later: 124.8 uV at ff_hot on the
+  extracted cell against 200 uV (doc/noise.rst, "Sampled noise of the bootstrapped cell").
 
 Why it does not meet the row
 ----------------------------

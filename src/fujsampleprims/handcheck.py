@@ -36,6 +36,9 @@ class Comparison:
     hand: float
     simulated: float
     tolerance: float = TOLERANCE
+    # (least, greatest) of the ratio hand over simulated, for a figure that lies on one side of its
+    # hand value; it takes the place of the tolerance
+    bounds: tuple = None
 
     @property
     def ratio(self):
@@ -46,7 +49,8 @@ class Comparison:
     @property
     def passed(self):
         ratio = self.ratio
-        return math.isfinite(ratio) and 1 / self.tolerance <= ratio <= self.tolerance
+        least, greatest = self.bounds or (1 / self.tolerance, self.tolerance)
+        return math.isfinite(ratio) and least <= ratio <= greatest
 
     def line(self):
         verdict = "pass" if self.passed else "FAIL"

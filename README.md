@@ -9,18 +9,19 @@ on a MIM capacitor of at least 200 fF.
 
 | block | circuit | verdict | worst figures against the limits (extracted) |
 |---|---|---|---|
-| `sample_hold_boot` | bootstrapped NMOS switch with an NMOS and a PMOS dummy, onto a 346 fF hold capacitor | SIGNOFF OPEN | acquisition 4.40 ns at ss_hot (5 ns); pedestal -3.68 mV at ff_cold (4 mV); spread 1.57 mV at ff_hot (2 mV); area 396.2 um^2 (400); own rows: device stress 1.767 V at vdd 1.26 V (1.8 V), acquisition at vdd 1.14 V 5.044 ns, missed; sampled noise not measured yet |
+| `sample_hold_boot` | bootstrapped NMOS switch with an NMOS and a PMOS dummy, onto a 346 fF hold capacitor | SIGNOFF OPEN | acquisition 4.40 ns at ss_hot (5 ns); pedestal -3.68 mV at ff_cold (4 mV); spread 1.57 mV at ff_hot (2 mV); area 396.2 um^2 (400); own rows: device stress 1.767 V at vdd 1.26 V (1.8 V), acquisition at vdd 1.14 V 5.044 ns, missed; sampled noise 124.8 uV at ff_hot (200 uV), 4 of 4 spec faults and 2 of 2 layout faults caught |
 | `sample_hold` | transmission gate with dummies, onto a 225 fF hold capacitor | SIGNOFF OPEN | acquisition 83.1 ns at ss_cold and 0.6 V (5 ns), out of reach after three recorded attempts; pedestal 1.82 mV at ff_hot; spread 1.60 mV at ff_hot; sampled noise 150.5 uV at ff_hot (200 uV); area 201.2 um^2; own rows missed: acquisition with slow edges at ss_cold (83.1 ns) and three clock-edge rows at ff_hot (up to 3.11 mV of spread) |
 | primitives | `tg_switch`, `mim_array` and `boot_switch` | SIGNOFF PASS | DRC, LVS, the ring check and 4 of 4 layout faults caught |
 
-The figures come from `signoff run signoff/sample_hold_boot.toml` on commit 1b0055a and from
-`signoff run signoff/sample_hold.toml` and `signoff run signoff/primitives.toml` on commit 3ee0985
-(2026-12-25). Every open row is in `signoff/pending` with its figure.
+The figures come from `signoff run signoff/sample_hold_boot.toml` on the work of issue 25 (the
+sampled noise and the spec faults; run of 2026-12-25 over the drawn point of commit ef17458, whose
+other figures it repeats) and from `signoff run signoff/sample_hold.toml` and `signoff run
+signoff/primitives.toml` on commit 3ee0985 (2026-12-25). Every open row is in `signoff/pending` with its figure.
 
 Use `sample_hold_boot`. It is the only sampler that acquires mid-range inputs at ss_cold (3.45 ns
 at worst there, against 83.1 ns for the transmission gate, whose two devices are both weakly on
-near 0.6 V), and it is the sampler of the front end. Its margins are thin, and its noise figure is
-still to come. The transmission gate stays in the library as the reference switch, with its
+near 0.6 V), and it is the sampler of the front end. Its margins are thin; its noise is far
+inside its row (doc/noise.rst, "Sampled noise of the bootstrapped cell"). The transmission gate stays in the library as the reference switch, with its
 layout and sign-off. Its dead zone is described in `doc/dead_zone.rst` and the three attempts at
 it in `doc/attempts/`. The bootstrapped cell is described in `doc/bootstrap.rst`.
 
