@@ -198,9 +198,9 @@ the netlist, biased as in track; the source stands in only for the boost capacit
 Figures at every corner
 -----------------------
 
-``signoff run signoff/sample_hold_boot.toml -j 6`` of 2026-12-25 on the extracted cell, with this
-deck and the drawn design point of commit ef17458 (the run's folder was kept as
-``build/signoff_boot_extracted``). Each cell gives the least and greatest value over the twelve
+``signoff run signoff/sample_hold_boot.toml -j 6`` of 2026-12-25 on the extracted cell, run on the
+working tree just before commit 42a914f with the same deck, design point, netlists and GDS (the
+drawn point of commit ef17458; the run's folder was kept as ``build/signoff_boot_extracted``). Each cell gives the least and greatest value over the twelve
 inputs; "against kT/C" is the figure over kT/C of the same run's ``out_cap_fF`` at the corner's
 temperature, at 0.4 V and at 1.0 V, from ``python -m fujsampleprims.bootnoise
 designs/sample_hold_boot.toml build/signoff_boot_extracted --corner CORNER``.
@@ -274,7 +274,9 @@ The hand check
   transmission gate's hand check. The devices on out add about 2 % to the MIM on the schematic,
   and they and the wiring 7 % to 10 % on the extracted cell.
 
-At tt on the schematic (``tests/cases/noise_boot_good.txt``, the figure lines of such a run):
+At tt on the schematic (``tests/cases/noise_boot_good.txt``, the figure lines of such a run; each
+printed ratio is the hand value over the simulated one, so the noise passes from 1/1.05 = 0.952 to
+1/0.55 = 1.818):
 
 .. code-block:: text
 
@@ -351,19 +353,20 @@ the least ``out_cap_fF`` of the run above:
      - 133.99
 
 Added linearly, the worst case is 134.0 uV at ff_hot against 200 uV; as uncorrelated noise it
-adds at most 0.33 uV to 125.2 uV. The track part alone was also simulated: a copy of the deck with
+raises the 124.85 uV there by at most 0.33 uV. The track part alone was also simulated: a copy of the deck with
 ``alter rforce = 1meg`` in place of ``1m`` (not kept; the gate is then held at DC but floats above
 about 10 MHz, inside the RC band) ran at tt on the drawn point's schematic
 (``signoff sim ... noise --schematic --corner tt``, 2026-12-25). The figure rose by 0.02 uV to
-0.04 uV at every input, for instance from 101.073 uV to 101.111 uV at 1.0 V, so the gate net's
-track noise adds at most 2.8 uV in quadrature, under the bound.
+0.04 uV at every input, for instance from 101.073 uV to 101.111 uV at 1.0 V, so over the twelve
+inputs the gate net's track noise adds at most 2.8 uV in quadrature, under the bound.
 
 Spec faults of the bootstrapped cell
 ------------------------------------
 
 ``signoff/sample_hold_boot.toml`` plants four spec faults, each changing what is netlisted and
 drawn together, so LVS passes in each copy (``signoff run --only drc,lvs,pex`` on each patched copy
-of 2026-12-25: DRC and LVS pass in all three patched copies):
+of 2026-12-25: DRC and LVS pass in all three patched copies, the wide switch's with the generator
+fix described below):
 
 .. list-table:: ``signoff run signoff/sample_hold_boot.toml -j 6`` of 2026-12-25, faults
    :header-rows: 1

@@ -49,7 +49,8 @@ def noise_comparisons(point, params, found):
     The noise is held to kT/C of the capacitance on out that the same run read, at each of
     NOISE_INPUTS; that capacitance to the hold capacitor's MIM alone, and R_on at 0.4 V to the
     square law at the gate level that the deck forced, each within handcheck.TOLERANCE (the
-    devices on out add about 2 % to the MIM on the schematic, and they and the wiring 7 % to 10 % on the extracted cell).
+    devices on out add about 2 % to the MIM on the schematic, and they and the wiring 7 % to 10 %
+    on the extracted cell).
     """
     for name in NOISE_FIGURES:
         if name not in found:

@@ -13,17 +13,19 @@ on a MIM capacitor of at least 200 fF.
 | `sample_hold` | transmission gate with dummies, onto a 225 fF hold capacitor | SIGNOFF OPEN | acquisition 83.1 ns at ss_cold and 0.6 V (5 ns), out of reach after three recorded attempts; pedestal 1.82 mV at ff_hot; spread 1.60 mV at ff_hot; sampled noise 150.5 uV at ff_hot (200 uV); area 201.2 um^2; own rows missed: acquisition with slow edges at ss_cold (83.1 ns) and three clock-edge rows at ff_hot (up to 3.11 mV of spread) |
 | primitives | `tg_switch`, `mim_array` and `boot_switch` | SIGNOFF PASS | DRC, LVS, the ring check and 4 of 4 layout faults caught |
 
-The figures come from `signoff run signoff/sample_hold_boot.toml` on the work of issue 25 (the
-sampled noise and the spec faults; run of 2026-12-25 over the drawn point of commit ef17458, whose
-other figures it repeats) and from `signoff run signoff/sample_hold.toml` and `signoff run
-signoff/primitives.toml` on commit 3ee0985 (2026-12-25). Every open row is in `signoff/pending` with its figure.
+The figures come from `signoff run signoff/sample_hold_boot.toml` of 2026-12-25 on the working
+tree just before commit 42a914f, the first run with the two-pass noise bench and the spec faults
+(the drawn point of commit ef17458, whose other figures it repeats), and from `signoff run
+signoff/sample_hold.toml` and `signoff run signoff/primitives.toml` on commit 3ee0985
+(2026-12-25). Every open row is in `signoff/pending` with its figure.
 
 Use `sample_hold_boot`. It is the only sampler that acquires mid-range inputs at ss_cold (3.45 ns
 at worst there, against 83.1 ns for the transmission gate, whose two devices are both weakly on
-near 0.6 V), and it is the sampler of the front end. Its margins are thin; its noise is far
-inside its row (doc/noise.rst, "Sampled noise of the bootstrapped cell"). The transmission gate stays in the library as the reference switch, with its
-layout and sign-off. Its dead zone is described in `doc/dead_zone.rst` and the three attempts at
-it in `doc/attempts/`. The bootstrapped cell is described in `doc/bootstrap.rst`.
+near 0.6 V), and it is the sampler of the front end. Its margins are thin, but its noise is far
+inside its row (doc/noise.rst, "Sampled noise of the bootstrapped cell"). The transmission gate
+stays in the library as the reference switch, with its layout and sign-off. Its dead zone is
+described in `doc/dead_zone.rst` and the three attempts at it in `doc/attempts/`. The
+bootstrapped cell is described in `doc/bootstrap.rst`.
 
 ## Commands
 
