@@ -26,20 +26,17 @@ NOISE_INPUTS = (0.4, 1.0)
 
 
 def ktc_uV(cap_fF, temp_C):
-    """sqrt(kT/C) in uV rms."""
+    """sqrt(kT/C) in uV rms of a capacitance that a deck printed, which must be a positive number."""
     if not (cap_fF > 0 and math.isfinite(cap_fF)):
         raise handcheck.CheckError(f"capacitance {cap_fF} fF is not a positive number")
-    return math.sqrt(handmodel.BOLTZMANN * (temp_C + 273.15) / (cap_fF * 1e-15)) * 1e6
+    return handmodel.ktc_uV(cap_fF, temp_C)
 
 
 def ron_hand(point, params, vin, gate):
     """Square-law R_on in ohm of the main switch at V_DS = 0, its source at vin over a bulk on vss."""
     switch = point.switch
     device = params.devices[switch.kind]
-    overdrive = gate - vin - device.threshold(vin)
-    if overdrive <= 0:
-        return math.inf
-    return 1 / (device.beta(vin, switch.w, switch.l) * overdrive)
+    return handmodel.resistance(device.beta(vin, switch.w, switch.l), gate - vin - device.threshold(vin))
 
 
 def noise_comparisons(point, params, found):

@@ -197,8 +197,14 @@ def _overdrive_p(params, vdd, vin):
     return max(0.0, vin - params.threshold(vdd - vin))
 
 
-def _resistance(beta, overdrive):
+def resistance(beta, overdrive):
+    """Square-law channel resistance in ohm at V_DS = 0; infinite when the device is off."""
     return math.inf if overdrive <= 0 else 1.0 / (beta * overdrive)
+
+
+def ktc_uV(c_fF, temp_C):
+    """sqrt(kT/C) in uV rms of a capacitance in fF at a temperature in C."""
+    return math.sqrt(BOLTZMANN * (temp_C + 273.15) / (c_fF * 1e-15)) * 1e6
 
 
 def hold_capacitance(point, params, omit=()):
@@ -272,8 +278,8 @@ def evaluate(point, params, vin, omit=(), vdd=None):
 
     overdrive_n = _overdrive_n(n, vdd, vin)
     overdrive_p = _overdrive_p(p, vdd, vin)
-    r_n = math.inf if "switch_n" in omit else _resistance(n.beta(vin, main_n.w, main_n.l), overdrive_n)
-    r_p = math.inf if "switch_p" in omit else _resistance(p.beta(vdd - vin, main_p.w, main_p.l), overdrive_p)
+    r_n = math.inf if "switch_n" in omit else resistance(n.beta(vin, main_n.w, main_n.l), overdrive_n)
+    r_p = math.inf if "switch_p" in omit else resistance(p.beta(vdd - vin, main_p.w, main_p.l), overdrive_p)
     conductance = (0 if math.isinf(r_n) else 1 / r_n) + (0 if math.isinf(r_p) else 1 / r_p)
     r_on = math.inf if conductance == 0 else 1 / conductance
     c_hold = hold_capacitance(point, params, omit)
@@ -300,7 +306,7 @@ def evaluate(point, params, vin, omit=(), vdd=None):
         acq = math.inf
     else:
         acq = acquisition_ns(point, params, vin, c_hold, vdd) if not omit else math.nan
-    ktc = math.sqrt(BOLTZMANN * (params.temp + 273.15) / (c_hold * 1e-15)) * 1e6
+    ktc = ktc_uV(c_hold, params.temp)
     return Figures(vin, r_n, r_p, r_on, c_hold, tau_ns, acq, *pieces, sum(pieces), ktc)
 
 
