@@ -11,8 +11,8 @@ export PYTHONPATH := $(CURDIR)/src
 
 CELLS := sample_hold sample_hold_boot
 # cells with a schematic netlist and a sign-off configuration, drawn or not yet
-SCHEMATICS := sample_hold sample_hold_boot
-CONFIGS := sample_hold sample_hold_boot primitives
+SCHEMATICS := sample_hold sample_hold_boot cap_frontend
+CONFIGS := sample_hold sample_hold_boot cap_frontend primitives
 # layout primitives signed off on their own
 PRIMITIVES := tg_switch mim_array boot_switch
 # decks that both variants run; signoff wants the cell's own name in a deck, so the bootstrapped
@@ -20,7 +20,7 @@ PRIMITIVES := tg_switch mim_array boot_switch
 BOOT_DECKS := $(patsubst %,build/benches/sample_hold_boot/%.sp,acquire track sweep droop)
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv netlists benches layout primitives check-layout pictures signoff test size size-boot size-boot-upper kit-params handcheck clean
+.PHONY: all venv netlists benches layout primitives check-layout pictures signoff test size size-boot size-boot-upper size-frontend kit-params handcheck clean
 
 all: netlists benches layout
 
@@ -99,6 +99,11 @@ size-boot: $(VENV)/installed benches
 
 size-boot-upper: $(VENV)/installed benches
 	$(PY) -m fujsampleprims.sizing --variant boot_upper --trials 60 --seed 2026 --jobs 4 --out build/size_boot_upper --write build/size_boot_upper/chosen.toml
+
+# the front end's candidates (doc/cap_frontend.rst, "Sizing"); the chosen one is written into the
+# design point by hand
+size-frontend: $(VENV)/installed netlists
+	$(PY) -m fujsampleprims.sizing.frontend --out build/size_frontend -j 4
 
 # the hand model's parameter table, from signoff sim runs of benches/kit_params.sp at the five corners
 kit-params: $(VENV)/installed

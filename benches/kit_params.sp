@@ -1,4 +1,4 @@
-* kit parameters: triode sweeps against body bias, gate, overlap, junction and MIM capacitance
+* kit parameters: triode sweeps against body bias, saturation slopes, gate, overlap, junction and MIM capacitance
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/sample_hold.spice
 
@@ -98,6 +98,16 @@ vsp7 sp7 0 0.6
 vbp7 bp7 0 {vdd}
 vpg pg 0 {vdd}
 
+* The native device's drain also reaches its body through the drain dependence of its
+* threshold, even when cut off (-0.17 fF of 0.78 fF at ff_hot, with a sign that follows
+* the leakage across its drain resistance). Its junctions are therefore read from the
+* model's capbd at the same bias, not from the body's ac current.
+xv5 vj ng vj 0 sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=1 pd=4 as=0 ps=0
+xv6 vj ng vj 0 sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=2 pd=4 as=0 ps=0
+xv7 vj ng vj 0 sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=1 pd=8 as=0 ps=0
+vvj vj 0 0.6
+vng ng 0 -0.2
+
 * MIM capacitors of equal area and unequal perimeter
 xc1 c1 c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 vc1 c1 0 dc 0 ac 1
@@ -105,6 +115,21 @@ vc1b c1b 0 0
 xc2 c2 c2b sky130_fd_pr__cap_mim_m3_1 w=4 l=25
 vc2 c2 0 dc 0 ac 1
 vc2b c2b 0 0
+
+* output conductance in saturation at l = 0.5: source and body at 0, drains at vlow
+* and vhigh, one gate for both devices of a pair
+.param vlow=0.4
+.param vhigh=0.7
+xv8 dv8 gv8 0 0 sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+vdv8 dv8 0 {vlow}
+xv9 dv9 gv8 0 0 sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+vdv9 dv9 0 {vhigh}
+vgv8 gv8 0 0
+xn8 dn8 gn8 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.62 pd=4.62 as=0.62 ps=4.62
+vdn8 dn8 0 {vlow}
+xn9 dn9 gn8 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.62 pd=4.62 as=0.62 ps=4.62
+vdn9 dn9 0 {vhigh}
+vgn8 gn8 0 0
 
 .control
 set num_threads=1
@@ -142,10 +167,43 @@ let farads = imag(i(vbp6)) * scale
 echo "cap_plvt_j2_fF = $&farads"
 let farads = imag(i(vbp7)) * scale
 echo "cap_plvt_j3_fF = $&farads"
+let farads = @m.xv5.msky130_fd_pr__nfet_03v3_nvt[capbd] * 1e15
+echo "cap_nnvt_j1_fF = $&farads"
+let farads = @m.xv6.msky130_fd_pr__nfet_03v3_nvt[capbd] * 1e15
+echo "cap_nnvt_j2_fF = $&farads"
+let farads = @m.xv7.msky130_fd_pr__nfet_03v3_nvt[capbd] * 1e15
+echo "cap_nnvt_j3_fF = $&farads"
 let farads = imag(i(vc1b)) * scale
 echo "cap_mim_a_fF = $&farads"
 let farads = imag(i(vc2b)) * scale
 echo "cap_mim_b_fF = $&farads"
+destroy all
+
+* gates found for 8 uA in the native (2 uA/um) and 10 uA in the lvt (5 uA/um) at vlow,
+* then both drains of each pair with the saturation voltage that the model reports
+dc vgv8 -0.5 1.2 0.005
+meas dc lambda_nnvt_vgs when i(vdv8)=-8e-6
+alter vgv8 dc = $&lambda_nnvt_vgs
+dc vgn8 0 1.2 0.005
+meas dc lambda_nlvt_vgs when i(vdn8)=-10e-6
+alter vgn8 dc = $&lambda_nlvt_vgs
+op
+let current = -i(vdv8) * 1e6
+echo "lambda_nnvt_id1_uA = $&current"
+let current = -i(vdv9) * 1e6
+echo "lambda_nnvt_id2_uA = $&current"
+let saturation = @m.xv8.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+echo "lambda_nnvt_vdsat1 = $&saturation"
+let saturation = @m.xv9.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+echo "lambda_nnvt_vdsat2 = $&saturation"
+let current = -i(vdn8) * 1e6
+echo "lambda_nlvt_id1_uA = $&current"
+let current = -i(vdn9) * 1e6
+echo "lambda_nlvt_id2_uA = $&current"
+let saturation = @m.xn8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "lambda_nlvt_vdsat1 = $&saturation"
+let saturation = @m.xn9.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "lambda_nlvt_vdsat2 = $&saturation"
 destroy all
 
 * drain current against gate overdrive, one sweep per body bias

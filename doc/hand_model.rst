@@ -49,11 +49,7 @@ source-to-body voltage (``vin`` for the NMOS, ``vdd - vin`` for the PMOS) from t
   NMOS, ``+W C_ov vdd`` for the main PMOS, and the opposite signs with ``2 W_d C_ov`` for the
   dummies. The net pedestal is their sum.
 - Sampled noise: ``sqrt(k T / C_h)``.
-- Front end (functions only): the C-to-V gain of the half-bridge and follower,
-  ``vdd G / (C_sensor + C_reference + C_parasitic)`` per fF, where the follower's gain is
-  ``G = 1 / (1 + dVth/dVsb)`` of ``nfet_03v3_nvt`` from the table; and the follower's settling to
-  0.1 %, ``ln(1000) (C_load / (g_m (1 + dVth/dVsb)) + R_switch C_h)``, with
-  ``g_m = sqrt(2 beta I)``.
+- Front end: see ``doc/cap_frontend.rst``, "Hand model".
 
 Kit parameters
 --------------
@@ -70,7 +66,16 @@ five corners on this machine). The devices are ``nfet_01v8_lvt`` W 2 um L 0.15 u
 - ``Cox``: the gate capacitance at 1 MHz with the channel on less that with it off, over ``W L``.
 - ``C_ov``: the gate-to-drain capacitance in cut-off, over ``W``.
 - Junctions: the drain capacitance at 0.6 V reverse bias for three drain geometries at W 2 um, which
-  give the area and perimeter terms and a remainder per width.
+  give the area and perimeter terms and a remainder per width. The native device's are read from
+  the model's ``capbd`` at the same bias, because its body current at 1 MHz also holds a small
+  drain-to-body coupling whose sign follows a leakage offset.
+- Output conductance of ``nfet_03v3_nvt`` and ``nfet_01v8_lvt`` at L 0.5 um (the front end's
+  follower and the length of its sink's family): the gate is set at each corner for 2 uA per um
+  (native) or 5 uA per um (lvt) at a drain of 0.4 V, and ``lambda`` is the current's rise up to
+  0.7 V per volt over its value at 0.4 V, so that ``g_ds = lambda I``. The native's current rises
+  63 % to 79 % over that step, so the usual two-point Early form, ``(I2 - I1) / (I1 V2 - I2 V1)``,
+  is meaningless for it (negative at ff_cold). The table also keeps the gate voltage and both
+  currents. The hand model scales ``lambda`` by the measured length over the drawn one.
 - MIM: two ``cap_mim_m3_1`` of equal area (10 x 10 um and 4 x 25 um) at the corner's capacitance
   setting, which give the area and perimeter terms.
 
@@ -266,10 +271,9 @@ Where the model is poor
   dummies is 1.05 to 1.35 times the hand one at the four corners that pass.
 - **Hold node.** ``C_h`` counts the dummies' overlaps and junctions but not the channel of a dummy
   that is on in hold (about 3.5 fF for the 4 um NMOS dummy at tt, 1.4 % of ``C_h``).
-- **Front end.** There is no cap_frontend design point yet (``plan:cap-frontend``). The gain and
-  settling functions are held only by hand calculations in ``tests/test_handmodel.py``
-  (``test_c2v_gain_by_hand``, ``test_follower_settling_by_hand``, ``test_follower_gain_from_the_body_slope``),
-  not by a simulation.
+- **Front end.** The front end's hand model is ``fujsampleprims.frontend``, described with its
+  comparisons in ``doc/cap_frontend.rst``. It reads the native device's junctions and the output
+  conductance of the native and lvt NMOS from this table.
 
 Tests
 -----

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -18,19 +19,22 @@ def root():
     return ROOT
 
 
-def patched_deck(tmp_path, deck, patch, config):
+def patched_deck(tmp_path, deck, patch, config, cell="cells/sample_hold_boot.spice"):
     """A copy of a bench deck with a planted-bug patch applied, and a copy of config that runs it.
 
-    deck is a file under benches/ that includes ../cells/sample_hold_boot.spice beside itself;
-    signoff stops on a missing include but drops the cell's own copy from the run, so any copy of
-    the cell will do. Returns the copied configuration's path.
+    deck is a file under benches/ that includes a netlist under ../cells/ beside itself. signoff
+    stops on a missing include but drops the cell's own copy from the run, so any netlist of the
+    cell will do there, and cell (a path under the repository or an absolute one) is copied in
+    under the included name. Returns the copied configuration's path.
     """
     assert (ROOT / patch).read_text().lower().startswith("deliberate test bug"), patch
     copy = tmp_path / "copy"
     (copy / "benches").mkdir(parents=True)
     (copy / "cells").mkdir()
     shutil.copy(ROOT / "benches" / deck, copy / "benches")
-    shutil.copy(ROOT / "cells" / "sample_hold_boot.spice", copy / "cells")
+    included = re.search(r"(?m)^\.include\s+\.\./cells/(\S+)", (ROOT / "benches" / deck).read_text())
+    assert included, f"benches/{deck} includes no netlist under ../cells/"
+    shutil.copy(ROOT / cell, copy / "cells" / included[1])
     done = subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert (copy / "benches" / deck).read_text() != (ROOT / "benches" / deck).read_text()

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("signoff/sample_hold.toml", "signoff/sample_hold_boot.toml", "signoff/primitives.toml")
+CONFIGS = ("signoff/sample_hold.toml", "signoff/sample_hold_boot.toml", "signoff/cap_frontend.toml",
+           "signoff/primitives.toml")
 
 
 def patches(root):

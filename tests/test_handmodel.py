@@ -48,6 +48,15 @@ def test_threshold_interpolates_against_body_bias(params):
     assert nmos.body_slope(0.3) == pytest.approx(0.25)
 
 
+def test_corner_reads_output_conductance_and_native_junctions(params):
+    native, nmos = params.devices["nfet_03v3_nvt"], params.devices["nfet_01v8_lvt"]
+    assert (native.lam, native.lam_l) == (2.0, 0.5)
+    assert (nmos.lam, nmos.lam_l) == (0.2, 0.5)
+    # the native's edge term is below zero, as the kit's is, and is taken as it stands
+    assert native.junction(1.0, 4.0, 2.0) == pytest.approx(0.7 + 0.09 * 4 - 0.06 * 2)
+    assert params.devices["pfet_01v8_lvt"].lam == 0.0
+
+
 def test_corner_takes_temperature_and_supply_from_the_limits(params):
     assert (params.temp, params.vdd) == (27.0, 1.2)
 
@@ -170,26 +179,6 @@ def test_worst_of_nothing_fails():
         handmodel.worst([], "acq_ns")
 
 
-# front end
-
-def test_follower_gain_from_the_body_slope(params):
-    # native threshold rises 0.04 V per 0.2 V of vsb
-    assert handmodel.follower_gain(params, 0.4) == pytest.approx(1 / 1.2)
-
-
-def test_c2v_gain_by_hand():
-    assert handmodel.c2v_gain_mV_per_fF(400, 400, 50, 1.2, 0.8) == pytest.approx(1200 * 0.8 / 850)
-    with pytest.raises(handmodel.HandModelError, match="more than zero"):
-        handmodel.c2v_gain_mV_per_fF(0, 0, 0, 1.2, 0.8)
-
-
-def test_follower_settling_by_hand(params):
-    gm = math.sqrt(2 * 300e-6 * 40 / 0.5 * 20e-6)
-    tau = 225e-15 / (gm * 1.2) + 600 * 225e-15
-    expected = math.log(1000) * tau * 1e9
-    assert handmodel.follower_settling_ns(params, 40, 0.5, 20e-6, 0.4, 225, 600, 225) == pytest.approx(expected)
-
-
 # bad input
 
 @pytest.mark.parametrize(
@@ -203,6 +192,11 @@ def test_follower_settling_by_hand(params):
         ("kit_params_garbled.toml", "tt", "not valid TOML"),
         ("kit_params_nokit.toml", "tt", "key 'kit' is 'nokit'"),
         ("kit_params_absent.toml", "tt", "cannot read"),
+        ("kit_params_missing_lambda.toml", "tt", r"\[tt.nfet_03v3_nvt\]: missing key 'lambda_l'"),
+        ("kit_params_zero_lambda.toml", "tt", r"\[tt.nfet_01v8_lvt\]: key 'lambda' must be positive, not 0.0"),
+        ("kit_params_text_lambda.toml", "tt", "key 'lambda' holds 'steep', not a number"),
+        ("kit_params_missing_native_junction.toml", "tt", r"\[tt.nfet_03v3_nvt\]: missing key 'cj_area'"),
+        ("kit_params_negative_native_junction.toml", "tt", "key 'cj_perimeter' must be positive, not -0.09"),
     ],
 )
 def test_bad_table_or_corner_is_named(cases, table, corner, message):

@@ -239,15 +239,20 @@ def _hold(data, where):
         hold = _capacitor(data.get("hold"), "hold")
     except DesignError as error:
         raise _fix_place(error, where) from None
-    try:
-        low = hold.capacitance("low")
-    except kit.KitError as error:
-        raise DesignError(f"{where} [hold]: {error}") from None
-    if low < HOLD_MIN_F:
-        raise DesignError(
-            f"{where} [hold]: keys 'w' and 'l' give {low * 1e15:.1f} fF at the low-capacitance corner, under 200 fF"
-        )
+    _low_corner(hold, HOLD_MIN_F, f"{where} [hold]", "keys 'w' and 'l'")
     return hold
+
+
+def _low_corner(capacitor, least, place, keys):
+    """Refuse a capacitor under least farads at the low-capacitance corner."""
+    try:
+        low = capacitor.capacitance("low")
+    except kit.KitError as error:
+        raise DesignError(f"{place}: {error}") from None
+    if low < least:
+        raise DesignError(
+            f"{place}: {keys} give {low * 1e15:.1f} fF at the low-capacitance corner, under {least * 1e15:.0f} fF"
+        )
 
 
 def _fix_place(error, where):
@@ -324,11 +329,114 @@ def _bootstrap(data, group):
 
 
 def load_any(path):
-    """A design point of either variant, told apart by its 'variant' key."""
+    """A design point of either sampler, told apart by its 'variant' key, or of the front end."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError):
         return load(path)
+    if data.get("cell") == "cap_frontend":
+        return load_frontend(path)
     if data.get("variant", "transmission_gate") == "transmission_gate":
         return load(path)
     return load_boot(path)
+
+
+# capacitive half-bridge front end
+
+ARM_MIN_F = 400e-15
+FRONTEND_DEVICES = {
+    # role: (kind, what it is)
+    "follower": ("nfet_03v3_nvt", "native source follower, drain on vdd, gate on sense"),
+    "sink": ("nfet_01v8_lvt", "the follower's current sink"),
+    "mirror": ("nfet_01v8_lvt", "diode-connected NMOS that ibias feeds and the sink mirrors"),
+    "reset": ("nfet_01v8_lvt", "bridge reset switch from sense to vbias"),
+}
+SAMPLERS = ("sample_hold_boot",)
+
+
+@dataclass(frozen=True)
+class Arm:
+    """One arm of the bridge: count units of cap_mim_m3_1, w by l um each, in parallel."""
+    unit: HoldCap
+    count: int
+
+    def capacitance(self, setting="nom"):
+        return self.count * self.unit.capacitance(setting)
+
+
+@dataclass(frozen=True)
+class FrontEnd:
+    name: str
+    kit: str
+    sampler: str
+    follower: Transistor
+    sink: Transistor
+    mirror: Transistor
+    reset: Transistor
+    sensor: Arm
+    reference: Arm
+    vbias: float
+    ibias: float
+    source: Path
+
+    def transistors(self):
+        return [self.follower, self.sink, self.mirror, self.reset]
+
+    @property
+    def mirror_ratio(self):
+        """Sink current over ibias: the sink's width over the mirror's, at equal lengths."""
+        return self.sink.w / self.mirror.w
+
+
+def _arm(data, key, unit, where):
+    count = _number(data.get("bridge", {}), key, f"{where} [bridge]", integer=True)
+    if count < 1:
+        raise DesignError(f"{where} [bridge]: key '{key}' must be at least 1 unit, not {count}")
+    arm = Arm(unit, count)
+    _low_corner(arm, ARM_MIN_F, f"{where} [bridge]", f"key '{key}' and the unit")
+    return arm
+
+
+def load_frontend(path):
+    """The front end's design point, checked against the kit and the plan's bridge size."""
+    path = Path(path)
+    where, data = _read(path)
+    _header(where, data, ("kit", "cell", "sampler"), "cap_frontend")
+    if data["sampler"] not in SAMPLERS:
+        raise DesignError(f"{where}: key 'sampler' is {data['sampler']!r}, not one of {', '.join(SAMPLERS)}")
+
+    devices = {}
+    for role, (kind, _) in FRONTEND_DEVICES.items():
+        section = _section(data, role, "nmos")
+        try:
+            w, l, nf = _device(section, kind, f"{role}.nmos")
+        except DesignError as error:
+            raise _fix_place(error, where) from None
+        devices[role] = Transistor(role, kind, w, l, nf)
+    if abs(devices["sink"].l - devices["mirror"].l) > 1e-9:
+        raise DesignError(
+            f"{where} [sink.nmos]: key 'l' is {devices['sink'].l} um and the mirror's is {devices['mirror'].l} um; "
+            "a mirror needs equal lengths"
+        )
+
+    bridge = data.get("bridge")
+    if not isinstance(bridge, dict):
+        raise DesignError(f"{where}: missing key 'bridge'")
+    try:
+        unit = _capacitor(bridge.get("unit"), "bridge.unit")
+    except DesignError as error:
+        raise _fix_place(error, where) from None
+    sensor = _arm(data, "sensor", unit, where)
+    reference = _arm(data, "reference", unit, where)
+
+    bias = data.get("bias")
+    if not isinstance(bias, dict):
+        raise DesignError(f"{where}: missing key 'bias'")
+    vbias = float(_number(bias, "vbias", f"{where} [bias]"))
+    ibias = float(_number(bias, "ibias", f"{where} [bias]"))
+    if not 0 < vbias < 1.2:
+        raise DesignError(f"{where} [bias]: key 'vbias' is {vbias} V, outside 0 V to vdd")
+    if not 0 < ibias <= 1e-3:
+        raise DesignError(f"{where} [bias]: key 'ibias' is {ibias} A, not between 0 and 1 mA")
+    return FrontEnd(data["cell"], data["kit"], data["sampler"], devices["follower"], devices["sink"],
+                    devices["mirror"], devices["reset"], sensor, reference, vbias, ibias, path)

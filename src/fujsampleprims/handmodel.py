@@ -1,4 +1,4 @@
-"""Hand model of the transmission-gate sampler, fed by the kit parameter table."""
+"""Hand model of the transmission-gate sampler, fed by the kit parameter table; the front end's is fujsampleprims.frontend."""
 
 import argparse
 import math
@@ -25,7 +25,10 @@ SETTLED_V = 1e-3
 DEVICE_KEYS = ("w", "l", "vth", "mu_cox", "cox", "cov")
 JUNCTION_KEYS = ("cj_area", "cj_perimeter", "cj_edge")
 KINDS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
-JUNCTION_KINDS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+JUNCTION_KINDS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
+# output conductance: table key and Device field
+LAMBDA_KEYS = {"lambda": "lam", "lambda_l": "lam_l"}
+LAMBDA_KINDS = ("nfet_01v8_lvt", "nfet_03v3_nvt")
 
 
 class HandModelError(Exception):
@@ -50,6 +53,8 @@ class Device:
     cj_area: float = 0.0
     cj_perimeter: float = 0.0
     cj_edge: float = 0.0
+    lam: float = 0.0
+    lam_l: float = 0.0
 
     def _at(self, values, vsb):
         # a millivolt beyond either end of the table is rounding, not extrapolation
@@ -156,6 +161,11 @@ def corner(name, table=TABLE, limits=LIMITS):
         for key in ("cox", "cov", *(JUNCTION_KEYS if kind in JUNCTION_KINDS else ())):
             if key != "cj_edge" and values[key] <= 0:
                 raise HandModelError(f"{where}: key '{key}' must be positive, not {values[key]}")
+        if kind in LAMBDA_KINDS:
+            for key, field in LAMBDA_KEYS.items():
+                values[field] = _numbers(group, key, where)
+                if values[field] <= 0:
+                    raise HandModelError(f"{where}: key '{key}' must be positive, not {values[field]}")
         if any(value <= 0 for value in values["mu_cox"]):
             raise HandModelError(f"{where}: key 'mu_cox' must be positive")
         devices[kind] = Device(kind, vsb, **values)
@@ -326,30 +336,6 @@ def worst(rows, name):
     if not rows:
         raise HandModelError("no inputs to choose from")
     return max(rows, key=lambda row: abs(getattr(row, name)))
-
-
-# front end
-
-def follower_gain(params, vsb, kind="nfet_03v3_nvt"):
-    """Source-follower gain gm / (gm + gmb), with gmb / gm the threshold's slope against vsb."""
-    return 1.0 / (1.0 + params.devices[kind].body_slope(vsb))
-
-
-def c2v_gain_mV_per_fF(c_sensor, c_reference, c_parasitic, vdd, gain):
-    """Held output change per fF of sensor change: the half-bridge divides vdd, the follower scales it."""
-    total = c_sensor + c_reference + c_parasitic
-    if total <= 0:
-        raise HandModelError("the bridge capacitances must add up to more than zero")
-    return 1e3 * vdd * gain / total
-
-
-def follower_settling_ns(params, w, l, current, vsb, c_load, r_switch, c_hold, kind="nfet_03v3_nvt"):
-    """Settling to 0.1 % of a small step: follower output pole and switch pole, summed as time constants."""
-    device = params.devices[kind]
-    gm = math.sqrt(2 * device.beta(vsb, w, l) * current)
-    conductance = gm * (1 + device.body_slope(vsb))
-    tau = c_load * 1e-15 / conductance + r_switch * c_hold * 1e-15
-    return math.log(1e3) * tau * 1e9
 
 
 # table

@@ -21,7 +21,7 @@ DEVICES = {
     "pfet_01v8_lvt": {"label": "plvt", "w": 2.0, "l": 0.35},
     "nfet_03v3_nvt": {"label": "nnvt", "w": 4.0, "l": 0.5},
 }
-JUNCTION_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+JUNCTION_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 VSB_LABELS = ("0p0", "0p2", "0p4", "0p6", "0p8", "1p0")
 VDS = 0.05
@@ -30,9 +30,20 @@ JUNCTIONS = ((1.0, 4.0), (2.0, 4.0), (1.0, 8.0))
 JUNCTION_W = 2.0
 # MIM (w, l) in um: equal area, unequal perimeter
 MIMS = ((10.0, 10.0), (4.0, 25.0))
+# saturation pairs: drawn length in um, and the current in uA that the gate is set for at the
+# lower drain voltage (2 uA/um on the native follower, 5 uA/um on the lvt sink)
+LAMBDA_DEVICES = {
+    "nfet_03v3_nvt": {"l": 0.5, "current": 8.0},
+    "nfet_01v8_lvt": {"l": 0.5, "current": 10.0},
+}
+LAMBDA_VDS = (0.4, 0.7)
+# limits of the gate search's current and of the model's vdsat below the lower drain voltage
+CURRENT_TOLERANCE = 0.02
+SATURATION_MARGIN = 0.1
 
 DEVICE_KEYS = ("w", "l", "vth", "mu_cox", "cox", "cov")
 JUNCTION_KEYS = ("cj_area", "cj_perimeter", "cj_edge")
+LAMBDA_KEYS = ("lambda", "lambda_l", "lambda_vgs", "lambda_id")
 MIM_KEYS = ("area", "perimeter")
 SIGNIFICANT = 5
 
@@ -46,6 +57,9 @@ def _expected():
     for kind in JUNCTION_DEVICES:
         for index in range(1, len(JUNCTIONS) + 1):
             counts[f"cap_{DEVICES[kind]['label']}_j{index}_fF"] = 1
+    for kind in LAMBDA_DEVICES:
+        for figure in ("vgs", "id1_uA", "id2_uA", "vdsat1", "vdsat2"):
+            counts[f"lambda_{DEVICES[kind]['label']}_{figure}"] = 1
     counts["cap_mim_a_fF"] = 1
     counts["cap_mim_b_fF"] = 1
     return counts
@@ -73,6 +87,21 @@ def threshold(grid, current, vds=VDS):
     gm = slopes[peak]
     vth = grid[point] - current[point] / gm - vds / 2
     return vth, gm / vds
+
+
+def output_slope(low, high, vds=LAMBDA_VDS):
+    """lambda in 1/V: the rise in drain current per volt above vds[0], over the current there.
+
+    low and high are the currents at the two drain voltages, so that gds = lambda * id at vds[0].
+    We do not use the two-point form (I2 - I1) / (I1 V2 - I2 V1), because the native device at
+    l = 0.5 has an Early voltage near zero, and that form turns negative at ff_cold.
+    """
+    if not low > 0 or not high > 0:
+        raise KitParamError(f"drain currents {low:g} and {high:g} are not both positive")
+    if high <= low:
+        raise KitParamError(f"the drain current does not rise with the drain ({low:g} to {high:g})")
+    first, second = vds
+    return (high - low) / ((second - first) * low)
 
 
 def _one(found, name):
@@ -123,6 +152,9 @@ def extract(found):
                 raise KitParamError(f"{kind}: junction capacitance is not positive")
             table[kind].update(cj_area=cj_area, cj_perimeter=cj_perimeter, cj_edge=cj_edge)
 
+        if kind in LAMBDA_DEVICES:
+            table[kind].update(_saturation(found, kind))
+
     square, long = _one(found, "cap_mim_a_fF"), _one(found, "cap_mim_b_fF")
     (w1, l1), (w2, l2) = MIMS
     perimeter = (long - square) / (2 * (w2 + l2) - 2 * (w1 + l1))
@@ -131,6 +163,27 @@ def extract(found):
         raise KitParamError(f"MIM capacitance {area:g} fF/um^2 and {perimeter:g} fF/um are not both positive")
     table["mim"] = {"area": area, "perimeter": perimeter}
     return table
+
+
+def _saturation(found, kind):
+    label = DEVICES[kind]["label"]
+    pair = LAMBDA_DEVICES[kind]
+    gate = _one(found, f"lambda_{label}_vgs")
+    low, high = (_one(found, f"lambda_{label}_id{index}_uA") for index in (1, 2))
+    if not abs(low / pair["current"] - 1) <= CURRENT_TOLERANCE:
+        raise KitParamError(f"{kind}: the gate of {gate:g} V gives {low:g} uA, not {pair['current']:g} uA")
+    for index in (1, 2):
+        saturation = _one(found, f"lambda_{label}_vdsat{index}")
+        if not 0 < saturation <= LAMBDA_VDS[0] - SATURATION_MARGIN:
+            raise KitParamError(
+                f"{kind}: saturation voltage {saturation:g} V leaves less than {SATURATION_MARGIN:g} V "
+                f"below the lower drain voltage of {LAMBDA_VDS[0]:g} V"
+            )
+    try:
+        slope = output_slope(low, high)
+    except KitParamError as error:
+        raise KitParamError(f"{kind}: {error}") from None
+    return {"lambda": slope, "lambda_l": pair["l"], "lambda_vgs": gate, "lambda_id": [low, high]}
 
 
 def measure(corners, folder, jobs=None):
@@ -175,6 +228,10 @@ UNITS = {
     "cj_area": "drain junction at 0.6 V reverse bias, fF/um^2",
     "cj_perimeter": "drain junction at 0.6 V reverse bias, fF/um of pd",
     "cj_edge": "drain junction remainder per um of width",
+    "lambda": "gds over id in saturation, 1/V: the current's rise per V above the first lambda_vds over its value there",
+    "lambda_l": "drawn length at which lambda was measured, um",
+    "lambda_vgs": "gate-source voltage that sets the lambda current, V",
+    "lambda_id": "drain current at each lambda_vds, uA",
     "area": "fF/um^2 of drawn area",
     "perimeter": "fF/um of drawn perimeter",
 }
@@ -186,6 +243,7 @@ def write(table, path):
         'kit = "sky130"',
         f"vsb = {_number(list(VSB))}",
         f"vds = {_number(VDS)}",
+        f"lambda_vds = {_number(list(LAMBDA_VDS))}",
     ]
     for corner, groups in table.items():
         for group, values in groups.items():

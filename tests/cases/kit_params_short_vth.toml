@@ -2,6 +2,7 @@
 kit = "sky130"
 vsb = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0]
 vds = 0.05
+lambda_vds = [0.4, 0.7]
 
 [tt.nfet_01v8_lvt]
 w = 2.0
@@ -13,6 +14,10 @@ cov = 0.25
 cj_area = 1.0
 cj_perimeter = 0.1
 cj_edge = 0.05
+lambda = 0.2
+lambda_l = 0.5
+lambda_vgs = 0.6
+lambda_id = [10.0, 10.6]
 
 [tt.pfet_01v8_lvt]
 w = 2.0
@@ -32,6 +37,13 @@ vth = [-0.1, -0.06, -0.02, 0.02, 0.06, 0.1]
 mu_cox = [300.0, 300.0, 300.0, 300.0, 300.0, 300.0]
 cox = 4.0
 cov = 0.3
+cj_area = 0.7
+cj_perimeter = 0.09
+cj_edge = -0.06
+lambda = 2.0
+lambda_l = 0.5
+lambda_vgs = -0.1
+lambda_id = [8.0, 12.8]
 
 [tt.mim]
 area = 2.0

@@ -1,0 +1,41 @@
+# The earlier candidate of frontend_good.toml, with units of 10.55 um, so that each two-unit arm just clears 400 fF at the low-capacitance corner
+# Capacitive half-bridge front end: a native source follower into sample_hold_boot
+kit = "sky130"
+cell = "cap_frontend"
+sampler = "sample_hold_boot"
+
+# widths are totals in um, split evenly over nf fingers
+# native nfet_03v3_nvt; the kit models it for l from 0.5 um to 0.908 um only
+[follower.nmos]
+w = 20
+l = 0.5
+nf = 4
+
+[sink.nmos]
+w = 8
+l = 0.5
+nf = 4
+
+[mirror.nmos]
+w = 2
+l = 0.5
+nf = 1
+
+[reset.nmos]
+w = 1
+l = 0.15
+nf = 1
+
+# cap_mim_m3_1 units, sense on their top plates; each arm at least 400 fF at the low-capacitance corner
+[bridge]
+sensor = 2
+reference = 2
+
+[bridge.unit]
+w = 10.55
+l = 10.55
+
+# the bias that the benches apply: vbias in V, ibias in A
+[bias]
+vbias = 0.45
+ibias = 10e-6
