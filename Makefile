@@ -66,7 +66,12 @@ primitives: $(PRIMITIVES:%=build/gds/%.gds) $(PRIMITIVES:%=build/cells/%.spice)
 doc/images/%.png: build/gds/%.gds $(VENV)/installed
 	$(PY) -m fujsampleprims.picture $< --out $@
 
-pictures: doc/images/sample_hold_boot.png
+# the front end's settling at its slowest corner, rising and falling, on the schematic
+doc/plots/cap_frontend_settle.png: build/cells/cap_frontend.spice benches/settle.sp doc/plots/cap_frontend_settle.py
+	$(SIGNOFF) sim signoff/cap_frontend.toml settle --schematic --corner ss_hot --samples 0 -j 1 --out build/plots/settle
+	$(PY) doc/plots/cap_frontend_settle.py build/plots/settle/spec/settle/ss_hot --out $@
+
+pictures: doc/images/sample_hold_boot.png doc/plots/cap_frontend_settle.png
 
 # the own ring and centroid checks on every built GDS
 check-layout: layout primitives

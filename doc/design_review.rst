@@ -53,7 +53,11 @@ First review
        hand within 25 %.
    * - 6
      - fe_noise with a floating sense node and the reset kT/C below the band
-     - Not built: ``plan:cap-frontend:fe-noise``.
+     - ``benches/fe_noise.sp`` pins sense to vbias through a noiseless 1 Tohm and adds the reset
+       kT/C of a ``.noise`` at sense with rst high, times the follower's gain
+       (``doc/cap_frontend.rst``, "Benches"). Each arm is at least 400 fF at the low-capacitance
+       corner, which the loader holds (``tests/test_frontend_design.py``). 170.5 uV at ff_hot on
+       the schematic.
    * - 7
      - ``onoise_total`` is already in V rms
      - ``benches/noise.sp`` prints ``onoise_total * 1e6``, and ``test_noise_is_kt_over_c`` holds
@@ -83,7 +87,8 @@ First review
        only from 0.5 um to 0.908 um
      - ``test_every_fet_has_junction_geometry`` and ``test_junction_geometry_by_hand`` on the
        rendered netlist. The length range of ``nfet_03v3_nvt`` is held by ``kit.DEVICES``, which
-       the design point loader checks.
+       the design point loader checks, and ``tests/test_frontend_design.py`` refuses 0.495 um and
+       0.91 um for the front end's follower.
    * - 10
      - One ngspice run per input would overrun the CI time
      - Each deck runs its twelve inputs in one run. ``.ci/run`` prints its wall time, which is
@@ -121,8 +126,9 @@ Second review
        (``doc/dead_zone.rst``, "Decision").
    * - 3
      - Front-end settling was judged only for a rising output
-     - The front end is not built. The rule (both +10 % and -10 % in one settle run) is in
-       ``plan:cap-frontend:settle``.
+     - ``benches/settle.sp`` steps the sensor by +10 % and by -10 % in one run and prints
+       ``settle_ns`` for each. Both are judged by fe_settling (5.63 ns rising and 5.14 ns falling at
+       ss_hot on the schematic, ``doc/cap_frontend.rst``).
 
 Review of the plan change after the first cut
 ---------------------------------------------
@@ -179,15 +185,13 @@ Review of the plan change before the bootstrapped layout
    * - 17
      - The front-end benches started with clk high, so the bootstrapped sampler never charged its
        boost capacitor
-     - Not built. The front end's settle, gain and fe_noise decks are still to be written
-       (``plan:cap-frontend:settle``, ``plan:cap-frontend:gain`` and ``plan:cap-frontend:fe-noise``).
-       Those rows now state the rule: every bench starts in hold and enters track through a clk
-       edge before rst is released and the drive steps, with a case that starts with clk high and
-       must fail. fe_noise forces the sampler's gate as the sampler's own noise bench does
-       (finding 23 replaced the earlier sum of two parts). That bench, ``benches/noise_boot.sp``,
-       is built: it enters track through a clk edge from an empty hold node and reads the boosted
-       gate before it forces it, and a copy that forces the gate at vdd fails its hand check at
-       1.0 V (``test_gate_at_vdd_fails_at_the_upper_input``).
+     - The front end's settle, gain and fe_noise decks start in hold, enter track through a clk
+       edge at 1.05 ns, release rst at 1.5 ns and step the drives at 2.0 ns. fe_noise forces the
+       sampler's gate as the sampler's own noise bench, ``benches/noise_boot.sp``, does. The fault
+       ``tests/faults/frontend_clk_high.patch``, a settle deck that starts with clk high, is a
+       ``[[fault]]`` of ``signoff/cap_frontend.toml`` and is caught by fe_settling (37.8 ns at
+       ss_cold). A copy of the sampler's noise deck that forces the gate at vdd fails its hand
+       check at 1.0 V (``test_gate_at_vdd_fails_at_the_upper_input``).
    * - 18
      - The first bootstrapped point misses acquisition at ss_hot and 1.14 V, and keeps under
        0.1 mV of spread margin at ff_hot and 1.26 V
@@ -249,9 +253,11 @@ Review of the plan change before the front end
    * - 23
      - The front end's noise added the sampler's held noise and the follower's channel noise,
        though both are one kT/C_h
-     - Not built yet. The fe_noise deck, one ``.noise`` at out over the whole front end with the
-       sampler's gate forced plus the frozen bridge kT/C, and its stand-in case at 0.5 kohm and
-       5 kohm, are ``plan:cap-frontend:fe-noise``.
+     - ``benches/fe_noise.sp`` is one ``.noise`` at out over the whole front end with the
+       sampler's gate forced, plus the frozen bridge kT/C times the follower's gain. Its stand-in
+       with an ideal follower behind a noisy 0.5 kohm or 5 kohm gives 115.6 uV and 116.4 uV at tt,
+       within 0.8 % of each other, and a copy that counts the track noise twice fails
+       (``tests/test_fe_noise.py``).
    * - 24
      - The Verilog-A tables had no source for R_on of the bootstrapped cell, whose gate a DC run
        leaves at vdd
@@ -261,7 +267,9 @@ Review of the plan change before the front end
    * - 25
      - The bridge could not be one ``mim_array``, whose bottom plates are one met3 sheet on vss
      - Not built yet. The split-plate bridge, its centroid check and the own row for the
-       extracted sense-to-vss capacitance belong to the front end's layout (``plan:cap-frontend``).
+       extracted sense-to-vss capacitance belong to the front end's layout
+       (``plan:cap-frontend-layout``). The schematic already has the arms' split plates: sense on
+       every unit's top plate, ``drive_p`` and ``drive_n`` on the bottom plates.
    * - 26
      - The SFDR reader's hand check was a linear RC stand-in, which makes no harmonics
      - Not built yet. The dynamic-linearity bench and its reader, with the third-harmonic case

@@ -300,8 +300,9 @@ Not done
 
 * ``mim_array`` routes two nets on two inner rows only. Larger arrays or more nets need another
   router, and the common-centroid order refuses them.
-* The front end's unit size is not fixed yet, so the standalone array uses 4 um by 4 um units,
-  and no spec row judges its matching. Both wait for the cap_frontend cell (``plan:cap-frontend``
-  in ``signoff/pending``).
+* The standalone array uses 4 um by 4 um units, and no spec row judges its matching. The front
+  end's schematic now uses units of 11 um by 11 um, two to an arm (``doc/cap_frontend.rst``), and
+  its split-plate array waits for the front end's layout (``plan:cap-frontend-layout`` in
+  ``signoff/pending``).
 * The fault entries of ``signoff/primitives.toml`` call Python directly rather than
   ``make primitives``, and each rebuilds only the cell that its patch changes.
