@@ -39,7 +39,7 @@ def test_good_point_loads(point):
         "mirror": ("nfet_01v8_lvt", 2.0, 0.5, 1),
         "reset": ("nfet_01v8_lvt", 1.0, 0.15, 1),
     }
-    assert all(design.FRONTEND_DEVICES[role][0] == kind for role, (kind, *_) in devices.items())
+    assert all(design.FRONTEND_DEVICES[role] == kind for role, (kind, *_) in devices.items())
     assert (point.name, point.kit, point.sampler) == ("cap_frontend", "sky130", "sample_hold_boot")
     assert (point.sensor.count, point.reference.count) == (2, 2)
     assert point.sensor.unit == point.reference.unit == design.HoldCap(11.0, 11.0)
@@ -157,7 +157,7 @@ def test_no_ideal_element(rendered):
         assert line[0].lower() == "x", line
 
 
-# the samplers, unchanged by the shared finger macro
+# the samplers, unchanged since they share the finger macro
 
 @pytest.mark.parametrize(
     "case, load, render",

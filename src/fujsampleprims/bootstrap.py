@@ -17,10 +17,17 @@ class RatioError(design_points.DesignError):
     pass
 
 
-def _strips(fet, node, ends):
-    """(area, perimeter) of each source or drain strip of fet that lies on node."""
+def strips(fet, node, ends):
+    """(area, perimeter) of each source or drain strip of fet that lies on node; ends names the
+    nets of the even and odd strips."""
     return [(area, perimeter) for finger, sides in enumerate(fet.fingers())
             for strip, (area, perimeter) in zip((finger, finger + 1), sides) if ends[strip % 2] == node]
+
+
+def junctions(params, fet, node, ends):
+    """Junction capacitance in fF of fet's strips on node."""
+    device = params.devices[fet.kind]
+    return sum(device.junction(area, perimeter, fet.finger_w) for area, perimeter in strips(fet, node, ends))
 
 
 def node_load(circuit, switch, params, node):
@@ -41,7 +48,7 @@ def node_load(circuit, switch, params, node):
             ends = (drain, source)
         if gate == node:
             total += device.cox * fet.w * fet.l + 2 * device.cov * fet.w
-        total += sum(device.junction(area, perimeter, fet.finger_w) for area, perimeter in _strips(fet, node, ends))
+        total += junctions(params, fet, node, ends)
     return total
 
 

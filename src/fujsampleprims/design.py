@@ -344,12 +344,13 @@ def load_any(path):
 # capacitive half-bridge front end
 
 ARM_MIN_F = 400e-15
+# role: kind; the follower is native, its sink is mirrored from a diode that ibias feeds, and the
+# reset switch ties sense to vbias
 FRONTEND_DEVICES = {
-    # role: (kind, what it is)
-    "follower": ("nfet_03v3_nvt", "native source follower, drain on vdd, gate on sense"),
-    "sink": ("nfet_01v8_lvt", "the follower's current sink"),
-    "mirror": ("nfet_01v8_lvt", "diode-connected NMOS that ibias feeds and the sink mirrors"),
-    "reset": ("nfet_01v8_lvt", "bridge reset switch from sense to vbias"),
+    "follower": "nfet_03v3_nvt",
+    "sink": "nfet_01v8_lvt",
+    "mirror": "nfet_01v8_lvt",
+    "reset": "nfet_01v8_lvt",
 }
 SAMPLERS = ("sample_hold_boot",)
 
@@ -406,7 +407,7 @@ def load_frontend(path):
         raise DesignError(f"{where}: key 'sampler' is {data['sampler']!r}, not one of {', '.join(SAMPLERS)}")
 
     devices = {}
-    for role, (kind, _) in FRONTEND_DEVICES.items():
+    for role, kind in FRONTEND_DEVICES.items():
         section = _section(data, role, "nmos")
         try:
             w, l, nf = _device(section, kind, f"{role}.nmos")

@@ -12,13 +12,12 @@ from . import bootnoise, bootstrap, figures, handcheck, handmodel, runs
 from . import design as design_points
 from .runs import ROOT
 
-BOLTZMANN = handmodel.BOLTZMANN
 CHARGE = 1.602176634e-19
 SETTLED = 1e-3
 # The C-to-V gain is held to the fe_gain row's 5 %, and the follower's gain to 10 %, which a gain
 # of one (a deck or model that lost the body effect and both gds) already misses. The settling
 # keeps handcheck's factor of 1.4, because the hand ladder leaves out the slewing and the drive
-# edge (the simulated figure is 0.74 to 0.9 of it over the corners).
+# edge (the hand figure is 0.74 to 0.96 of the simulated one over the corners).
 C2V_TOLERANCE = 1.05
 GAIN_TOLERANCE = 1.1
 GAIN_FIGURES = ("vbias_V", "ibias_uA", "sensor_change_fF", "step_mV")
@@ -51,7 +50,7 @@ class Follower:
 
 
 def thermal_voltage(temp_C):
-    return BOLTZMANN * (temp_C + 273.15) / CHARGE
+    return handmodel.BOLTZMANN * (temp_C + 273.15) / CHARGE
 
 
 def _lambda(device, fet):
@@ -96,16 +95,6 @@ def follower_point(point, params, vbias=None, ibias=None):
                     _lambda(device, fet) * current, _lambda(sink, point.sink) * current)
 
 
-def _strips(fet, node, ends):
-    return [(area, perimeter) for finger, sides in enumerate(fet.fingers())
-            for strip, (area, perimeter) in zip((finger, finger + 1), sides) if ends[strip % 2] == node]
-
-
-def _junctions(params, fet, node, ends):
-    device = params.devices[fet.kind]
-    return sum(device.junction(area, perimeter, fet.finger_w) for area, perimeter in _strips(fet, node, ends))
-
-
 def sense_parasitic_fF(point, params, gain):
     """Capacitance on sense besides the bridge: the follower's gate, which its own source follows
     at the follower's gain, and the reset switch's drain junction and gate overlap."""
@@ -115,7 +104,7 @@ def sense_parasitic_fF(point, params, gain):
     follower = (channel + device.cov * fet.w) * (1 - gain) + device.cov * fet.w
     reset = point.reset
     switch = params.devices[reset.kind]
-    return follower + switch.cov * reset.w + _junctions(params, reset, "sense", ("sense", "vbias"))
+    return follower + switch.cov * reset.w + bootstrap.junctions(params, reset, "sense", ("sense", "vbias"))
 
 
 def arms_fF(point, params):
@@ -161,11 +150,11 @@ def c2v_mV_per_fF(point, params, changes_fF, vbias=None, ibias=None, vdd=None):
 def _out_fF(sampler, params):
     """Capacitance on out: the hold MIM, and the junctions and overlaps of the switch and dummies."""
     total = params.mim(sampler.hold.w, sampler.hold.l)
-    total += _junctions(params, sampler.switch, "out", ("in", "out"))
+    total += bootstrap.junctions(params, sampler.switch, "out", ("in", "out"))
     total += params.devices[sampler.switch.kind].cov * sampler.switch.w
     for dummy in (sampler.dummy, sampler.upper_dummy):
         if dummy is not None:
-            total += _junctions(params, dummy, "out", ("out", "out"))
+            total += bootstrap.junctions(params, dummy, "out", ("out", "out"))
             total += 2 * params.devices[dummy.kind].cov * dummy.w
     return total
 
@@ -173,10 +162,10 @@ def _out_fF(sampler, params):
 def _follow_fF(point, sampler, params):
     """Capacitance on the follower's output: its source junctions, the sink's drain, the switch's
     input side and the bootstrap's input device, each junction at the table's bias."""
-    total = _junctions(params, point.follower, "follow", ("vdd", "follow"))
-    total += _junctions(params, point.sink, "follow", ("follow", "vss"))
-    total += _junctions(params, sampler.switch, "in", ("in", "out"))
-    total += _junctions(params, sampler.bootstrap.devices["bottom_pass"], "in", ("bottom", "in"))
+    total = bootstrap.junctions(params, point.follower, "follow", ("vdd", "follow"))
+    total += bootstrap.junctions(params, point.sink, "follow", ("follow", "vss"))
+    total += bootstrap.junctions(params, sampler.switch, "in", ("in", "out"))
+    total += bootstrap.junctions(params, sampler.bootstrap.devices["bottom_pass"], "in", ("bottom", "in"))
     return total
 
 

@@ -72,8 +72,9 @@ def candidate(base, changes):
     return data
 
 
-def run(name, data, folder, corners=CORNERS):
-    """Render one candidate, run the benches at the corners and return {column: value}."""
+def run(name, data, folder, corners=CORNERS, defines=None):
+    """Render one candidate, run the benches at the corners and return {column: value}; defines
+    are more -D settings of the configuration, such as another sampler."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     point_path = folder / "design.toml"
@@ -82,7 +83,7 @@ def run(name, data, folder, corners=CORNERS):
     cell = folder / "cap_frontend.spice"
     cell.write_text(netlist.render_frontend(point))
     at = {"vbias": f"{point.vbias:g}", "ibias": f"{point.ibias:g}"}
-    where = runs.simulate(CONFIG, BENCHES, folder / "run", corners=corners, defines={"schematic": cell},
+    where = runs.simulate(CONFIG, BENCHES, folder / "run", corners=corners, defines={**(defines or {}), "schematic": cell},
                           at=at, misses=True)
 
     found = runs.values(where)
