@@ -291,17 +291,18 @@ Worst figure over the five corners of each candidate (``make size-frontend`` on 
      - 0.232
      - 15.8
 
-The first point missed the noise row. Its 1:4 mirror passed sixteen times the diode's channel
-noise power into the sink, 136 uV of the 187 uV at tt. A 1:1 mirror and a longer sink (less g_m for
-the same current) brought the noise under the row. Settling is held by the follower's output
-resistance, which is as large as R_on at 40 uA, so 60 uA and a 40 um follower bring it from 7.5 ns
-to 5.7 ns. Beyond that each step buys less (80 uA gives 5.0 ns) and raises the follower level at
-ff_hot. The reset switch set the bias. At vbias 0.45 V an lvt NMOS has almost no overdrive at
-ss_cold (73 kohm at 1 um), and even 8 um never brings sense back within 39 ns. At 0.35 V an 8 um
-switch does so in 6.7 ns at worst. A native reset switch was tried by editing the netlist (not kept):
-its leakage when off moved sense 24 uV in 40 ns at ff_hot, and settling failed there (37 ns). The
-sink keeps 0.188 V above its saturation voltage at ss_cold, its worst corner, with the follower
-at 0.326 V.
+The first point missed the noise row. Its 1:4 mirror passed sixteen times the diode's channel noise
+power into the sink, 136 uV of the 187 uV at tt. A 1:1 mirror and a longer sink (less g_m for the
+same current) brought the noise under the row. At 40 uA the follower's output resistance is larger
+than R_on (1.48 kohm against 0.89 kohm at ss_hot by hand), so 60 uA and a 40 um follower, which
+bring it to 0.91 kohm, take the settling from 7.5 ns to 5.7 ns. Beyond that each step buys less (80
+uA gives 5.0 ns) and raises the follower level at ff_hot. The reset switch set the bias. At vbias
+0.45 V an lvt NMOS has almost no overdrive at ss_cold (73 kohm at 1 um), and even 8 um never brings
+sense back within 39 ns. At 0.35 V an 8 um switch does so in 6.7 ns at worst. A native reset switch
+was tried by editing the netlist (not kept): its leakage when off moved sense 24 uV in 40 ns at
+ff_hot, and settling failed there (37 ns). The sink keeps 0.188 V above its saturation voltage at
+ss_cold, its worst corner, with the follower at 0.376 V (the study's operating point). A -10 % step
+takes the follower down to 0.326 V there, which leaves about 0.14 V.
 
 The chosen point's margins on the schematic are 44 % on fe_settling (5.63 ns at ss_hot), 63 % on
 fe_settling_mc, 1.9 points on fe_gain (+3.10 % at ss_cold), 15 % on fe_noise (170.5 uV at ff_hot),
@@ -310,10 +311,10 @@ and 0.126 V and 0.314 V from the follower level to the sampler's range at its tw
 Results
 -------
 
-``signoff run signoff/cap_frontend.toml -j 4`` on commit 7c6c181 (2026-12-26, 14 s on four
-cores): SIGNOFF OPEN, lock and rebuilt PASS, the fault caught, DRC, LVS and extraction not
-applicable because there is no layout. Every row is met on the schematic. Its layout item fails
-until the cell is drawn and is listed in ``signoff/pending``.
+``signoff run signoff/cap_frontend.toml -j 4`` on commit 7c6c181 (2026-12-26, the spec step 18 s and
+the fault 4 s on four cores): SIGNOFF OPEN, lock and rebuilt PASS, the fault caught, DRC, LVS and
+extraction not applicable because there is no layout. Every row is met on the schematic. Its layout
+item fails until the cell is drawn and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
