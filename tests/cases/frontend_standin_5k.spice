@@ -7,7 +7,7 @@ xsensor2 sense drive_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xreference1 sense drive_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xreference2 sense drive_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* reset, as in the cell
+* reset switch of an earlier point (the cell now has 8 um in 4 fingers)
 xreset1 sense rst vbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.31 pd=2.62 as=0.31 ps=2.62
 
 * ideal follower and its output resistance
