@@ -55,7 +55,7 @@ cell = "cap_frontend"
 name = "gain"
 deck = "benches/gain.sp"
 cell = "cap_frontend"
-post = "env PYTHONPATH=src python3 -m fujsampleprims.frontend gain-error $design"
+post = "env PYTHONPATH=src .venv/bin/python -m fujsampleprims.frontend gain-error $design"
 
 [[bench]]
 name = "fe_noise"
