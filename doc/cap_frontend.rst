@@ -316,6 +316,11 @@ the fault 4 s on four cores): SIGNOFF OPEN, lock and rebuilt PASS, the fault cau
 extraction not applicable because there is no layout. Every row is met on the schematic. Its layout
 item fails until the cell is drawn and is listed in ``signoff/pending``.
 
+fe_noise was a stretch row in that run. The lock has since made it a binding row, because the front
+end's output is what the user samples. Its limit is the same. ``signoff run
+signoff/cap_frontend.toml -j 4`` on 4d3877c with the new locked copy (2026-12-26) judged it as a
+binding row and printed the same five figures, 101.977 uV to 170.536 uV.
+
 .. list-table::
    :header-rows: 1
 
@@ -339,7 +344,7 @@ item fails until the cell is drawn and is listed in ``signoff/pending``.
      - +3.10 %
      - ss_cold
      - 1.90 points
-   * - fe_noise (stretch)
+   * - fe_noise
      - 200 uV
      - 170.5 uV
      - ff_hot
@@ -349,14 +354,15 @@ item fails until the cell is drawn and is listed in ``signoff/pending``.
      - 0.326 V and 0.686 V
      - ss_cold and ff_hot
      - 0.126 V and 0.314 V
-   * - fe_gain_held, fe_noise_held (own)
-     - as the stretch rows
-     - as the stretch rows
+   * - fe_gain_held (own)
+     - as the stretch row
+     - as the stretch row
      -
      -
 
-fe_gain and fe_noise are stretch rows, which gate nothing, so two own rows with the same figures
-and limits hold them now that they are met. follower_level holds the follower's output inside the
+fe_gain is a stretch row, which gates nothing, so an own row with the same figure and limits holds
+it now that it is met. An own row fe_noise_held did the same for fe_noise until the lock made that
+row binding, and it was dropped then. follower_level holds the follower's output inside the
 sampler's input range, because the native device's V_GS moves by about 0.25 V over the corners
 (-0.29 V at ff_hot to -0.03 V at ss_cold at the chosen point, ``benches/study_frontend_op.sp``).
 
@@ -473,6 +479,13 @@ the hand figure ``sqrt(kT/C_out + (0.85 sqrt(kT/C_sense))^2)``, 122.4 uV, the tw
 0.951. The kit's channel noise at V_DS = 0 is below 4kT R_on (doc/noise.rst), so that 5 % test
 sits on its edge and is a listed miss whichever side it lands on, as is the sense noise, 0.926 of
 ``sqrt(kT/C_sense)``. Both parts lie inside the sampler's own band of 0.55 to 1.05 of their kT/C.
+
+Because those totals are listed misses, a wrong sum in the deck would pass them silently. So the
+same runs also hold the deck's arithmetic as printed: ``sampled_noise_uV`` must equal the root sum
+of squares of ``track_noise_uV`` and ``reset_noise_uV``, and ``reset_noise_uV`` must equal
+``follower_gain`` times ``sense_noise_uV``, each within 2e-5 of its value, the rounding of six
+printed figures. A copy of the deck whose reset part is multiplied by 0
+(``tests/faults/fe_noise_reset_zero.patch``) prints a reset part of 0 and fails that test.
 
 Faults
 ------

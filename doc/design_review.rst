@@ -257,7 +257,9 @@ Review of the plan change before the front end
        sampler's gate forced, plus the frozen bridge kT/C times the follower's gain. Its stand-in
        with an ideal follower behind a noisy 0.5 kohm or 5 kohm gives 115.6 uV and 116.4 uV at tt,
        within 0.8 % of each other, and a copy that counts the track noise twice fails
-       (``tests/test_fe_noise.py``).
+       (``tests/test_fe_noise.py``). The same runs hold the deck's sum and its reset part to the
+       printed parts within rounding, and a copy whose reset part is multiplied by 0 fails that
+       test (``tests/faults/fe_noise_reset_zero.patch``).
    * - 24
      - The Verilog-A tables had no source for R_on of the bootstrapped cell, whose gate a DC run
        leaves at vdd

@@ -9,7 +9,7 @@ from conftest import CASES, patched_deck
 from fujsampleprims import bootnoise, design, handmodel, netlist, runs
 
 CONFIG = "tests/cases/frontend_standin.toml"
-FIGURES = ("track_noise_uV", "sense_noise_uV", "follower_gain", "sampled_noise_uV")
+FIGURES = ("track_noise_uV", "sense_noise_uV", "follower_gain", "reset_noise_uV", "sampled_noise_uV")
 COUNTS = {name: 1 for name in FIGURES}
 JUDGED = ("sampled_noise_uV", "sense_noise_uV", "follower_gain")
 STANDINS = {"0k5": "frontend_standin_0k5.spice", "5k": "frontend_standin_5k.spice"}
@@ -21,6 +21,10 @@ BRIDGE_UNIT = (11.0, 11.0)
 
 NOISE_BAND = 0.05
 GAIN_BAND = 0.01
+
+# The deck echoes six significant figures, so each printed value is within 5e-6 of itself and a
+# product or root sum of squares of two of them within 1.5e-5.
+ROUNDING = 2e-5
 
 # The kit's channel noise at V_DS = 0 is below 4kT R_on (doc/noise.rst), so the noise figures read
 # low. With a 1 kohm resistor in place of the reset switch the deck gives 64.53 uV on sense, against
@@ -62,6 +66,22 @@ def hand_noise_uV(gain, out_fF, sense_fF, temp_C):
     deck shorts, and the off reset switch's noise on sense in track.
     """
     return math.hypot(handmodel.ktc_uV(out_fF, temp_C), gain * handmodel.ktc_uV(sense_fF, temp_C))
+
+
+def rounded_equal(expected, printed):
+    if not (math.isfinite(expected) and math.isfinite(printed)):
+        return False
+    return abs(printed - expected) <= ROUNDING * abs(expected)
+
+
+def parts_add_up(found):
+    """{part: passed}: the total against the root sum of squares of the track and reset parts, and
+    the reset part against the follower's gain times the sense noise, each as printed."""
+    track, sense, gain, reset, total = (only(found, name) for name in FIGURES)
+    return {
+        "sampled_noise_uV": rounded_equal(math.hypot(track, reset), total),
+        "reset_noise_uV": rounded_equal(gain * sense, reset),
+    }
 
 
 def verdicts(found, params):
@@ -148,6 +168,21 @@ def test_follower_counted_twice_fails(tmp_path, sampler, tt):
     assert only(found, "sampled_noise_uV") > (1 + NOISE_BAND) * hand_noise_uV(GAIN, out, sense, tt.temp)
 
 
+@pytest.mark.parametrize("name", STANDINS)
+def test_parts_add_up_in_the_deck(standin_runs, name):
+    assert parts_add_up(standin_runs[name]) == {"sampled_noise_uV": True, "reset_noise_uV": True}, standin_runs[name]
+
+
+def test_reset_part_left_out_fails(tmp_path, sampler):
+    standin = STANDINS["5k"]
+    config = patched_deck(tmp_path, "fe_noise.sp", "tests/faults/fe_noise_reset_zero.patch", CONFIG,
+                          cell=CASES / standin)
+    found = noise_run(tmp_path, standin, sampler, config)
+    assert only(found, "reset_noise_uV") == 0.0
+    # the total is then the track part alone, which its own sum still matches
+    assert parts_add_up(found) == {"sampled_noise_uV": True, "reset_noise_uV": False}
+
+
 # the comparisons on made-up figures and on logs kept in tests/cases
 
 def test_hand_figure_by_hand():
@@ -205,3 +240,38 @@ def test_log_without_the_total_fails(cases, tmp_path):
 def test_garbled_log_fails(cases, tmp_path):
     with pytest.raises(runs.RunError, match="sense_noise_uV has no readable number"):
         case_figures(cases, "fe_noise_garbled.txt", tmp_path)
+
+
+def test_parts_of_the_kept_log_add_up(cases, tmp_path):
+    # hypot(104.743, 50.0352) is 116.0797 and 0.850121 times 58.8566 is 50.03527
+    assert parts_add_up(case_figures(cases, "fe_noise_good.txt", tmp_path)) == {
+        "sampled_noise_uV": True, "reset_noise_uV": True}
+
+
+@pytest.mark.parametrize("part", ["sampled_noise_uV", "reset_noise_uV"])
+@pytest.mark.parametrize("scale, passes", [(1 - 2.1e-5, False), (1 - 1.9e-5, True), (1 + 1.9e-5, True),
+                                           (1 + 2.1e-5, False)])
+def test_rounding_edges(part, scale, passes):
+    found = {"track_noise_uV": [100.0], "sense_noise_uV": [60.0], "follower_gain": [0.75],
+             "reset_noise_uV": [45.0], "sampled_noise_uV": [math.hypot(100.0, 45.0)]}
+    found[part] = [scale * found[part][0]]
+    results = parts_add_up(found)
+    assert results[part] is passes
+    # a reset part 2e-5 off moves the root sum of squares by only a sixth of that
+    assert all(passed for name, passed in results.items() if name != part)
+
+
+@pytest.mark.parametrize("part", ["sampled_noise_uV", "reset_noise_uV"])
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_parts_that_are_no_number_fail(part, value):
+    found = {"track_noise_uV": [100.0], "sense_noise_uV": [60.0], "follower_gain": [0.75],
+             "reset_noise_uV": [45.0], "sampled_noise_uV": [math.hypot(100.0, 45.0)]}
+    found[part] = [value]
+    assert parts_add_up(found)[part] is False
+
+
+def test_missing_reset_part_fails(cases, tmp_path):
+    found = case_figures(cases, "fe_noise_good.txt", tmp_path)
+    del found["reset_noise_uV"]
+    with pytest.raises(runs.RunError, match="figure reset_noise_uV was printed 0 times"):
+        parts_add_up(found)

@@ -11,7 +11,7 @@ on a MIM capacitor of at least 200 fF.
 |---|---|---|---|
 | `sample_hold_boot` | bootstrapped NMOS switch with an NMOS and a PMOS dummy, onto a 346 fF hold capacitor | SIGNOFF OPEN | acquisition 4.40 ns at ss_hot (5 ns); pedestal -3.68 mV at ff_cold (4 mV); spread 1.57 mV at ff_hot (2 mV); area 396.2 um^2 (400); own rows: device stress 1.767 V at vdd 1.26 V (1.8 V), acquisition at vdd 1.14 V 5.044 ns, missed; sampled noise 124.8 uV at ff_hot (200 uV), 4 of 4 spec faults and 2 of 2 layout faults caught |
 | `sample_hold` | transmission gate with dummies, onto a 225 fF hold capacitor | SIGNOFF OPEN | acquisition 83.1 ns at ss_cold and 0.6 V (5 ns), out of reach after three recorded attempts; pedestal 1.82 mV at ff_hot; spread 1.60 mV at ff_hot; sampled noise 150.5 uV at ff_hot (200 uV); area 201.2 um^2; own rows missed: acquisition with slow edges at ss_cold (83.1 ns) and three clock-edge rows at ff_hot (up to 3.11 mV of spread) |
-| `cap_frontend` | capacitive half-bridge (two 497 fF arms) read by a native source follower into `sample_hold_boot`; schematic only, not drawn yet | SIGNOFF OPEN | on the schematic: settling 5.63 ns at ss_hot (10 ns), 3.67 ns over 40 samples; C-to-V gain +3.10 % from the hand model at ss_cold (5 %); noise 170.5 uV at ff_hot (200 uV); own row: follower level 0.326 V to 0.686 V (0.2 V to 1.0 V); every row's layout item pending; 1 of 1 fault caught |
+| `cap_frontend` | capacitive half-bridge (two 497 fF arms) read by a native source follower into `sample_hold_boot`; schematic only, not drawn yet | SIGNOFF OPEN | on the schematic: settling 5.63 ns at ss_hot (10 ns), 3.67 ns over 40 samples; C-to-V gain +3.10 % from the hand model at ss_cold (5 %, a stretch row held by the own row fe_gain_held); noise 170.5 uV at ff_hot (200 uV, a binding row of the lock, which replaces the own row fe_noise_held); own row: follower level 0.326 V to 0.686 V (0.2 V to 1.0 V); every row's layout item pending; 1 of 1 fault caught |
 | primitives | `tg_switch`, `mim_array` and `boot_switch` | SIGNOFF PASS | DRC, LVS, the ring check and 4 of 4 layout faults caught |
 
 The figures come from `signoff run signoff/sample_hold_boot.toml` of 2026-12-25 on the working
@@ -140,7 +140,13 @@ listed in `signoff/pending`, which CI prints.
   klayout, matplotlib and Optuna, and pytest for the tests) into `.venv`
 
 `.ci/run` is the CI entry. It installs make, python3 and python3-venv with apt-get, runs `make test`
-with an empty HOME and Debian's Python, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+with an empty HOME and Debian's Python, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. Every
+`command`, `build` and `post` step of a configuration runs `.venv/bin/python`, never a bare
+`python3`, and `tests/test_configs.py` fails on one that does. A clean clone of 4d3877c run by
+`.ci/run` on a machine whose system `python3` had no jinja2 stopped in pytest with 3 failed and
+2 errors in `tests/test_frontend.py`, because the gain bench's post step started the system
+interpreter (`ModuleNotFoundError: No module named 'jinja2'`). The CI run of 4d3877c that passed
+(2362 s on two cores) had jinja2 in its system Python, which hid the missing install step.
 
 ## Layout of the repository
 
