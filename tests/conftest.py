@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from fujsampleprims import design, netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -17,6 +19,13 @@ def cases():
 @pytest.fixture
 def root():
     return ROOT
+
+
+def drawn_sampler(folder):
+    """The sampler's netlist rendered from tests/cases/boot_drawn.toml into folder."""
+    path = Path(folder) / "sample_hold_boot.spice"
+    path.write_text(netlist.render_boot(design.load_boot(CASES / "boot_drawn.toml")))
+    return path
 
 
 def patched_deck(tmp_path, deck, patch, config, cell="cells/sample_hold_boot.spice"):

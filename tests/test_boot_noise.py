@@ -5,8 +5,8 @@ import shutil
 
 import pytest
 
-from conftest import patched_deck
-from fujsampleprims import bootnoise, design, handcheck, handmodel, netlist, runs
+from conftest import drawn_sampler, patched_deck
+from fujsampleprims import bootnoise, design, handcheck, handmodel, runs
 
 STANDIN = "tests/cases/boot_standin.toml"
 COUNTS = {name: len(handmodel.INPUTS) for name in bootnoise.NOISE_FIGURES}
@@ -15,12 +15,6 @@ COUNTS = {name: len(handmodel.INPUTS) for name in bootnoise.NOISE_FIGURES}
 def noise_run(tmp_path, cell, config=STANDIN):
     folder = runs.simulate(config, "noise", tmp_path / "run", corners="tt", defines={"standin": cell})
     return runs.log_figures(folder, "noise", "tt", COUNTS)
-
-
-def drawn_cell(cases, tmp_path):
-    cell = tmp_path / "cell.spice"
-    cell.write_text(netlist.render_boot(design.load_boot(cases / "boot_drawn.toml")))
-    return cell
 
 
 def comparisons(cases, found):
@@ -57,7 +51,7 @@ def test_ktc_of_no_capacitance_fails(cap):
 # the hand check on the drawn point's schematic at tt
 
 def test_drawn_point_meets_its_hand_values(cases, tmp_path):
-    found = noise_run(tmp_path, drawn_cell(cases, tmp_path))
+    found = noise_run(tmp_path, drawn_sampler(tmp_path))
     results = comparisons(cases, found)
     assert set(results) == {"noise_0p40", "noise_1p00", "out_cap_0p40", "ron_0p40"}
     assert all(item.passed for item in results.values()), [item.line() for item in results.values()]
@@ -65,14 +59,14 @@ def test_drawn_point_meets_its_hand_values(cases, tmp_path):
 
 def test_doubled_figure_fails_at_both_inputs(cases, tmp_path):
     config = patched_deck(tmp_path, "noise_boot.sp", "tests/faults/noise_boot_doubled.patch", STANDIN)
-    results = comparisons(cases, noise_run(tmp_path, drawn_cell(cases, tmp_path), config))
+    results = comparisons(cases, noise_run(tmp_path, drawn_sampler(tmp_path), config))
     assert not results["noise_0p40"].passed and not results["noise_1p00"].passed
     assert results["out_cap_0p40"].passed and results["ron_0p40"].passed
 
 
 def test_gate_at_vdd_fails_at_the_upper_input(cases, tmp_path):
     config = patched_deck(tmp_path, "noise_boot.sp", "tests/faults/noise_boot_gate_at_vdd.patch", STANDIN)
-    found = noise_run(tmp_path, drawn_cell(cases, tmp_path), config)
+    found = noise_run(tmp_path, drawn_sampler(tmp_path), config)
     assert handcheck.at_input(found["forced_gate_V"], 1.0) == pytest.approx(1.2, abs=1e-6)
     results = comparisons(cases, found)
     assert not results["noise_1p00"].passed, results["noise_1p00"].line()

@@ -71,30 +71,23 @@ def test_copy_with_the_old_post_line_fails(tmp_path):
     assert bare_steps(copy) == [f"bench[1].post = {OLD_POST!r}"]
 
 
-@pytest.mark.parametrize("step", [
-    "python3 benches/coupling.py",
-    "python benches/coupling.py",
-    "python3.11 -m fujsampleprims.layoutcheck rings build/gds/x.gds",
-    "PYTHONPATH=src python -m fujsampleprims.layout.standalone tg_switch",
-    "make netlists && python3 benches/coupling.py",
-    "sh -c 'python3 -m fujsampleprims.frontend'",
+@pytest.mark.parametrize("step, bare", [
+    ("python3 benches/coupling.py", True),
+    ("python benches/coupling.py", True),
+    ("python3.11 -m fujsampleprims.layoutcheck rings build/gds/x.gds", True),
+    ("PYTHONPATH=src python -m fujsampleprims.layout.standalone tg_switch", True),
+    ("make netlists && python3 benches/coupling.py", True),
+    ("sh -c 'python3 -m fujsampleprims.frontend'", True),
+    (".venv/bin/python benches/coupling.py", False),
+    ("PYTHONPATH=src .venv/bin/python -m fujsampleprims.layoutcheck rings build/gds/x.gds", False),
+    ("make netlists layout", False),
+    ("env PYTHONPATH=src .venv/bin/python -m fujsampleprims.pythonic", False),
 ])
-def test_bare_python_is_found(tmp_path, step):
+@pytest.mark.parametrize("table, key", [("fault", "command"), ("fault", "build"), ("bench", "post")])
+def test_bare_python_is_told_from_the_venv(tmp_path, step, bare, table, key):
     path = tmp_path / "config.toml"
-    path.write_text(f'[[fault]]\npatch = "x.patch"\nbuild = "make layout"\ncommand = "{step}"\n')
-    assert bare_steps(path) == [f"fault[0].command = {step!r}"]
-
-
-@pytest.mark.parametrize("step", [
-    ".venv/bin/python benches/coupling.py",
-    "PYTHONPATH=src .venv/bin/python -m fujsampleprims.layoutcheck rings build/gds/x.gds",
-    "make netlists layout",
-    "env PYTHONPATH=src .venv/bin/python -m fujsampleprims.pythonic",
-])
-def test_venv_steps_pass(tmp_path, step):
-    path = tmp_path / "config.toml"
-    path.write_text(f'[[bench]]\nname = "x"\npost = "{step}"\n')
-    assert bare_steps(path) == []
+    path.write_text(f'[[{table}]]\nname = "x"\n{key} = "{step}"\n')
+    assert bare_steps(path) == ([f"{table}[0].{key} = {step!r}"] if bare else [])
 
 
 def test_step_that_is_not_text_fails(tmp_path):

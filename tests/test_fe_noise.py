@@ -5,10 +5,10 @@ import shutil
 
 import pytest
 
-from conftest import CASES, patched_deck
-from fujsampleprims import bootnoise, design, handmodel, netlist, runs
+from conftest import CASES, drawn_sampler, patched_deck
+from fujsampleprims import bootnoise, design, handmodel, runs
 
-CONFIG = "tests/cases/frontend_standin.toml"
+CONFIG = "tests/cases/frontend_benches.toml"
 FIGURES = ("track_noise_uV", "sense_noise_uV", "follower_gain", "reset_noise_uV", "sampled_noise_uV")
 COUNTS = {name: 1 for name in FIGURES}
 JUDGED = ("sampled_noise_uV", "sense_noise_uV", "follower_gain")
@@ -68,19 +68,13 @@ def hand_noise_uV(gain, out_fF, sense_fF, temp_C):
     return math.hypot(handmodel.ktc_uV(out_fF, temp_C), gain * handmodel.ktc_uV(sense_fF, temp_C))
 
 
-def rounded_equal(expected, printed):
-    if not (math.isfinite(expected) and math.isfinite(printed)):
-        return False
-    return abs(printed - expected) <= ROUNDING * abs(expected)
-
-
 def parts_add_up(found):
     """{part: passed}: the total against the root sum of squares of the track and reset parts, and
     the reset part against the follower's gain times the sense noise, each as printed."""
     track, sense, gain, reset, total = (only(found, name) for name in FIGURES)
     return {
-        "sampled_noise_uV": rounded_equal(math.hypot(track, reset), total),
-        "reset_noise_uV": rounded_equal(gain * sense, reset),
+        "sampled_noise_uV": agrees(math.hypot(track, reset), total, ROUNDING),
+        "reset_noise_uV": agrees(gain * sense, reset, ROUNDING),
     }
 
 
@@ -102,13 +96,11 @@ def tt():
 
 @pytest.fixture(scope="module")
 def sampler(tmp_path_factory):
-    cell = tmp_path_factory.mktemp("sampler") / "sample_hold_boot.spice"
-    cell.write_text(netlist.render_boot(design.load_boot(CASES / "boot_drawn.toml")))
-    return cell
+    return drawn_sampler(tmp_path_factory.mktemp("sampler"))
 
 
 def noise_run(folder, standin, sampler, config=CONFIG):
-    defines = {"standin": CASES / standin, "sampler": sampler}
+    defines = {"schematic": CASES / standin, "sampler": sampler}
     done = runs.simulate(config, "fe_noise", folder / "run", corners="tt", defines=defines)
     return runs.log_figures(done, "fe_noise", "tt", COUNTS)
 
@@ -248,12 +240,17 @@ def test_parts_of_the_kept_log_add_up(cases, tmp_path):
         "sampled_noise_uV": True, "reset_noise_uV": True}
 
 
+def made_up_parts():
+    """Parts that add up exactly: 0.75 times 60 uV, and that with 100 uV in root sum of squares."""
+    return {"track_noise_uV": [100.0], "sense_noise_uV": [60.0], "follower_gain": [0.75],
+            "reset_noise_uV": [45.0], "sampled_noise_uV": [math.hypot(100.0, 45.0)]}
+
+
 @pytest.mark.parametrize("part", ["sampled_noise_uV", "reset_noise_uV"])
 @pytest.mark.parametrize("scale, passes", [(1 - 2.1e-5, False), (1 - 1.9e-5, True), (1 + 1.9e-5, True),
                                            (1 + 2.1e-5, False)])
 def test_rounding_edges(part, scale, passes):
-    found = {"track_noise_uV": [100.0], "sense_noise_uV": [60.0], "follower_gain": [0.75],
-             "reset_noise_uV": [45.0], "sampled_noise_uV": [math.hypot(100.0, 45.0)]}
+    found = made_up_parts()
     found[part] = [scale * found[part][0]]
     results = parts_add_up(found)
     assert results[part] is passes
@@ -264,8 +261,7 @@ def test_rounding_edges(part, scale, passes):
 @pytest.mark.parametrize("part", ["sampled_noise_uV", "reset_noise_uV"])
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_parts_that_are_no_number_fail(part, value):
-    found = {"track_noise_uV": [100.0], "sense_noise_uV": [60.0], "follower_gain": [0.75],
-             "reset_noise_uV": [45.0], "sampled_noise_uV": [math.hypot(100.0, 45.0)]}
+    found = made_up_parts()
     found[part] = [value]
     assert parts_add_up(found)[part] is False
 

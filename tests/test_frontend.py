@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from conftest import patched_deck
+from conftest import CASES, drawn_sampler, patched_deck
 from fujsampleprims import design, figures, frontend, handcheck, handmodel, netlist, runs
 
 CONFIG = "tests/cases/frontend_benches.toml"
@@ -34,9 +34,7 @@ def round_params(root):
 def rendered(cases, tmp_path):
     cell = tmp_path / "cap_frontend.spice"
     cell.write_text(netlist.render_frontend(design.load_frontend(cases / "frontend_drawn.toml")))
-    sampler = tmp_path / "sample_hold_boot.spice"
-    sampler.write_text(netlist.render_boot(design.load_boot(cases / "boot_drawn.toml")))
-    return cell, sampler
+    return cell, drawn_sampler(tmp_path)
 
 
 def bench_figures(cases, tmp_path, config=CONFIG):
@@ -59,7 +57,6 @@ def comparisons(point, sampler, found):
 
 @pytest.fixture(scope="module")
 def drawn_runs(tmp_path_factory):
-    from conftest import CASES
     return bench_figures(CASES, tmp_path_factory.mktemp("frontend"))
 
 

@@ -4,7 +4,8 @@ import tomllib
 
 import pytest
 
-from fujsampleprims import design, netlist
+from conftest import drawn_sampler
+from fujsampleprims import design
 from fujsampleprims.sizing import frontend
 
 
@@ -49,9 +50,7 @@ def test_bad_grid_fails(cases, tmp_path, capsys, text, words):
 
 
 def test_one_candidate_at_tt(base, cases, tmp_path):
-    sampler = tmp_path / "sample_hold_boot.spice"
-    sampler.write_text(netlist.render_boot(design.load_boot(cases / "boot_drawn.toml")))
-    result = frontend.run("drawn", base, tmp_path, corners=("tt",), defines={"sampler": sampler})
+    result = frontend.run("drawn", base, tmp_path, corners=("tt",), defines={"sampler": drawn_sampler(tmp_path)})
     assert set(result) == {column for column, _ in frontend.COLUMNS}
     # the chosen point settles well inside 10 ns, keeps its sink saturated and its follower in range
     assert 2 < result["settle_ns"] < 10

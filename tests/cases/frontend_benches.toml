@@ -1,5 +1,5 @@
-# The settle, gain and fe_noise decks on a rendered front end. -D schematic=PATH picks the front
-# end, -D sampler=PATH the sampler's netlist and -D design=PATH the gain's design point.
+# The settle, gain and fe_noise decks on a rendered front end or a stand-in. -D schematic=PATH
+# picks the front end, -D sampler=PATH the sampler's netlist and -D design=PATH the gain's design point.
 kind = "analog"
 kit = "sky130"
 

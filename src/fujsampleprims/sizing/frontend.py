@@ -7,12 +7,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import design, netlist, runs, tomlfile
+from .. import bootstrap, design, netlist, runs, tomlfile
 
 CONFIG = "benches/frontend_studies.toml"
 DESIGN = "designs/cap_frontend.toml"
 GRID = "designs/studies/cap_frontend_grid.toml"
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CORNERS = bootstrap.CORNERS
 BENCHES = ("settle", "fe_noise", "study_frontend_op", "study_frontend_reset")
 
 # (column, how it is found): a row of signoff's values with the least or greatest value, or a

@@ -123,10 +123,10 @@ run from a grid of design-point keys:
     python -m fujsampleprims.frontend designs/cap_frontend.toml --run build/signoff/cap_frontend
     make size-frontend    # designs/studies/cap_frontend_grid.toml, into build/size_frontend/candidates.csv
 
-Planted faults are patches in `tests/faults/`. Most are a `[[fault]]` of `signoff/sample_hold.toml` or
-`signoff/primitives.toml` that `signoff run` applies to a copy of the project and must see caught.
-The two patches of the stress deck (`stress_no_vds.patch`, `stress_no_off_gate_bulk.patch`) are
-applied by `tests/test_stress.py` to a copy of the deck, whose stand-in cases must then fail.
+Planted faults are patches in `tests/faults/`. Most are a `[[fault]]` of a configuration in
+`signoff/` that `signoff run` applies to a copy of the project and must see caught. The others
+plant a bug in a copy of one deck (the stress deck, the two noise decks and the front end's
+decks), which pytest runs and whose own test must then fail.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, which CI prints.
