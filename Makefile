@@ -17,10 +17,12 @@ CONFIGS := sample_hold sample_hold_boot cap_frontend primitives
 PRIMITIVES := tg_switch mim_array boot_switch mim_bridge fe_follower
 # decks that both variants run; signoff wants the cell's own name in a deck, so the bootstrapped
 # cell runs copies written from these
-BOOT_DECKS := $(patsubst %,build/benches/sample_hold_boot/%.sp,acquire track sweep droop)
+BOOT_DECKS := $(patsubst %,build/benches/sample_hold_boot/%.sp,acquire track sweep droop linearity backtoback model_staircase)
+# and the one study deck that the transmission gate runs from the bootstrapped cell's
+TGATE_DECKS := build/benches/sample_hold/study_source_pedestal.sp
 SOURCES := $(shell find src -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv netlists benches layout primitives check-layout pictures signoff test size size-boot size-boot-upper size-frontend kit-params handcheck clean
+.PHONY: all venv netlists benches layout primitives check-layout pictures views symbols lefs models datasheets signoff test size size-boot size-boot-upper size-frontend kit-params handcheck clean
 
 all: netlists benches layout
 
@@ -48,7 +50,7 @@ build/benches/sample_hold_boot/%.sp: benches/%.sp
 	grep -q '^xdut .* sample_hold_boot$$' $@.partial
 	mv $@.partial $@
 
-benches: $(BOOT_DECKS)
+benches: $(BOOT_DECKS) $(TGATE_DECKS)
 
 build/gds/%.gds: designs/%.toml $(SOURCES) $(VENV)/installed
 	$(PY) -m fujsampleprims.layout $< --out $@
@@ -74,18 +76,111 @@ doc/plots/cap_frontend_settle.png: build/cells/cap_frontend.spice benches/settle
 	$(SIGNOFF) sim signoff/cap_frontend.toml settle --schematic --corner ss_hot --samples 0 -j 1 --out build/plots/settle
 	$(PY) doc/plots/cap_frontend_settle.py build/plots/settle/spec/settle/ss_hot --out $@
 
-pictures: doc/images/sample_hold_boot.png doc/images/cap_frontend.png doc/plots/cap_frontend_settle.png
+pictures: doc/images/sample_hold.png doc/images/sample_hold_boot.png doc/images/cap_frontend.png doc/plots/cap_frontend_settle.png
 
 # the own ring and centroid checks on every built GDS
 check-layout: layout primitives
 	$(PY) -m fujsampleprims.layoutcheck rings build/gds/*.gds
 	$(PY) -m fujsampleprims.layoutcheck centroid build/gds/*.placement.csv
 
-signoff: $(SCHEMATICS:%=build/cells/%.spice) benches layout primitives
+# views of the two samplers: xschem symbols and testbenches, LEF abstracts, behavioural models
+SAMPLERS := sample_hold sample_hold_boot
+SYMBOL_VIEWS := $(SAMPLERS:%=build/xschem/%.sym) $(SAMPLERS:%=build/xschem/%_tb.sch) $(SAMPLERS:%=build/xschem/%_tb.spice)
+LEF_VIEWS := $(SAMPLERS:%=build/lef/%.lef)
+MODEL_VIEWS := $(SAMPLERS:%=build/veriloga/%.va) $(SAMPLERS:%=build/veriloga/%.spice) $(SAMPLERS:%=build/veriloga/%.osdi)
+
+# make views copies the fresh views over the committed ones, as make netlists does; test and
+# signoff only build them, so that [[rebuilt]] holds the committed views to fresh ones
+views: symbols lefs models
+
+# xschem symbols and testbenches are written to build/xschem and the committed copies in xschem/
+# are held equal to them
+build/xschem/%.sym: build/cells/%.spice $(SOURCES) $(VENV)/installed
+	$(PY) -m fujsampleprims.symbols symbol $< --cell $* -o $@
+	$(PY) -m fujsampleprims.symbols check $@ $<
+
+build/xschem/sample_hold_tb.sch: benches/track.sp
+build/xschem/sample_hold_boot_tb.sch: build/benches/sample_hold_boot/track.sp
+
+build/xschem/%_tb.sch: build/xschem/%.sym $(SOURCES) $(VENV)/installed
+	$(PY) -m fujsampleprims.symbols testbench $(filter %.sp,$^) --symbol $< -o $@
+
+# xschem finds the cell's symbol only when started in the schematic's folder, and with no
+# ~/.xschem it can exit 1 without a netlist (CI's HOME is empty)
+build/xschem/%_tb.spice: build/xschem/%_tb.sch build/xschem/%.sym
+	mkdir -p "$$HOME/.xschem"
+	rm -f $@ $@.partial
+	cd $(@D) && xschem -n -s -q -x -r -o . -N $(@F).partial $(<F)
+	grep -q '^xdut .* $*$$' $@.partial
+	! grep -q 'IS MISSING' $@.partial
+	mv $@.partial $@
+
+symbols: $(SYMBOL_VIEWS)
+	cp $(filter %.sym %.sch,$^) xschem/
+
+# Magic goes on with exit status 0 after an error in its script, so the LEF is taken away first
+# and a missing one fails the rule
+build/lef/%.lef: build/gds/%.gds src/fujsampleprims/lef_write.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	LEF_CELL=$* LEF_GDS=$< LEF_OUT=$@ magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    src/fujsampleprims/lef_write.tcl < /dev/null > build/lef/$*.log 2>&1 || { cat build/lef/$*.log; exit 1; }
+	test -s $@ || { cat build/lef/$*.log; exit 1; }
+
+lefs: $(LEF_VIEWS)
+	@mkdir -p lef
+	cp $^ lef/
+
+# The models' tables, at design time. The spec folders come from
+#   signoff run signoff/CELL.toml --only drawn,spec -j 3 --out MODEL_SPEC_CELL
+# and `fujsampleprims.model runs` adds what those lack: droop at every corner, and R_on and the
+# hold capacitance of the transmission gate.
+MODEL_SPEC_sample_hold ?= build/runs/tg_spec
+MODEL_SPEC_sample_hold_boot ?= build/runs/boot_spec
+
+.PHONY: model-tables
+model-tables: $(VENV)/installed benches layout
+	$(PY) -m fujsampleprims.model runs --out build/model
+	$(PY) -m fujsampleprims.model tables sample_hold --run spec=$(MODEL_SPEC_sample_hold) --run ron=build/model/sample_hold_ron \
+	    --run cap=build/model/sample_hold_cap --run droop=build/model/sample_hold_droop --out data/model_sample_hold.toml
+	$(PY) -m fujsampleprims.model tables sample_hold_boot --run spec=$(MODEL_SPEC_sample_hold_boot) \
+	    --run droop=build/model/sample_hold_boot_droop --out data/model_sample_hold_boot.toml
+
+build/veriloga/%.va build/veriloga/%.spice: data/model_%.toml $(SOURCES) $(VENV)/installed
+	$(PY) -m fujsampleprims.model render $< --out build/veriloga
+
+build/veriloga/%.osdi: build/veriloga/%.va
+	openvaf $< -o $@
+
+models: $(MODEL_VIEWS)
+	@mkdir -p veriloga
+	cp $(filter %.va %.spice,$^) veriloga/
+
+# the transmission gate runs the bootstrapped cell's source-resistance study from a copy under its
+# own name, written as the BOOT_DECKS copies are but the other way round
+build/benches/sample_hold/study_source_pedestal.sp: benches/study_source_pedestal.sp
+	@mkdir -p $(@D)
+	sed -e '1s|^\* sample_hold_boot \(.*\)$$|* sample_hold \1, written by make from $<|' \
+	    -e 's|^\(xdut .*\) sample_hold_boot$$|\1 sample_hold|' \
+	    -e 's|\.\./cells/sample_hold_boot\.spice|../../../cells/sample_hold.spice|' $< > $@.partial
+	grep -q '^xdut .* sample_hold$$' $@.partial
+	mv $@.partial $@
+
+# Datasheets from the sign-off runs in build/signoff/CELL. A run folder does not say which tree made
+# it, so every page names its run from the command line, for example
+#   make datasheets RUN_sample_hold='signoff run signoff/sample_hold.toml on commit abc1234, 2026-12-26' RUN_sample_hold_boot='...'
+datasheets: $(VENV)/installed $(SAMPLERS:%=doc/images/%.png)
+	@$(foreach cell,$(SAMPLERS),test -n '$(RUN_$(cell))' || { echo "name the run of build/signoff/$(cell): RUN_$(cell)='signoff run signoff/$(cell).toml on TREE, DATE'"; exit 1; };)
+	$(foreach cell,$(SAMPLERS),$(PY) -m fujsampleprims.datasheet signoff/$(cell).toml build/signoff/$(cell) --run-name '$(RUN_$(cell))' -o doc/datasheet_$(cell).rst &&) \
+	$(PY) -m fujsampleprims.datasheet $(foreach cell,$(SAMPLERS),signoff/$(cell).toml build/signoff/$(cell)) \
+	    $(foreach cell,$(SAMPLERS),--run-name '$(RUN_$(cell))') -o doc/datasheet_samplers.rst
+
+signoff: $(SCHEMATICS:%=build/cells/%.spice) benches layout primitives $(SYMBOL_VIEWS) $(LEF_VIEWS) $(MODEL_VIEWS)
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
 
 # the verdict and the open list come last, and FAIL or ERROR fails the target
-test: $(SCHEMATICS:%=build/cells/%.spice) benches layout primitives
+test: $(SCHEMATICS:%=build/cells/%.spice) benches layout primitives $(SYMBOL_VIEWS) $(LEF_VIEWS) $(MODEL_VIEWS)
 	$(PY) -m pytest -q
 	$(MAKE) check-layout
 	status=0; \

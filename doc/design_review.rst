@@ -263,9 +263,12 @@ Review of the plan change before the front end
    * - 24
      - The Verilog-A tables had no source for R_on of the bootstrapped cell, whose gate a DC run
        leaves at vdd
-     - Half built. ``benches/noise_boot.sp`` prints ``ron_ohm`` at its forced-gate operating point
-       at every corner (doc/noise.rst, "Sampled noise of the bootstrapped cell"). The model with
-       its leak conductance and its test at tt and ff_hot are ``plan:views:sample-hold-boot``.
+     - Built. ``benches/noise_boot.sp`` prints ``ron_ohm`` at its forced-gate operating point
+       at every corner (doc/noise.rst, "Sampled noise of the bootstrapped cell"), and the model's
+       R_on table takes it from there. The model's droop is a leak conductance driven by in minus
+       out. ``tests/test_model.py`` holds both models to their extracted cells within 0.3 mV at tt
+       and ff_hot on a staircase with full-range jumps, and copies with the pedestal's sign swapped
+       or tau doubled miss (``doc/views.rst``, "Verilog-A models").
    * - 25
      - The bridge could not be one ``mim_array``, whose bottom plates are one met3 sheet on vss
      - Built. The primitive ``mim_bridge`` (``layout/mim.py``, ``bridge_array``) puts sense on
@@ -276,9 +279,10 @@ Review of the plan change before the front end
        reads 20.61 fF extracted (``doc/cap_frontend.rst``, "Extraction", run on 6f11a99).
    * - 26
      - The SFDR reader's hand check was a linear RC stand-in, which makes no harmonics
-     - Not built yet. The dynamic-linearity bench and its reader, with the third-harmonic case
-       at -60 dBc, belong to the views (``plan:views:sample-hold`` and
-       ``plan:views:sample-hold-boot``).
+     - Built. ``benches/linearity.sp`` and its reader ``fujsampleprims.linearity``. The RC
+       stand-in checks the fundamental's gain (0.93465) and phase against the closed form, and the
+       reader recovers a third harmonic set to -60 dBc as 60.00 dB of SFDR
+       (``tests/test_linearity.py``, ``doc/views.rst``, "Dynamic linearity").
 
 Review of the conversion sequence and the longest track phase
 --------------------------------------------------------------
@@ -362,3 +366,24 @@ noise bench is 7 % to 10 % under the hand kT/C at every corner (``doc/hand_model
 cause is the kit's transistor noise model, whose density at ``V_DS = 0`` is 0.35 to 0.88 of
 ``4 k T R_on`` (``doc/noise.rst``). The largest kT/C of the hold node, 157.9 uV at ff_hot, still
 meets the 200 uV limit.
+
+Found while building the views
+------------------------------
+
+The Verilog-A model of the bootstrapped cell first missed its cell by 0.49 mV on a staircase at
+100 MS/s (5 ns of hold). Every pedestal row of the specification reads the first sample after a DC
+start, when the boost capacitor holds its full charge, and 5 ns of hold recharges it only in part,
+so later samples land 0.39 mV to 0.50 mV less negative. The model takes the first-sample pedestal
+and holds at 25 MS/s, and the miss at 100 MS/s stays in the model's test as a listed miss. The cell
+itself is now judged in repeated sampling by the own rows ``back_to_back_*`` at its rated 7.5 ns
+of hold (80 MS/s), where it meets the pedestal and spread rows at every corner (``doc/views.rst``,
+"Shortest hold phase").
+
+The same rows at vdd 1.14 V miss at ss_hot: 2.7 mV is still left when the track window closes, and
+the spread is 2.07 mV. They are open in ``signoff/pending`` beside acquisition_low_supply, which
+already misses there from a full boost.
+
+The transmission gate's shortest hold phase, 2.5 ns, is set by the bench rather than the cell. The
+input must move after the held value is read 1.95 ns after the hold edge, and a jump that comes
+earlier moves the held value by up to 15.8 mV. Nothing in the cell recharges, and no figure moves
+between 2.5 ns and 5 ns of hold.

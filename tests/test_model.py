@@ -1,0 +1,376 @@
+import math
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from fujsampleprims import behaviour, model, runs
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+ROUND = CASES / "model_round_sample_hold.toml"
+
+CELL_CONFIGS = {"sample_hold": "benches/model_studies.toml", "sample_hold_boot": "benches/model_boot_studies.toml"}
+MODELS = "benches/model_va.toml"
+CORNERS = ("tt", "ff_hot")
+FAULTS = ("model_pedestal_sign", "model_tau_doubled")
+
+SHORT_HOLD_MISS = (
+    "listed miss: at 100 MS/s (5 ns of hold) the bootstrapped model misses its cell by -0.49 mV at tt "
+    "and -0.48 mV at ff_hot. The boost capacitor recharges only in part in 5 ns, and every sample after "
+    "the first lands 0.39 mV to 0.50 mV less negative than the sweep's pedestal, which the model takes "
+    "from a full boost; the model has no state for the boost's charge."
+)
+
+
+# runs
+
+def compiled(source, folder):
+    """Each .va file in source compiled by OpenVAF into folder; {cell: library}."""
+    folder.mkdir(parents=True, exist_ok=True)
+    libraries = {}
+    for path in sorted(Path(source).glob("*.va")):
+        library = folder / f"{path.stem}.osdi"
+        done = subprocess.run(["openvaf", str(path), "-o", str(library)], capture_output=True, text=True)
+        assert done.returncode == 0 and library.is_file(), done.stdout + done.stderr
+        libraries[path.stem] = library
+    assert set(libraries) == set(model.SOURCES), f"{source} holds models of {sorted(libraries)}"
+    return libraries
+
+
+def run_models(folder, libraries, benches, corner, period=None):
+    defines = {"tgate_model": libraries["sample_hold"], "boot_model": libraries["sample_hold_boot"]}
+    at = {"model_corner": model.CORNERS.index(corner)}
+    if period:
+        at["period"] = period
+    return runs.simulate(MODELS, benches, folder, corners=corner, defines=defines, at=at)
+
+
+def comparison(cells, models, cell, corner):
+    bench = model.STAIRCASE_BENCHES[cell]
+    theirs = model.read_staircase(cells[cell], "model_staircase", corner)
+    ours = model.read_staircase(models[corner], bench, model.model_place(models[corner], bench, corner))
+    return model.compare(theirs, ours, corner)
+
+
+def line(item):
+    return (
+        f"sample {item.index} at {item.level_mV:.0f} mV: cell {item.cell_mV:.3f}, model {item.model_mV:.3f},"
+        f" {item.difference_mV:+.3f} mV"
+    )
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    """The staircase on both extracted cells at tt and ff_hot, the two cells side by side."""
+    folder = tmp_path_factory.mktemp("cells")
+
+    def one(cell):
+        return runs.simulate(CELL_CONFIGS[cell], "model_staircase", folder / cell, corners=CORNERS, schematic=False)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(CELL_CONFIGS, pool.map(one, CELL_CONFIGS)))
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("nominal")
+    libraries = compiled(ROOT / "veriloga", folder / "osdi")
+    benches = list(model.STAIRCASE_BENCHES.values())
+    return libraries, {corner: run_models(folder / corner, libraries, benches, corner) for corner in CORNERS}
+
+
+@pytest.fixture(scope="module", params=FAULTS)
+def faulty(request, tmp_path_factory):
+    """Both models with a planted bug, run at tt."""
+    patch = ROOT / "tests" / "faults" / f"{request.param}.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug"), patch
+    copy = tmp_path_factory.mktemp(request.param)
+    shutil.copytree(ROOT / "veriloga", copy / "veriloga")
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for path in (copy / "veriloga").glob("*.va"):
+        original = (ROOT / "veriloga" / path.name).read_text()
+        assert path.read_text() != original, f"{patch.name} left {path.name} as it was"
+    libraries = compiled(copy / "veriloga", copy / "osdi")
+    return request.param, {"tt": run_models(copy / "tt", libraries, list(model.STAIRCASE_BENCHES.values()), "tt")}
+
+
+# the models against the extracted cells
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_transmission_gate_model_agrees_with_its_cell(cells, nominal, corner):
+    largest = model.worst(comparison(cells, nominal[1], "sample_hold", corner))
+    assert largest.agrees(), line(largest)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bootstrapped_model_agrees_with_its_cell(cells, nominal, corner):
+    largest = model.worst(comparison(cells, nominal[1], "sample_hold_boot", corner))
+    assert largest.agrees(), line(largest)
+
+
+@pytest.fixture(scope="module")
+def short_hold(tmp_path_factory, nominal):
+    """The bootstrapped staircase with a 10 ns period, below the cell's rated 12.5 ns, cell and model."""
+    folder = tmp_path_factory.mktemp("short_hold")
+    libraries = nominal[0]
+    defines = {"tgate_model": libraries["sample_hold"], "boot_model": libraries["sample_hold_boot"]}
+    bench = model.STAIRCASE_BENCHES["sample_hold_boot"]
+    cell = runs.simulate(
+        CELL_CONFIGS["sample_hold_boot"], "model_staircase", folder / "cell", corners=CORNERS, schematic=False,
+        at={"period": "10n"},
+    )
+    models = {
+        corner: runs.simulate(
+            MODELS, bench, folder / corner, corners=corner, defines=defines,
+            at={"model_corner": model.CORNERS.index(corner), "period": "10n"},
+        )
+        for corner in CORNERS
+    }
+    return cell, models
+
+
+def only_place(folder, bench, corner):
+    places = sorted(path.name for path in (Path(folder) / "spec" / bench).glob(f"{corner}_*"))
+    assert len(places) == 1, f"{folder}: runs of {bench} at {corner}: {places}"
+    return places[0]
+
+
+@pytest.mark.xfail(reason=SHORT_HOLD_MISS, strict=False)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bootstrapped_model_at_a_short_hold_phase(short_hold, corner):
+    cell_folder, models = short_hold
+    bench = model.STAIRCASE_BENCHES["sample_hold_boot"]
+    theirs = model.read_staircase(cell_folder, "model_staircase", only_place(cell_folder, "model_staircase", corner))
+    ours = model.read_staircase(models[corner], bench, only_place(models[corner], bench, corner))
+    largest = model.worst(model.compare(theirs, ours, corner))
+    assert largest.agrees(), line(largest)
+
+
+@pytest.mark.parametrize("cell", sorted(model.SOURCES))
+def test_planted_model_bug_misses_the_cell(cells, faulty, cell):
+    name, runs_at = faulty
+    largest = model.worst(comparison(cells, runs_at, cell, "tt"))
+    assert not largest.agrees(), f"{name}: {line(largest)}"
+
+
+# the model against hand calculation, on round-number tables
+
+@pytest.fixture(scope="module")
+def round_model(tmp_path_factory):
+    """The transmission gate's model on the round tables: the staircase at tt and ff_hot, droop at tt."""
+    folder = tmp_path_factory.mktemp("round")
+    (folder / "veriloga").mkdir()
+    (folder / "veriloga" / "sample_hold.va").write_text(model.render_va(model.load_tables(ROUND), ROUND.name))
+    shutil.copy(ROOT / "veriloga" / "sample_hold_boot.va", folder / "veriloga")
+    libraries = compiled(folder / "veriloga", folder / "osdi")
+    # 5 ns of hold, so that the leak moves out by less than the hand figures' tolerance between samples
+    staircases = {
+        corner: run_models(folder / corner, libraries, ["model_staircase"], corner, period="10n") for corner in CORNERS
+    }
+    defines = {"tgate_model": libraries["sample_hold"], "boot_model": libraries["sample_hold_boot"]}
+    droop = runs.simulate(MODELS, "model_droop", folder / "droop", corners="tt", defines=defines)
+    return staircases, droop
+
+
+def by_hand(levels_mV, tau_ns, pedestal_mV):
+    """Held values of the round model: the previous pedestal comes off as the switch turns on."""
+    held, landed, expected = 0.0, pedestal_mV, []
+    for level in levels_mV:
+        held = behaviour.step(held - landed, level, tau_ns, pedestal_mV)
+        expected.append(held)
+    return expected
+
+
+@pytest.mark.parametrize("corner, tau_ns, pedestal_mV", [("tt", 1.0, 1.0), ("ff_hot", 0.5, -0.5)])
+def test_round_model_staircase_by_hand(round_model, corner, tau_ns, pedestal_mV):
+    # at tt, 0.8 V up from 0.2 V leaves 800 mV e^-5, 5.4 mV, so half or twice tau misses by far
+    found = round_model[0][corner]
+    run = model.read_staircase(found, "model_staircase", model.model_place(found, "model_staircase", corner))
+    assert run.model_corner == model.CORNERS.index(corner)
+    expected = by_hand(run.level_mV, tau_ns, pedestal_mV)
+    assert run.held_mV == pytest.approx(expected, abs=0.005)
+
+
+def test_round_model_droop_by_hand(round_model):
+    # The deck tracks for 5 ns from 0 V, so with tau 1 ns out starts at vin - (vin + 1 mV) e^-5 and
+    # then gains the 1 mV pedestal. 25 nS on 250 fF for 99.85 ns, with the input at the far end
+    # from 8.15 ns, takes 1 - e^-0.009985 of the drive: at 0.2 V, 0.800354 V of it is 7.952 mV.
+    droop = round_model[1]
+    found = runs.log_figures(droop, "model_droop", "tt", expect={"droop_mV": 12})["droop_mV"]
+    assert found[0] == pytest.approx(7.952, rel=0.003)
+    for vin, value in zip(model.INPUTS, found):
+        start = vin - (vin + 1e-3) * math.exp(-5) + 1e-3
+        drive = model.far_end(vin) - start
+        assert value / 1e3 == pytest.approx(drive * (1 - math.exp(-0.009985)), rel=0.003), vin
+
+    # and the generator's formula takes the table's leak back from that droop
+    assert model.leak_nS(250.0, found[0], 0.2, 1.0) == pytest.approx(25.0, rel=0.003)
+
+
+# tables from run folders
+
+def run_folders(tmp_path, cases=None, corners=model.CORNERS):
+    """spec and droop folders of the bootstrapped cell with one run.log per bench and corner."""
+    cases = {"sweep": "good", "noise": "good", "droop": "good", **(cases or {})}
+    places = {"sweep": "spec", "noise": "spec", "droop": "droop"}
+    for bench, case in cases.items():
+        for corner in corners:
+            place = tmp_path / places[bench] / "spec" / bench / corner
+            place.mkdir(parents=True)
+            shutil.copy(CASES / f"model_{case}_{bench}.txt", place / "run.log")
+    return {"spec": tmp_path / "spec", "droop": tmp_path / "droop"}
+
+
+def test_leak_by_hand():
+    # out starts at 0.3 V less 2 mV and droops 2 mV towards 1.0 V: midway it is 0.299 V, so
+    # g = 300 fF 2 mV / (100 ns 0.701 V) = 8.5592 nS
+    assert model.leak_nS(300.0, 2.0, 0.3, -2.0) == pytest.approx(8.5592, abs=1e-4)
+    # from 0.6 V up the input moves to 0.2 V: 300 fF (-2 mV) / (100 ns (0.2 V - 0.6 V)) = 15 nS
+    assert model.leak_nS(300.0, -2.0, 0.6, 1.0) == pytest.approx(15.0, abs=1e-9)
+    assert model.far_end(0.52) == 1.0 and model.far_end(0.6) == 0.2
+
+
+def test_tables_from_runs_by_hand(tmp_path):
+    tables = model.read_runs("sample_hold_boot", run_folders(tmp_path))
+    tt = tables.corners["tt"]
+    assert tt.ron_ohm == (700, 710, 720, 725, 730, 740, 750, 760, 770, 780, 790, 800)
+    assert tt.pedestal_mV[:5] == (-2.0, -2.1, -2.2, -2.25, -2.3)
+    assert tt.hold_fF == pytest.approx(301.0)
+    # at 0.2 V: 301 fF 1.6 mV / (100 ns (1.0 V - 0.2 V + 2.0 mV - 0.8 mV)) = 6.0110 nS
+    assert tt.leak_nS[0] == pytest.approx(6.0110, abs=1e-4)
+    assert set(tables.corners) == set(model.CORNERS)
+
+
+def test_tables_round_trip_through_the_data_file(tmp_path):
+    tables = model.read_runs("sample_hold_boot", run_folders(tmp_path / "runs"))
+    model.write_tables(tables, tmp_path / "tables.toml")
+    assert (tmp_path / "tables.toml").read_text().startswith("# Generated by fujsampleprims.model")
+    again = model.load_tables(tmp_path / "tables.toml")
+    for corner in model.CORNERS:
+        for name in ("ron_ohm", "pedestal_mV", "leak_nS"):
+            written = getattr(tables.corners[corner], name)
+            assert getattr(again.corners[corner], name) == pytest.approx(written, rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "cases, message",
+    [
+        ({"droop": "short"}, "printed 11 times, not 12"),
+        ({"sweep": "garbled"}, "no readable number"),
+        ({"noise": "overflow"}, "is not a number"),
+        ({"noise": "negative"}, "is not positive"),
+    ],
+)
+def test_bad_run_figures_fail(tmp_path, cases, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.read_runs("sample_hold_boot", run_folders(tmp_path, cases))
+
+
+def test_a_missing_corner_fails(tmp_path):
+    folders = run_folders(tmp_path)
+    (folders["droop"] / "spec" / "droop" / "ff_hot" / "run.log").unlink()
+    with pytest.raises(model.ModelError, match="droop.droop_mV at ff_hot: no .*run.log"):
+        model.read_runs("sample_hold_boot", folders)
+
+
+def test_a_missing_run_folder_fails(tmp_path):
+    folders = run_folders(tmp_path)
+    del folders["droop"]
+    with pytest.raises(model.ModelError, match="no droop run folder"):
+        model.read_runs("sample_hold_boot", folders)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("short", "11 values, not 12"),
+        ("text", "'4000' is not a number"),
+        ("zero", "ron_ohm must be positive"),
+        ("nan", "nan is not a number"),
+        ("missing_corner", "no tables at ff_hot"),
+        ("garbled", "not valid TOML"),
+    ],
+)
+def test_bad_data_files_fail(case, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.load_tables(CASES / f"model_table_{case}.toml")
+
+
+def test_a_missing_data_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.load_tables(tmp_path / "none.toml")
+
+
+# comparison
+
+def staircase(held, corner=0, levels=None):
+    levels = levels or [600.0] * len(held)
+    return model.Staircase(corner, tuple(levels), tuple(held))
+
+
+@pytest.mark.parametrize("difference, agrees", [(0.2999, True), (0.3001, False), (-0.2999, True), (-0.3001, False)])
+def test_tolerance_edges(difference, agrees):
+    assert model.Difference(1, 600.0, 600.0, 600.0 + difference).agrees() is agrees
+
+
+def test_nan_never_agrees():
+    assert not model.Difference(1, 600.0, 600.0, math.nan).agrees()
+
+
+@pytest.mark.parametrize("differences, index", [([0.1, -0.4, 0.2], 2), ([-0.1, 0.2, 0.4], 3), ([0.4, -0.4], 1)])
+def test_worst_picks_the_largest_magnitude(differences, index):
+    cell = staircase([600.0] * len(differences))
+    ours = staircase([600.0 + value for value in differences])
+    assert model.worst(model.compare(cell, ours, "tt")).index == index
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(model.ModelError, match="no samples"):
+        model.worst([])
+
+
+def test_a_model_run_at_another_corner_fails():
+    with pytest.raises(model.ModelError, match="model_corner 0, not 4"):
+        model.compare(staircase([600.0]), staircase([600.0], corner=0), "ff_hot")
+
+
+def test_unequal_levels_fail():
+    with pytest.raises(model.ModelError, match="sample 2"):
+        model.compare(staircase([600.0, 600.0]), staircase([600.0, 600.0], levels=[600.0, 680.0]), "tt")
+
+
+def good_figures():
+    return {"model_corner": [0.0], "level_mV": [600.0] * model.SAMPLES, "held_mV": [601.0] * model.SAMPLES}
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda found: found.pop("held_mV"), "held_mV was not printed"),
+        (lambda found: found["level_mV"].pop(), "printed 13 times, not 14"),
+        (lambda found: found["held_mV"].__setitem__(3, math.inf), "not a number"),
+        (lambda found: found.__setitem__("model_corner", [0.5]), "not a whole number"),
+    ],
+)
+def test_bad_staircase_figures_fail(change, message):
+    found = good_figures()
+    change(found)
+    with pytest.raises(model.ModelError, match=message):
+        model.staircase(found)
+
+
+def test_a_garbled_staircase_log_fails(tmp_path):
+    place = tmp_path / "spec" / "model_staircase" / "tt"
+    place.mkdir(parents=True)
+    shutil.copy(CASES / "model_staircase_garbled.txt", place / "run.log")
+    with pytest.raises(model.ModelError, match="no readable number"):
+        model.read_staircase(tmp_path, "model_staircase", "tt")
+
+
+def test_a_model_run_must_be_found_once(tmp_path):
+    with pytest.raises(model.ModelError, match="0 runs of model_staircase at tt"):
+        model.model_place(tmp_path, "model_staircase", "tt")
