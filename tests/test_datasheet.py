@@ -71,7 +71,7 @@ def test_clock_windows_and_rates_by_hand(tmp_path):
     assert "at least 5 ns" in clock
     # 1 / (5 ns + 2 ns) and 1 / (2 x 200 ns)
     highest = "\n".join(section(lines, "Highest clock rate"))
-    assert "The shortest hold phase is 2 ns, so the highest clock rate is 143 MS/s (a period of 7 ns) at the" in highest
+    assert "The shortest hold phase judged with every row met is 2 ns, so the highest clock rate is 143 MS/s (a period of 7 ns) at the" in highest
     lowest = "\n".join(section(lines, "Lowest clock rate"))
     assert "The longest track phase judged is 200 ns, so the lowest clock rate at half duty is 2.5 MS/s." in lowest
 
@@ -364,5 +364,5 @@ def test_open_row_at_another_supply_leaves_the_rate(tmp_path):
     code, lines = write(tmp_path / "page", config=config, run=run)
     assert code == 0
     rates = "\n".join(section(lines, "Highest clock rate"))
-    assert "The shortest hold phase is 2 ns, so the highest clock rate is 143 MS/s" in rates
+    assert "The shortest hold phase judged with every row met is 2 ns, so the highest clock rate is 143 MS/s" in rates
     assert "     - 1.14 V" in rates

@@ -661,8 +661,8 @@ def hold_section(config, run):
     lines += _list_table(["Hold phase", "Supply", "Clock rate", "Rows", "State"],
                          [_phase_row(phase)[:1] + [_supply(phase)] + _phase_row(phase)[1:] for phase in holds])
     if met:
-        lines += [f"The shortest hold phase is {_time(met[0].seconds)}, so the highest clock rate is "
-                  f"{_rate(met[0].rate)} (a period of {_time(window + met[0].seconds)}) at the corners' "
+        lines += [f"The shortest hold phase judged with every row met is {_time(met[0].seconds)}, so the highest "
+                  f"clock rate is {_rate(met[0].rate)} (a period of {_time(window + met[0].seconds)}) at the corners' "
                   "supply. Where a row at another supply above is open, that rate does not hold there.", ""]
     else:
         lines += ["No hold phase has all its rows met, so no highest clock rate is stated yet.", ""]
