@@ -178,8 +178,8 @@ with an empty HOME and Debian's Python, and fails on `SIGNOFF FAIL` or `SIGNOFF 
 interpreter (`ModuleNotFoundError: No module named 'jinja2'`). The CI run of 4d3877c that passed
 (2362 s on two cores) had jinja2 in its system Python, which hid the missing install step. Clean
 clones run by `.ci/run` with a `python3` without the project's packages first on PATH and an empty
-HOME took 2254 s on two cores at 78d48bb, the front end's layout, and 2520 s at b1abce4, with its
-conversion sequence.
+HOME took 2254 s on two cores at 78d48bb, the front end's layout, 2520 s at b1abce4, with its
+conversion sequence, and 2821 s at 35f12c0, with the samplers' views.
 
 ## Layout of the repository
 
