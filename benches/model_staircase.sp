@@ -57,11 +57,14 @@ vperiod period 0 {1e9*period}
 vstart start 0 {1e9*(6.05n-edge/2)}
 vcorner corner 0 {model_corner}
 
+* the run ends 0.5 ns after the last sample's held value is read
+.csparam stop={13*period+8.5n}
+
 .ic v(out)=0
 
 .control
 set num_threads=1
-tran 1p 528.5n 0 5p
+tran 1p $&stop 0 5p
 
 let count = length(time)
 let period = v(period)[0] * 1n

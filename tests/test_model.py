@@ -134,6 +134,7 @@ def short_hold(tmp_path_factory, nominal):
 
 
 def only_place(folder, bench, corner):
+    """The one run of the cell's bench at a corner, whatever --at named it after."""
     places = sorted(path.name for path in (Path(folder) / "spec" / bench).glob(f"{corner}_*"))
     assert len(places) == 1, f"{folder}: runs of {bench} at {corner}: {places}"
     return places[0]
@@ -145,7 +146,7 @@ def test_bootstrapped_model_at_a_short_hold_phase(short_hold, corner):
     cell_folder, models = short_hold
     bench = model.STAIRCASE_BENCHES["sample_hold_boot"]
     theirs = model.read_staircase(cell_folder, "model_staircase", only_place(cell_folder, "model_staircase", corner))
-    ours = model.read_staircase(models[corner], bench, only_place(models[corner], bench, corner))
+    ours = model.read_staircase(models[corner], bench, model.model_place(models[corner], bench, corner))
     largest = model.worst(model.compare(theirs, ours, corner))
     assert largest.agrees(), line(largest)
 

@@ -12,9 +12,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import rowtable, runs, tomlfile
+from . import rowtable, runs
 from .runs import ROOT
-from .sizing.study import SizingError, read_specs
+from .sizing.study import SizingError, read_chain
 
 GENERATOR = "fujsampleprims.datasheet"
 SOURCE_TABLE = "data/source_pedestal.csv"
@@ -103,20 +103,6 @@ CELLS = {
 
 # reading
 
-def _chain(path):
-    """The tables of a configuration and of its includes, the included ones first."""
-    path, found, seen = Path(path), [], set()
-    while path is not None:
-        full = path if path.is_absolute() else ROOT / path
-        if full in seen:
-            raise DatasheetError(f"{full}: included twice")
-        seen.add(full)
-        table = tomlfile.read(full, DatasheetError)
-        found.insert(0, table)
-        path = Path(table["include"]) if "include" in table else None
-    return found
-
-
 @dataclass
 class Config:
     path: Path
@@ -129,7 +115,10 @@ class Config:
 
 
 def read_config(path):
-    tables = _chain(path)
+    try:
+        tables = read_chain(path)
+    except SizingError as error:
+        raise DatasheetError(str(error)) from None
     cells = [cell for table in tables for cell in table.get("cell", [])]
     if len(cells) != 1:
         raise DatasheetError(f"{path}: a datasheet is for one cell, and the configuration has {len(cells)}")
@@ -137,8 +126,8 @@ def read_config(path):
     if not corners:
         raise DatasheetError(f"{path}: no [[corner]] in the configuration or its includes")
     try:
-        specs = {spec["name"]: spec for spec in read_specs(path)}
-    except (SizingError, KeyError) as error:
+        specs = {spec["name"]: spec for table in tables for spec in table.get("spec", [])}
+    except KeyError as error:
         raise DatasheetError(f"{path}: {error}") from None
     try:
         limits = rowtable.limits(path)
@@ -535,16 +524,6 @@ def plots(config, run, folder):
 
 # page text
 
-def _list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *[f"     - {text}" for text in row[1:]]]
-    return lines + [""]
-
-
 def _heading(text, mark="-"):
     return [text, mark * len(text), ""]
 
@@ -581,7 +560,7 @@ def pins_section(config):
     if list(cell.pins) != config.ports:
         raise DatasheetError(f"{config.path} gives the ports {' '.join(config.ports)}, "
                              f"and the datasheet knows {' '.join(cell.pins)}")
-    return ["The ports are in the order of the subcircuit.", ""] + _list_table(
+    return ["The ports are in the order of the subcircuit.", ""] + rowtable.list_table(
         ["Pin", "Direction", "Function"], [[_literal(name), *cell.pins[name]] for name in config.ports])
 
 
@@ -597,7 +576,7 @@ def conditions_section(config, run, inputs):
     lines = [f"The corners run at vdd = {' V and '.join(f'{value:g}' for value in nominal)} V from "
              f"{min(temps):g} C to {max(temps):g} C. The rows are judged on the extracted netlist at the "
              f"{_count(len(rows))} corners below{mismatch}.", ""]
-    lines += _list_table(["Corner", "Process", "vdd", "Temperature", "Resistors and capacitors"], rows)
+    lines += rowtable.list_table(["Corner", "Process", "vdd", "Temperature", "Resistors and capacitors"], rows)
     if extra:
         names = [name for name, spec in config.specs.items() if settings(spec, "vdd")]
         values = " V and ".join(f"{value:g}" for value in extra)
@@ -643,7 +622,7 @@ def clock_section(config, run):
     lines = ["clk and clkb come from outside the cell, so they must meet the windows below. Own rows "
              "judge the cell at the ends of each window at every corner. A state other than met gives "
              "each row that is not met with its worst value, where it is and its margin.", ""]
-    lines += _list_table(["Requirement", "Window", "Rows", "State"], rows, [24, 18, 30, 28])
+    lines += rowtable.list_table(["Requirement", "Window", "Rows", "State"], rows, [24, 18, 30, 28])
     return lines
 
 
@@ -658,7 +637,7 @@ def hold_section(config, run):
     met = _nominal_met(holds)
     lines += [f"Back-to-back samples, with the input jumping across the whole range between them, are "
               f"judged at each hold phase and supply below with the {_time(window)} track window.", ""]
-    lines += _list_table(["Hold phase", "Supply", "Clock rate", "Rows", "State"],
+    lines += rowtable.list_table(["Hold phase", "Supply", "Clock rate", "Rows", "State"],
                          [_phase_row(phase)[:1] + [_supply(phase)] + _phase_row(phase)[1:] for phase in holds])
     if met:
         lines += [f"The shortest hold phase judged with every row met is {_time(met[0].seconds)}, so the highest "
@@ -692,7 +671,7 @@ def track_section(config, run, inputs):
     lines += ["The boosted gate floats while the cell tracks and leaks down at the hot fast corner, so "
               "the track phase has an upper end. The long-track rows step the input by 10 mV late in "
               "the phase and hold out within 1 mV of in 20 ns later.", ""]
-    lines += _list_table(["Track phase", "Clock rate at half duty", "Rows", "State"],
+    lines += rowtable.list_table(["Track phase", "Clock rate at half duty", "Rows", "State"],
                          [_phase_row(phase) for phase in tracks])
     if met:
         lines += [f"The longest track phase judged is {_time(met[-1].seconds)}, so the lowest clock rate "
@@ -747,7 +726,7 @@ def source_section(config, run, inputs):
             if any((ohm, load) not in table for load in loads):
                 raise DatasheetError(f"{inputs.source}: {config.cell} at {corner} lacks a line for {_ohm(ohm)}")
             rows.append([_ohm(ohm)] + [f"{table[(ohm, load)]:.2f}" for load in loads])
-        lines += _list_table(header, rows)
+        lines += rowtable.list_table(header, rows)
         ideal = [mV for (ohm, load), mV in table.items() if ohm < IDEAL_OHM and load < NO_LOAD_FF]
         if len(ideal) != 1:
             raise DatasheetError(f"{inputs.source}: {config.cell} at {corner} needs one line for an ideal source")
@@ -804,7 +783,7 @@ def open_section(config, run, inputs):
     if not rows:
         return [verdict + " Every item it judged is met.", ""]
     return [verdict + " These items of the run are not met. An open item is on signoff/pending with the "
-            "reason given there.", ""] + _list_table(["Item", "State", "Worst", "Reason"], rows, [22, 8, 25, 45])
+            "reason given there.", ""] + rowtable.list_table(["Item", "State", "Worst", "Reason"], rows, [22, 8, 25, 45])
 
 
 def layout_section(config, run, picture, page):
@@ -829,7 +808,7 @@ def linearity_section(config, inputs):
     lines = ["A coherent full-scale sine near the Nyquist frequency is sampled at 25 MS/s with the 5 ns "
              "track window, and SFDR and THD are computed from the held samples. The specification has "
              "no row for them, so they are reported figures.", ""]
-    lines += _list_table([COLUMNS.get(name, name) for name in header], [[row[name] for name in header] for row in rows])
+    lines += rowtable.list_table([COLUMNS.get(name, name) for name in header], [[row[name] for name in header] for row in rows])
     lines += [f"From {inputs.linearity}: {comment}", ""]
     return lines
 
@@ -955,7 +934,7 @@ def comparison(pairs, inputs=Inputs(), partial=False):
     if missing and not partial:
         raise DatasheetError(missing[0])
     out.missing += missing
-    out.lines += _list_table(["Figure", *names], rows)
+    out.lines += rowtable.list_table(["Figure", *names], rows)
     for config, run in pairs:
         out.lines += [f"The rows of {config.cell} are those of {_literal(config.path.as_posix())}, and its run "
                       f"folder is {_literal(run.folder.as_posix())}.", ""]
@@ -1001,12 +980,7 @@ def _source_main(argv):
     parser.add_argument("--runs", dest="runs_text", required=True, help="the commands and the tree that made the runs")
     parser.add_argument("-o", "--output", default=SOURCE_TABLE)
     args = parser.parse_args(argv)
-    labelled = []
-    for text in args.runs:
-        cell, sep, folder = text.partition("=")
-        if not sep or not cell or not folder:
-            parser.error(f"{text!r} is not CELL=FOLDER")
-        labelled.append((cell, Path(folder)))
+    labelled = rowtable.labelled_folders(parser, args.runs, "CELL")
     words = [*args.runs, "--corner", args.corner, "-o", args.output]
     command = f"python -m {GENERATOR} source-table " + shlex.join(words)
     try:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures
+from . import figures, runs
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -237,11 +237,11 @@ def table(folder, out, simulate=True, jobs=2):
     folder = Path(folder)
     commands = [_command(cell, config, corners, folder, jobs) for cell, config, corners in RUNS]
     if simulate:
-        for command in commands:
-            done = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True, errors="replace")
-            if done.returncode != 0:
-                last = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
-                raise LinearityError(f"{command} exited with code {done.returncode}: {last[-1]}")
+        for cell, config, corners in RUNS:
+            try:
+                runs.simulate(config, "linearity", ROOT / folder / cell, corners=corners, schematic=False, jobs=jobs)
+            except runs.RunError as error:
+                raise LinearityError(str(error)) from None
 
     rows = []
     for cell, _, corners in RUNS:

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import handmodel, runs, tomlfile
+from . import figures, handmodel, runs, tomlfile
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 PORTS = ("in", "out", "clk", "clkb", "vdd", "vss")
@@ -378,12 +378,12 @@ class Staircase:
 
 def staircase(found, source="staircase"):
     """The staircase's figures from {name: [values]}, each printed as often as the deck prints it."""
-    counts = {"model_corner": 1, "level_mV": SAMPLES, "held_mV": SAMPLES}
-    for name, count in counts.items():
-        if name not in found:
-            raise ModelError(f"{source}: figure {name} was not printed")
-        if len(found[name]) != count:
-            raise ModelError(f"{source}: figure {name} was printed {len(found[name])} times, not {count}")
+    try:
+        figures.require(found, ["model_corner"], 1)
+        figures.require(found, ["level_mV", "held_mV"], SAMPLES)
+    except figures.FigureError as error:
+        raise ModelError(f"{source}: {error}") from None
+    for name in ("model_corner", "level_mV", "held_mV"):
         for value in found[name]:
             if not math.isfinite(value):
                 raise ModelError(f"{source}: figure {name} holds {value}, not a number")

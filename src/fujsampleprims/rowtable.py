@@ -90,6 +90,28 @@ def least(rows, values):
     return min(found, key=lambda item: item[1].relative) if found else None
 
 
+def list_table(header, rows, widths=None):
+    """RST list-table lines, a header row and the rows, each a list of cell texts."""
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}", *[f"     - {text}" for text in row[1:]]]
+    return lines + [""]
+
+
+def labelled_folders(parser, texts, what="LABEL"):
+    """[(label, folder)] from LABEL=FOLDER arguments; a malformed one is a usage error."""
+    found = []
+    for text in texts:
+        label, sep, folder = text.partition("=")
+        if not sep or not label or not folder:
+            parser.error(f"{text!r} is not {what}=FOLDER")
+        found.append((label, Path(folder)))
+    return found
+
+
 def table(config, labelled):
     """RST list-table lines of every row for runs [(label, folder)], and below it the least margin
     of each run over every row that is not a stretch row."""
@@ -100,19 +122,9 @@ def table(config, labelled):
             found.append(runs.values(folder))
         except runs.RunError as error:
             raise TableError(f"{label}: {error}") from None
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Row",
-        "     - Limit",
-        *[f"     - {label}" for label, _ in labelled],
-    ]
-    for limit in rows:
-        name = f"{limit.name} (stretch)" if limit.stretch else limit.name
-        lines += [f"   * - {name}", f"     - {limit.text()}"]
-        lines += [f"     - {cell(worst_of(limit, values))}" for values in found]
-    lines.append("")
+    body = [[f"{limit.name} (stretch)" if limit.stretch else limit.name, limit.text(),
+             *[cell(worst_of(limit, values)) for values in found]] for limit in rows]
+    lines = list_table(["Row", "Limit", *[label for label, _ in labelled]], body)
     for (label, _), values in zip(labelled, found):
         picked = least(rows, values)
         text = f"{picked[0]}, {cell(picked[1])}" if picked else "no row printed a value"
@@ -128,14 +140,8 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True, help="RST file to write")
     parser.add_argument("--title", default="", help="a line after the first, saying what the runs were")
     args = parser.parse_args(argv)
-    labelled = []
-    for text in args.runs:
-        label, sep, folder = text.partition("=")
-        if not sep or not label or not folder:
-            parser.error(f"{text!r} is not LABEL=FOLDER")
-        labelled.append((label, Path(folder)))
     try:
-        lines = table(args.config, labelled)
+        lines = table(args.config, labelled_folders(parser, args.runs))
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -59,8 +59,9 @@ def only_missed(output):
     return missed
 
 
-def simulate(config, benches, folder, corners=None, schematic=True, samples=0, defines=None, at=None, misses=False):
-    """Run benches of a configuration with `signoff sim` on one core, and return the run folder.
+def simulate(config, benches, folder, corners=None, schematic=True, samples=0, defines=None, at=None, misses=False,
+             jobs=1):
+    """Run benches of a configuration with `signoff sim` on jobs cores (one by default), and return the run folder.
 
     at maps a deck parameter (or vdd, temp) to one value or a list to sweep. With misses, a run
     whose only fault is a row that misses its limit is returned like a clean one.
@@ -69,7 +70,7 @@ def simulate(config, benches, folder, corners=None, schematic=True, samples=0, d
         raise RunError("signoff is not on PATH")
     folder = Path(folder).resolve()
     benches = [benches] if isinstance(benches, str) else list(benches)
-    command = ["signoff", "sim", str(config), *benches, "--samples", str(samples), "-j", "1", "--out", str(folder)]
+    command = ["signoff", "sim", str(config), *benches, "--samples", str(samples), "-j", str(jobs), "--out", str(folder)]
     if schematic:
         command.append("--schematic")
     if corners:

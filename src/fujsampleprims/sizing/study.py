@@ -69,23 +69,24 @@ class Rule:
         return self.corners is None or corner in self.corners
 
 
-def _read(path, seen):
-    path = Path(path)
-    if not path.is_absolute():
-        path = ROOT / path
-    if path in seen:
-        raise SizingError(f"{path}: included twice")
-    seen.add(path)
-    data = tomlfile.read(path, SizingError)
-    specs = list(data.get("spec", []))
-    if "include" in data:
-        specs = _read(data["include"], seen) + specs
-    return specs
+def read_chain(config):
+    """The tables of a configuration and of its includes, the included ones first."""
+    path, found, seen = Path(config), [], set()
+    while path is not None:
+        if not path.is_absolute():
+            path = ROOT / path
+        if path in seen:
+            raise SizingError(f"{path}: included twice")
+        seen.add(path)
+        data = tomlfile.read(path, SizingError)
+        found.insert(0, data)
+        path = Path(data["include"]) if "include" in data else None
+    return found
 
 
 def read_specs(config):
     """Every [[spec]] of a configuration, its includes' first."""
-    return _read(config, set())
+    return [spec for data in read_chain(config) for spec in data.get("spec", [])]
 
 
 def bound(spec, key):
