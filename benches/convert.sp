@@ -216,8 +216,14 @@ foreach run $runs
     let memory = 100 * spread / fullscale
     let worst_lag = 100 * vecmax(abs(lag[$warm, 11])) / fullscale
     let offset = mean(held[$warm, 11] - tracked[$warm, 11]) * 1e3
+    * the held minus tracked of one measured conversion that lies farthest from zero, with its sign
+    let offsets = held[$warm, 11] - tracked[$warm, 11]
+    let worst_offset = vecmax(offsets) * 1e3
+    if abs(vecmin(offsets)) gt abs(vecmax(offsets))
+      let worst_offset = vecmin(offsets) * 1e3
+    end
     let first = (held[0] - up_sum / up_count) * 1e3
-    set figures = ( $&memory $&worst_lag $&offset $&first )
+    set figures = ( $&memory $&worst_lag $&offset $&first $&worst_offset )
     set full_scale = $&fullscale
   end
   if $run eq 2
@@ -237,6 +243,7 @@ echo "fe_memory_pct = $figures[1]"
 echo "track_error_pct = $figures[2]"
 echo "held_offset_mV = $figures[3]"
 echo "first_error_mV = $figures[4]"
+echo "held_offset_worst_mV = $figures[5]"
 .endc
 
 .end

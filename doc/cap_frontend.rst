@@ -211,7 +211,8 @@ capacitance on sense that its hand value took from the run's netlist.
   before it. ``track_error_pct`` is the largest difference of out and the follower's output just
   before a hold edge, in percent of the full-scale step, which is not zero while the hold
   capacitor is still charging. ``held_offset_mV`` is the mean of held minus tracked, and
-  ``first_error_mV`` is the first conversion after idle against the settled +10 % ones. At the
+  ``held_offset_worst_mV`` the held minus tracked of one measured conversion that lies farthest
+  from zero, which the own row ``held_offset`` holds to the sampler's 4 mV. ``first_error_mV`` is the first conversion after idle against the settled +10 % ones. At the
   rated rate a control run repeats +10 % twelve times, and its held values must spread by less
   than a tenth of fe_memory's limit, or the deck stops with an error and prints no figure. The
   maximum step is 10 ps at the rated rate, because 20 ps left the control run's held values
