@@ -1246,8 +1246,9 @@ ff_hot``, on the extracted cell of commit 78d48bb, 2026-12-26).
 
 A source of 200 ohm already doubles the pedestal, so the 4 mV row holds only for a source of a
 few tens of ohms or one with capacitance of its own. The front end's follower drives the cell
-through about 0.9 kohm, and its held output lies 7 mV to 11 mV below the tracked value
-(``doc/cap_frontend.rst``, "Held offset").
+through about 0.9 kohm, and there the held value lies 5.05 mV to 7.86 mV below the tracked one
+over the corners. The front end's own row ``held_offset`` is open, out of reach after three
+recorded attempts (``doc/cap_frontend.rst``, "Held offset and gain on the held samples").
 
 Open items
 ----------

@@ -195,8 +195,8 @@ previous sample at the same bias would leave it.
   fits the tracked steps and prints ``pedestal_share_pct``, the part of the tracked gain that the
   sampler's pedestal takes on the held samples. The hand model of the bootstrapped sampler gives
   no pedestal, so the hand value adds none. It refuses a run whose bias differs from the design
-  point's. It also prints ``sense_wiring_fF``, the wiring
-capacitance on sense that its hand value took from the run's netlist.
+  point's. It also prints ``sense_wiring_fF``, the wiring capacitance on sense that its hand value
+  took from the run's netlist.
 - ``benches/convert.sp`` runs conversions back to back with the timing below ("Timing"). Two
   warm-up conversions come first, then ten with sensor changes of +10 %, 0 and -10 % in the order
   0 0 + + - - 0 - + 0, so that each change follows each, itself too. The change is a tenth of the
@@ -212,9 +212,10 @@ capacitance on sense that its hand value took from the run's netlist.
   before a hold edge, in percent of the full-scale step, which is not zero while the hold
   capacitor is still charging. ``held_offset_mV`` is the mean of held minus tracked, and
   ``held_offset_worst_mV`` the held minus tracked of one measured conversion that lies farthest
-  from zero, which the own row ``held_offset`` holds to the sampler's 4 mV. ``first_error_mV`` is the first conversion after idle against the settled +10 % ones. At the
-  rated rate a control run repeats +10 % twelve times, and its held values must spread by less
-  than a tenth of fe_memory's limit, or the deck stops with an error and prints no figure. The
+  from zero, which the own row ``held_offset`` holds to the sampler's 4 mV. ``first_error_mV`` is
+  the first conversion after idle against the settled +10 % ones. At the rated rate a control run
+  repeats +10 % twelve times, and its held values must spread by less than a tenth of fe_memory's
+  limit, or the deck stops with an error and prints no figure. The
   maximum step is 10 ps at the rated rate, because 20 ps left the control run's held values
   alternating by 7 uV from one period to the next at tt and 1.14 V (0.024 % of the full-scale
   step). Every corner of a pulse source is a breakpoint, the hold edges among them. The same deck
@@ -710,14 +711,36 @@ reset switch or the follower any more ("Faults" below).
 Held offset and gain on the held samples
 ----------------------------------------
 
-The held output lies 3.8 mV to 7.7 mV below the tracked value on the extracted cell at the rated
-rate (7 mV to 11 mV on the schematic). The sampler's pedestal grows with its source's resistance
-(``doc/bootstrap.rst``, "Pedestal against source resistance": -3.0 mV from an ideal source and
--10.0 mV behind 700 ohm at tt), and the follower drives it through about 0.9 kohm. Capacitance on
-the follower's output was tried as a lever and not kept: 600 fF brought the offset to -2.3 mV to
--4.5 mV on the schematic but took the settling at ss_hot from 5.6 ns to 8.5 ns
-(``doc/attempts/frontend_held_offset_follow_cap.rst``). The held offset stays outside the
-sampler's 4 mV at every corner but ss_cold at 1.14 V.
+The held output lies below the tracked value, and the own row ``held_offset`` holds every
+measured conversion of the convert deck to the sampler's 4 mV. It is not met. The extracted cell
+reads -5.05 mV at ss_cold to -7.86 mV at ff_cold at the rated rate (``signoff sim
+signoff/cap_frontend.toml convert --samples 0`` on 23d009e), so it stands in ``signoff/pending``,
+out of reach after three recorded attempts.
+
+The sampler's pedestal rows are judged from an ideal source, and behind the follower (about
+0.9 kohm) the hold edge costs more. At the hold edge clkb turns on the sampler's bottom_reset
+together with gate_reset. Until the switch gate has fallen, bottom_pass still joins the boost
+capacitor's bottom plate to in, so bottom_reset draws charge out of in. in dips by 45 mV to 93 mV,
+and out follows it through the switch before that opens. What is left after that is channel charge
+that an ideal source would take and the follower passes on to out.
+
+The three attempts are recorded in ``doc/attempts/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Best held offset (mV)
+     - Why it was not kept
+   * - 600 fF on the follower's output (``frontend_held_offset_follow_cap.rst``)
+     - -4.53 at ff_cold, schematic
+     - settling at ss_hot from 5.6 ns to 8.5 ns on the schematic
+   * - bottom_reset held off until the gate has fallen (``frontend_held_offset_release.rst``)
+     - -2.95 at tt, edited extracted netlists
+     - four more devices, which fit nowhere in the sampler's 400 um\ :sup:`2` outline
+   * - sizes alone (``frontend_held_offset_sizing.rst``)
+     - -3.81 at ff_cold, drawn and extracted
+     - ten of the sampler's own rows then missed, among them the pedestal spread and device stress
 
 The gain deck reads the held samples, and its post step prints the part of the tracked gain that
 the pedestal takes. On the extracted cell it is -0.45 % at tt, -0.19 % at ss_cold, -0.69 % at
@@ -844,8 +867,8 @@ Open items
 ----------
 
 - The front end is judged without wire resistance (``plan:fe-rc-extraction``, "Extraction" above).
-- The held output lies 3.8 mV to 7.7 mV below the tracked value; one lever is recorded and not
-  kept ("Held offset and gain on the held samples").
+- ``held_offset`` is missed at every corner (-7.86 mV at ff_cold) and is out of reach after three
+  recorded attempts ("Held offset and gain on the held samples").
 - The held value is characterised 2 ns after the hold edge only ("Timing").
 - The reset phase is not a row of its own; fe_memory at 1.14 V judges it in the sequence.
 - The symbol, LEF, model and datasheet (``plan:views:cap-frontend``).

@@ -344,6 +344,10 @@ Review of the conversion sequence and the longest track phase
    * - 36
      - The plan's table still called fe_noise a stretch row
      - fe_noise is a binding row of the locked copy, and ``signoff run`` judges it so.
+   * - 37
+     - Behind the follower the sampler holds 5 mV to 8 mV low, against the 4 mV row
+     - Own row held_offset, unmet at -7.86 mV. Three attempts are recorded in ``doc/attempts/``
+       (``frontend_held_offset_*``). None keeps the sampler's rows, so the row stays open.
 
 Found while building the first cut
 ----------------------------------

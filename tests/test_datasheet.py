@@ -220,6 +220,27 @@ def test_transmission_gate_has_no_lowest_rate_and_a_droop_bound(tmp_path):
     assert "The stretch row ``droop`` reads 1.5 mV at ff_hot" in rates
 
 
+def tgate_config(tmp_path):
+    text = CONFIG.read_text().replace('name = "sample_hold_boot"', 'name = "sample_hold"')
+    text = text.replace('cell = "sample_hold_boot"', 'cell = "sample_hold"')
+    config = tmp_path / "tgate.toml"
+    config.write_text(text[:text.index('[[spec]]\nname = "longtrack"\n')])
+    return config
+
+
+def test_front_end_row_is_quoted_while_it_is_open(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text((CASES / "datasheet_pending").read_text()
+                       + "cap_frontend:spec:held_offset   -7.9 mV at ff_cold behind the follower\n")
+    found = " ".join(section(write(tmp_path, **{"--pending": str(pending)})[1], "Source resistance"))
+    assert ("The front end's own row is open (``cap_frontend:spec:held_offset`` in signoff/pending): "
+            "-7.9 mV at ff_cold behind the follower.") in found
+    tgate = " ".join(section(write(tmp_path, config=tgate_config(tmp_path), **{"--pending": str(pending)})[1],
+                             "Source resistance"))
+    assert "held_offset" not in tgate
+    assert "held_offset" not in " ".join(section(write(tmp_path)[1], "Source resistance"))
+
+
 def test_boot_cell_without_a_longtrack_row_fails(tmp_path, capsys):
     text = CONFIG.read_text()
     config = tmp_path / "no_longtrack.toml"

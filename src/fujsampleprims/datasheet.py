@@ -53,6 +53,8 @@ class Cell:
     summary: str
     pins: dict
     static_gates: bool
+    # the pending key of a row of another block that judges this cell behind its real source
+    behind_source_row: str = ""
 
 
 @dataclass(frozen=True)
@@ -97,6 +99,7 @@ CELLS = {
          "vdd": ("supply", "1.2 V, charges the boost capacitor in hold, n-well of the PMOS dummy "
                  "and of control_up"), "vss": _VSS},
         static_gates=False,
+        behind_source_row="cap_frontend:spec:held_offset",
     ),
 }
 
@@ -733,6 +736,12 @@ def source_section(config, run, inputs):
         swept = source_agreement(config, run, inputs, corner, ideal[0])
         lines += [f"From an ideal source the study reads {ideal[0]:.3f} mV at {corner}, and the sweep of the run "
                   f"{swept:.3f} mV at {STUDY_INPUT_V:g} V (interpolated between its inputs).", ""]
+    cell = CELLS.get(config.cell)
+    if cell and cell.behind_source_row:
+        reason = read_pending(inputs.pending).get(cell.behind_source_row)
+        if reason is not None:
+            lines += [f"Behind the front end's follower the held value misses the 4 mV row. The front end's "
+                      f"own row is open ({_literal(cell.behind_source_row)} in signoff/pending): {reason}.", ""]
     lines += [f"The runs were {comment} ({inputs.source}).", ""]
     return lines
 
