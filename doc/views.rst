@@ -247,6 +247,31 @@ runs its body at every step, hence the internal node for ``v_s``. A pedestal inj
 that depends on the clocks landed up to 4 % short at ``reltol=1e-4`` (exact at ``1e-6``), hence the
 moving far plate, which lands it to within 1 uV.
 
+The hold edge behind a source
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The bootstrapped cell draws charge from in at the hold edge while its switch is still closing.
+Most of it goes through ``bottom_pass`` into the boost capacitor's bottom plate, which
+``bottom_reset`` already pulls to vss, and the rest is the switch's own channel charge. An ideal
+source gives all of it. Behind a resistance in dips by tens of millivolts before the switch is
+off, and out keeps part of the dip (``data/source_pedestal.csv``).
+
+The bootstrapped model does the same with two more internal nodes. Once the clocks have crossed,
+the switch gate falls in two first-order lags of time constant ``fall``, and its fall ``g`` goes
+from 0 to 1. The switch stays on until the gate has fallen by ``off``, and the model draws
+``drawn`` from in as the gate falls::
+
+   I(in, vss) = drawn dg/dt
+   G_switch   = (1 - (1 - track) ease(g / off)) / R_on(V(in))
+
+From an ideal source in does not move, so the held value is the sweep's pedestal as before.
+The pedestal lands on the far plate once ``g`` is halfway from ``off`` to 1. At the track edge the
+switch turns on with the clocks and the charge goes back into in. The transmission gate's pedestal
+hardly moves with its source (0.629 mV to 0.630 mV up to 2000 ohm at tt), so its model has no
+edge tables. Note that a ``ddt`` whose factor depends on a node, such as
+``fall * ddt(V(falling))``, stalled ngspice in hold behind a source of 1 mohm, so each lag is a
+fixed capacitance with a conductance of ``1/fall``.
+
 Tables
 ^^^^^^
 
@@ -271,6 +296,9 @@ Every table comes from runs of the extracted cells at the five corners, none fro
    * - ``C``
      - ``out_cap_fF`` of ``benches/model_cap.sp``, the mean over the inputs
      - ``out_cap_fF`` of ``benches/noise_boot.sp``, the mean over the inputs
+   * - ``drawn``, ``fall``, ``off``
+     - none
+     - ``benches/model_source.sp`` (bench ``model_source``), see below
 
 ``C`` is the capacitance on out in track, from an AC current into out at 10 MHz with the input at
 AC ground. We do not use the design point's MIM value because the transmission gate's out node
@@ -339,8 +367,28 @@ issue's changes uncommitted) by::
 ``make model-tables`` first runs ``python -m fujsampleprims.model runs``, which adds what the spec
 runs lack with ``signoff sim`` on the extracted cells at the five corners: ``ron`` (in
 ``benches/studies.toml``) and ``model_cap`` (in ``benches/model_studies.toml``) for the
-transmission gate, and the droop bench of both cells, whose row is judged at ff_hot alone. It then
-writes ``data/model_sample_hold.toml`` and ``data/model_sample_hold_boot.toml``.
+transmission gate, the droop bench of both cells, whose row is judged at ff_hot alone, and the
+bootstrapped cell's ``model_source`` (in ``benches/model_boot_studies.toml``). It then writes
+``data/model_sample_hold.toml`` and ``data/model_sample_hold_boot.toml``.
+
+``benches/model_source.sp`` runs the bootstrapped cell three times at each input: from an ideal
+source, behind 700 ohm, and behind 700 ohm with 100 fF on in. ``drawn`` is the charge that the
+ideal source gives from the start of the hold edge to the read. ``fall`` and ``off`` are fitted
+so that the model's held value moves as the cell's does from the ideal source to each of the
+other two. The fit integrates the model's hold edge in ``fujsampleprims.model``, searches
+``fall`` from 10 ps to 1 ns and ``off`` from 0.02 to 0.96, and fails unless the answer gives both
+figures back within 0.01 mV. At tt ``drawn`` rises from 20.0 fC at 0.2 V to 29.0 fC at 1.0 V,
+``fall`` falls from 130 ps to 74 ps and ``off`` from 0.55 to 0.21.
+
+The bootstrapped cell's tables were made again on the working tree of d513d96 by the runs below,
+in place of ``make model-tables`` without a ``signoff run`` spec folder. All but the edge tables
+came out identical to those of 6fb289c::
+
+   signoff sim signoff/sample_hold_boot.toml sweep noise --samples 0 -j 3 --out /work/runs/model/boot_spec
+   signoff sim signoff/sample_hold_boot.toml droop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out /work/runs/model/boot_droop
+   signoff sim benches/model_boot_studies.toml model_source --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out /work/runs/model/boot_source
+   python -m fujsampleprims.model tables sample_hold_boot --run spec=/work/runs/model/boot_spec \
+       --run droop=/work/runs/model/boot_droop --run source=/work/runs/model/boot_source --out data/model_sample_hold_boot.toml
 
 Test
 ^^^^
@@ -376,6 +424,55 @@ below come from the same runs made by a copy of the test's steps on the working 
 
 The transmission gate's largest difference at tt sits on the step from 0.52 V to 0.6 V, where
 0.204 mV of the step is still left in the cell where the hold edge starts, and 0.168 mV in the model.
+The hold edge left the bootstrapped model's staircase unchanged in the printed 1 uV at tt and
+ff_hot.
+
+``benches/model_follower.sp`` drives the bootstrapped cell's in from the front end's follower
+(``cells/fe_follower.spice`` with rst low, vbias 0.35 V, ibias 60 uA and vdd 1.2 V). For each of
+0.36 V, 0.52 V and 0.68 V it sets the follower's gate by Newton steps on the operating point, takes
+one sample with the staircase's clocks and prints held minus tracked. The follower is a schematic
+in both runs. The test holds the model to the cell within 0.5 mV at tt and ff_hot. The model
+without the hold edge is the one committed in 23d009e.
+
+.. list-table:: Held minus tracked behind the follower (mV)
+   :header-rows: 1
+
+   * - corner
+     - cell at 0.36 V, 0.52 V, 0.68 V
+     - model less cell, largest
+     - without the hold edge, largest
+   * - tt
+     - -8.029, -7.462, -6.568
+     - -0.314 (0.36 V)
+     - +5.426 (0.36 V)
+   * - ss_cold
+     - -5.480, -5.234, -5.016
+     - -0.236 (0.36 V)
+     - +3.294 (0.36 V)
+   * - ss_hot
+     - -8.224, -7.412, -6.271
+     - -0.338 (0.36 V)
+     - +6.000 (0.36 V)
+   * - ff_cold
+     - -8.114, -7.738, -6.971
+     - -0.301 (0.36 V)
+     - +5.089 (0.36 V)
+   * - ff_hot
+     - -10.552, -9.222, -7.549
+     - -0.350 (0.36 V)
+     - +7.924 (0.36 V)
+
+The model is 0.1 mV to 0.35 mV more negative than the cell at every level and corner. Behind
+700 ohm, with and without 100 fF, the simulated model gives back the fitted figures within
+0.042 mV at all five corners, and the test holds it within 0.05 mV at tt. The figures came from
+these runs on the working tree of 23d009e with these changes uncommitted (INDEX is 0 to 4 for
+tt, ss_cold, ss_hot, ff_cold and ff_hot)::
+
+   signoff sim benches/model_boot_studies.toml model_follower --samples 0 -j 3 --out /work/runs/model/cell_follower
+   signoff sim benches/model_boot_studies.toml model_staircase --samples 0 -j 3 --out /work/runs/model/cell_staircase
+   signoff sim benches/model_va.toml model_follower_boot model_source_boot model_staircase_boot --schematic \
+       --corner CORNER --samples 0 -j 3 --at model_corner=INDEX --out /work/runs/model/va_CORNER
+   python -m fujsampleprims.model follower --corner CORNER --cell-run /work/runs/model/cell_follower --model-run /work/runs/model/va_CORNER
 
 The same staircase with a 10 ns period (5 ns of hold, 100 MS/s, faster than the bootstrapped cell's
 rated 80 MS/s) misses on the bootstrapped cell by -0.488 mV at tt and -0.478 mV at ff_hot. It stays
@@ -390,7 +487,11 @@ sampling at its rated hold phase.
 
 Copies of both models with a planted bug (``tests/faults/model_pedestal_sign.patch``, the pedestal
 with its sign swapped, and ``tests/faults/model_tau_doubled.patch``, half the track conductance)
-are compiled in the test's own folder and must miss at tt.
+are compiled in the test's own folder and must miss at tt. A third copy
+(``tests/faults/model_source_ignored.patch``) draws no charge at the hold edge, and its held
+values behind the follower must miss the cell's at tt. It misses by +5.426 mV at tt and +7.924 mV
+at ff_hot, while its staircase still agrees (-0.029 mV and -0.041 mV), so only the follower test
+catches it.
 
 .. list-table:: Largest difference of the planted bugs at 25 MS/s
    :header-rows: 1
@@ -408,10 +509,12 @@ are compiled in the test's own folder and must miss at tt.
    * - tau doubled
      - -3.435 mV
      - -0.028 mV
-     - -0.554 mV
-     - -0.849 mV
+     - -0.523 mV
+     - -0.789 mV
 
-Both bugs miss at tt on both cells. The transmission gate at ff_hot has tau of 0.28 ns at most, so
+Both bugs miss at tt on both cells. The bootstrapped model's switch now stays on for about
+0.1 ns after the clocks cross, so tau doubled misses by less than before (-0.554 mV and
+-0.849 mV). The transmission gate at ff_hot has tau of 0.28 ns at most, so
 5 ns of track leaves nothing of any step even with tau doubled, and that case is not caught. It is
 not asserted.
 
@@ -430,10 +533,15 @@ tracking until the switch opens is counted twice, once in the table and once in 
 What was not done
 ^^^^^^^^^^^^^^^^^
 
-The tables hold all five corners, but the model has been held against the cells at tt and ff_hot
-only, at the nominal supply, with 100 ps edges, no skew and no mismatch. The model has no
+The tables hold all five corners, but the test holds the model to the cells at tt and ff_hot
+only, at the nominal supply, with 100 ps edges, no skew and no mismatch. The runs above also
+cover the other three corners, where the bootstrapped staircase gave -0.025 mV at ss_cold,
+0.238 mV at ss_hot (0.228 mV without the hold edge) and -0.038 mV at ff_cold. The model has no
 feedthrough from in while in hold other than the leak, no dependence on vdd, and no clock-edge
-timing inside the edge beyond the fixed fractions of vdd above.
+timing inside the edge beyond the fixed fractions of vdd above. The edge tables are fitted to
+100 ps clock edges, and the gate starts to fall when the clocks cross at any edge rate. The
+follower bench drives the follower's gate from an ideal source, where the front end's sense
+floats on the bridge. Any change to the cell's hold edge needs the edge tables made again.
 
 Dynamic linearity
 -----------------

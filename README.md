@@ -141,8 +141,10 @@ The two samplers have views for placing them and for system simulation (`doc/vie
 xschem symbol and testbench, a LEF abstract written by Magic, and a Verilog-A model compiled by
 OpenVAF. `make views` writes them into `build/` and copies them over the committed ones in
 `xschem/`, `lef/` and `veriloga/`. `make test` and `make signoff` only build them, and `[[rebuilt]]`
-entries hold the committed views to the fresh ones. The models' tables come from runs of the
-extracted cells at the five corners:
+entries hold the committed views to the fresh ones. The bootstrapped model's pedestal follows its
+source as the cell's does, and `tests/test_model.py` holds it to the extracted cell from an ideal
+source (0.3 mV) and behind the front end's follower (0.5 mV). The models' tables come from runs of
+the extracted cells at the five corners:
 
     make views
     make model-tables     # data/model_*.toml, from the spec folders of --only drawn,spec sign-off runs
