@@ -210,7 +210,7 @@ Device stress
 
 ``benches/stress.sp`` tracks from an empty hold node at 1.05 ns, holds from 6.05 ns and runs to
 10 ns, at each of the twelve inputs. It lists every transistor with its four nets and prints
-``stress_V``, the largest |V_GS|, |V_GD| or |V_DS| over the run, together with |V_GB| while the
+``stress_V``, the largest ``|V_GS|``, ``|V_GD|`` or ``|V_DS|`` over the run, together with ``|V_GB|`` while the
 device's channel is off at both ends (its gate less than 0.3 V past either end). The own rows
 ``device_stress`` and ``device_stress_high_supply`` hold it at or below 1.8 V at every corner, the
 second with vdd at 1.26 V. A pytest case checks that the deck lists exactly the devices of the
@@ -1207,8 +1207,10 @@ row cannot tell that one.
 Pedestal against source resistance
 ----------------------------------
 
-The pedestal row is stated for an ideal source. Behind a resistance the channel charge that an
-ideal source would take flows partly to out while the switch opens, so the pedestal grows, and
+Every row is judged with in driven from an ideal source. A source's resistance adds to R_on, so
+the cell acquires more slowly behind one, and behind the front end's follower neither sampler
+acquires every input within the 5 ns window at ss_hot. Behind a resistance the channel charge that
+an ideal source would take flows partly to out while the switch opens, so the pedestal grows, and
 capacitance on in takes part of it back. ``benches/study_source_pedestal.sp`` runs the track
 deck's single sample at 0.5 V behind 0, 200, 700 and 2000 ohm, with and without 100 fF from in to
 ground, with out starting at the input so that the 5 ns window is no acquisition

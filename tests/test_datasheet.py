@@ -228,6 +228,19 @@ def tgate_config(tmp_path):
     return config
 
 
+def test_every_row_is_said_to_be_judged_from_an_ideal_source(tmp_path):
+    found = " ".join(section(write(tmp_path)[1], "Source resistance"))
+    assert found.startswith("Every row is judged with in driven from an ideal source. A source's resistance adds "
+                            "to R_on, so the cell acquires more slowly behind one,")
+
+
+def test_transmission_gate_source_table_is_said_to_hold_at_mid_range_only(tmp_path):
+    tgate = " ".join(section(write(tmp_path, config=tgate_config(tmp_path))[1], "Source resistance"))
+    boot = " ".join(section(write(tmp_path)[1], "Source resistance"))
+    assert "At 0.5 V the two devices' charges cancel." in tgate
+    assert "charges cancel" not in boot
+
+
 def test_front_end_row_is_quoted_while_it_is_open(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text((CASES / "datasheet_pending").read_text()
@@ -239,6 +252,17 @@ def test_front_end_row_is_quoted_while_it_is_open(tmp_path):
                              "Source resistance"))
     assert "held_offset" not in tgate
     assert "held_offset" not in " ".join(section(write(tmp_path)[1], "Source resistance"))
+
+
+def test_side_by_side_source_rows_carry_the_transmission_gate_caveat(tmp_path):
+    page = tmp_path / "samplers.rst"
+    code = datasheet.main([str(tgate_config(tmp_path)), str(RUN), str(CONFIG), str(RUN), "--run-name", "first",
+                           "--run-name", "second", "-o", str(page), *options(tmp_path)])
+    assert code == 0
+    lines = page.read_text().splitlines()
+    at = lines.index("   * - Pedestal at 0.5 V behind 700 ohm")
+    assert lines[at + 1:at + 3] == ["     - 0.60 mV at tt (0.5 V only, where the two devices' charges cancel)",
+                                    "     - -10.00 mV at tt"]
 
 
 def test_boot_cell_without_a_longtrack_row_fails(tmp_path, capsys):

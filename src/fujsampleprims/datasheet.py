@@ -53,6 +53,9 @@ class Cell:
     summary: str
     pins: dict
     static_gates: bool
+    # said after the source table, and beside each of its rows on the side-by-side page
+    source_note: str = ""
+    source_caveat: str = ""
     # the pending key of a row of another block that judges this cell behind its real source
     behind_source_row: str = ""
 
@@ -85,6 +88,10 @@ CELLS = {
         {"in": _IN, "out": _OUT, "clk": _CLK, "clkb": _CLKB,
          "vdd": ("supply", "1.2 V, n-well of the PMOS devices and the N-well guard ring"), "vss": _VSS},
         static_gates=True,
+        source_note="At 0.5 V the two devices' charges cancel. Away from it the pedestal grows with the "
+                    "source's resistance, and behind the front end's follower it misses the 4 mV row at "
+                    "the upper inputs.",
+        source_caveat="(0.5 V only, where the two devices' charges cancel)",
     ),
     "sample_hold_boot": Cell(
         "sample_hold_boot, bootstrapped sample-and-hold",
@@ -715,10 +722,12 @@ def source_agreement(config, run, inputs, corner, ideal):
 
 def source_section(config, run, inputs):
     comment, found = source_pedestal(config.cell, inputs.source)
-    lines = ["The pedestal rows are judged with in driven from an ideal source. Behind a resistance "
-             "part of the channel charge that an ideal source would take flows to out, and capacitance "
-             "on in takes part of it back. The table gives the pedestal of one sample at 0.5 V, with "
-             "out starting at the input, behind each source.", ""]
+    lines = ["Every row is judged with in driven from an ideal source. A source's resistance adds to R_on, "
+             "so the cell acquires more slowly behind one, and behind the front end's follower neither "
+             "sampler acquires every input within the 5 ns window at ss_hot. Behind a resistance part of "
+             "the channel charge that an ideal source would take flows to out, and capacitance on in "
+             "takes part of it back. The table gives the pedestal of one sample at 0.5 V, with out "
+             "starting at the input, behind each source.", ""]
     for corner, table in found.items():
         ohms = sorted({ohm for ohm, _ in table})
         loads = sorted({load for _, load in table})
@@ -737,6 +746,8 @@ def source_section(config, run, inputs):
         lines += [f"From an ideal source the study reads {ideal[0]:.3f} mV at {corner}, and the sweep of the run "
                   f"{swept:.3f} mV at {STUDY_INPUT_V:g} V (interpolated between its inputs).", ""]
     cell = CELLS.get(config.cell)
+    if cell and cell.source_note:
+        lines += [cell.source_note, ""]
     if cell and cell.behind_source_row:
         reason = read_pending(inputs.pending).get(cell.behind_source_row)
         if reason is not None:
@@ -912,7 +923,8 @@ def comparison(pairs, inputs=Inputs(), partial=False):
             if len(values) != 1:
                 raise DatasheetError(f"{inputs.source} has no {_ohm(ohm)} line for {config.cell} at {corner}")
             texts.append(f"{values[0]:.2f} mV at {corner}")
-        return ", ".join(texts)
+        caveat = CELLS[config.cell].source_caveat if config.cell in CELLS else ""
+        return ", ".join(texts) + (f" {caveat}" if caveat else "")
 
     ohms = set()
     for config, _ in pairs:
