@@ -136,7 +136,8 @@ lefs: $(LEF_VIEWS)
 #   signoff run signoff/CELL.toml --only drawn,spec -j 3 --out MODEL_SPEC_CELL
 # and `fujsampleprims.model runs` adds what those lack: droop at every corner, R_on and the hold
 # capacitance of the transmission gate, and the bootstrapped cell's hold edge behind a resistive
-# source (benches/model_source.sp), which its edge tables are fitted to.
+# source (benches/model_source.sp). The released cell's hold edge has no fit in the model's edge
+# form (doc/views.rst), so its tables are made without edge tables.
 MODEL_SPEC_sample_hold ?= build/runs/tg_spec
 MODEL_SPEC_sample_hold_boot ?= build/runs/boot_spec
 
@@ -146,8 +147,7 @@ model-tables: $(VENV)/installed benches layout
 	$(PY) -m fujsampleprims.model tables sample_hold --run spec=$(MODEL_SPEC_sample_hold) --run ron=build/model/sample_hold_ron \
 	    --run cap=build/model/sample_hold_cap --run droop=build/model/sample_hold_droop --out data/model_sample_hold.toml
 	$(PY) -m fujsampleprims.model tables sample_hold_boot --run spec=$(MODEL_SPEC_sample_hold_boot) \
-	    --run droop=build/model/sample_hold_boot_droop --run source=build/model/sample_hold_boot_source \
-	    --out data/model_sample_hold_boot.toml
+	    --run droop=build/model/sample_hold_boot_droop --no-edge --out data/model_sample_hold_boot.toml
 
 build/veriloga/%.va build/veriloga/%.spice: data/model_%.toml $(SOURCES) $(VENV)/installed
 	$(PY) -m fujsampleprims.model render $< --out build/veriloga

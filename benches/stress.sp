@@ -28,12 +28,12 @@ vclkb clkb 0 pwl(0 {vdd} {1.05n-edge_clkb/2} {vdd} {1.05n+edge_clkb/2} 0 {6.05n-
 set num_threads=1
 
 * every transistor of the cell: drain, gate, source, bulk and polarity
-set names = ( mn dn dp bottom_reset bottom_pass top_charge gate_pass control_up control_down control_start gate_cascode gate_reset )
-set drains = ( in out out xdut.xgate.bottom xdut.xgate.bottom xdut.xgate.top xdut.xgate.gate xdut.xgate.control xdut.xgate.control xdut.xgate.control xdut.xgate.gate xdut.xgate.middle )
-set gates = ( xdut.xgate.gate clkb clkb clkb xdut.xgate.gate xdut.xgate.gate xdut.xgate.control clk xdut.xgate.gate clk vdd clkb )
-set sources = ( out out out vss in vdd xdut.xgate.top vdd xdut.xgate.bottom xdut.xgate.bottom xdut.xgate.middle vss )
-set bulks = ( vss vss vdd vss vss xdut.xgate.top xdut.xgate.top vdd vss vss vss vss )
-set polarities = ( 1 1 -1 1 1 -1 -1 -1 1 1 1 1 )
+set names = ( mn dn dp bottom_reset bottom_pass top_charge gate_pass control_up control_down control_start gate_cascode gate_reset bottom_release gate_copy release_up release_down )
+set drains = ( in out out xdut.xgate.reset_mid xdut.xgate.bottom xdut.xgate.top xdut.xgate.gate xdut.xgate.control xdut.xgate.control xdut.xgate.control xdut.xgate.gate xdut.xgate.middle xdut.xgate.bottom xdut.xgate.gate xdut.xgate.release xdut.xgate.release )
+set gates = ( xdut.xgate.gate clkb clkb clkb xdut.xgate.gate xdut.xgate.gate xdut.xgate.control clk xdut.xgate.gate clk vdd clkb xdut.xgate.release vdd clk xdut.xgate.copy )
+set sources = ( out out out vss in vdd xdut.xgate.top vdd xdut.xgate.bottom xdut.xgate.bottom xdut.xgate.middle vss xdut.xgate.reset_mid xdut.xgate.copy vdd vss )
+set bulks = ( vss vss vdd vss vss xdut.xgate.top xdut.xgate.top vdd vss vss vss vss vss vss vdd vss )
+set polarities = ( 1 1 -1 1 1 -1 -1 -1 1 1 1 1 1 1 -1 1 )
 
 foreach level 0.2 0.28 0.36 0.44 0.52 0.6 0.68 0.76 0.84 0.92 1.0 0.4
   alterparam vin = $level

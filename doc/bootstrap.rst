@@ -26,11 +26,13 @@ the same ``spec/table.md``.
 Every figure below was simulated on 2026-12-25, with the command named beside it. Up to the
 section "Layout" they are figures of the schematic.
 
-The design point is now the drawn point (switch 2.65 um, NMOS dummy 1.08 um, a PMOS dummy of
-0.85 um by 0.35 um on clkb, boost capacitor 12.2 um by 10.2 um, bottom_pass 3.0 um, gate_pass
-3.0 um, gate_reset 1.6 um, hold side 13 um). It was resized from the chosen point of the second
-sizing study on the extracted cell ("Resizing after extraction", below). The device table gives
-both. The sections from "Boost ratio" to "First sizing study" describe the first point (switch
+The design point is now the drawn point (switch 3.0 um, NMOS dummy 1.8 um, a PMOS dummy of
+0.95 um by 0.35 um on clkb, boost capacitor 12.2 um by 10.2 um, bottom_pass 3.0 um, gate_pass
+3.0 um, top_charge 1.1 um, gate_cascode 1.5 um, gate_reset 1.6 um, hold side 13 um, and the
+release of the bottom plate, "Operation" below). It was resized from the chosen point of the
+second sizing study on the extracted cell ("Resizing after extraction", below), and again on the
+extracted cell once the release was drawn (``doc/attempts/frontend_held_offset_release.rst``). The
+device table gives the drawn point and the study's sizes. The sections from "Boost ratio" to "First sizing study" describe the first point (switch
 1.1 um, dummy 0.55 um, boost side 8.5 um, bottom_pass 0.42 um, hold side 10.6 um, no PMOS dummy),
 as it was measured before the second study. The table "First point and chosen point" gives every
 row of both on the schematic, and the section "Layout" every row of the drawn point.
@@ -44,6 +46,17 @@ the switch gate and the bottom plate to in, so the gate sits about one boost vol
 input. We use the usual 1.8 V arrangement with a cascode in the gate pull-down, because a single
 NMOS from the gate to vss would see the whole boosted gate across its drain.
 
+The bottom plate is reset only once the switch gate has fallen. Until then bottom_pass still joins
+the bottom plate to in, and a reset at the hold edge would draw charge out of in, which a source
+with output resistance (the front end's follower) passes on to out before the switch opens.
+bottom_reset on clkb therefore sits in series with bottom_release, whose gate ``release`` rises
+only after the gate has fallen. The native gate_copy (gate on vdd) passes the switch gate onto
+``copy`` up to about vdd plus 0.3 V, so the thin oxide behind it never sees the boost. In hold
+release_up on clk lifts ``release``, and release_down, the stronger of the two, holds it low while
+``copy`` is high. At the track edge clkb still ends the reset directly, so the boost starts as
+before. The copy node is charged from the boost capacitor at every track edge, so it is kept small
+(1.4 fF of wiring).
+
 .. list-table::
    :header-rows: 1
 
@@ -55,19 +68,19 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - Task
    * - mn (switch)
      - nfet_01v8_lvt
-     - 2.65 (study 2.4, first point 1.1)
+     - 3.0 (study 2.4, first point 1.1)
      - 0.15
      - in, gate, out, vss
      - samples in onto out
    * - dn (dummy)
      - nfet_01v8_lvt
-     - 1.08 (first point 0.55)
+     - 1.8 (first point 0.55)
      - 0.15
      - out, clkb, out, vss
      - takes back channel charge at the hold edge
    * - dp (PMOS dummy, since the second study)
      - pfet_01v8_lvt
-     - 0.85 (study 0.43)
+     - 0.95 (study 0.43)
      - 0.35
      - out, clkb, out, vdd
      - releases holes into out at the hold edge at the upper inputs
@@ -75,8 +88,32 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - nfet_01v8_lvt
      - 1.0
      - 0.15
-     - bottom, clkb, vss, vss
-     - bottom plate to vss in hold
+     - reset_mid, clkb, vss, vss
+     - bottom plate to vss in hold, through bottom_release
+   * - bottom_release
+     - nfet_01v8_lvt
+     - 2.0
+     - 0.15
+     - bottom, release, reset_mid, vss
+     - holds the reset off until the switch gate has fallen
+   * - gate_copy
+     - nfet_03v3_nvt
+     - 0.42
+     - 0.5
+     - gate, vdd, copy, vss
+     - copy of the switch gate, clipped near vdd
+   * - release_up
+     - pfet_01v8_lvt
+     - 0.42
+     - 0.35
+     - release, clk, vdd, vdd
+     - lifts release in hold
+   * - release_down
+     - nfet_01v8_lvt
+     - 0.42
+     - 0.15
+     - release, copy, vss, vss
+     - holds release low while copy is high
    * - bottom_pass
      - nfet_01v8_lvt
      - 3.0 (study 0.76, first point 0.42)
@@ -85,7 +122,7 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - bottom plate to in in track
    * - top_charge
      - pfet_01v8_lvt
-     - 0.84
+     - 1.1 (study 0.84)
      - 0.35
      - top, gate, vdd, top
      - top plate to vdd in hold
@@ -115,7 +152,7 @@ NMOS from the gate to vss would see the whole boosted gate across its drain.
      - starts gate_pass at the track edge
    * - gate_cascode
      - nfet_01v8_lvt
-     - 1.0
+     - 1.5 (study 1.0)
      - 0.15
      - gate, vdd, middle, vss
      - limits the pull-down's drain voltage
@@ -257,13 +294,14 @@ value is control_start, at 1.49 V to 1.62 V and the same at every input. The str
 ``device_stress_high_supply/schematic``), and the rise times from the study_boot_edge run above.
 
 Hand comparison. With a fast gate (``tests/cases/boot_fast_gate.toml``, bottom_pass 4 um by
-0.15 um and gate_pass 8 um) the gate rises in 98 ps at tt, and out has only reached 0.13 V when
-the switch peaks. The hand figure is vin plus the boosted V_GS, 1.0 V + 1.007 V = 2.007 V. The
-stress deck gives ``gate_V`` = 2.014 V and ``stress_V`` = 1.828 V at tt, which is 91 % of the hand
-figure, and the difference is the 0.13 V that out has already moved. That point misses the row
-at tt, ss_cold and ss_hot, and at ff_cold with vdd at 1.26 V (1.88 V at ss_cold, 1.94 V there at
-1.26 V), in line with the 1.90 V
-and 1.95 V that the review of the plan change saw with a 100 ps gate edge. ``tests/test_bootstrap.py``
+0.15 um, gate_pass 8 um, a boost capacitor of 9.5 um square and the release) out has only moved a
+little when the switch peaks. The hand figure is vin plus the boosted V_GS, 1.0 V + 1.040 V =
+2.040 V. The stress deck gives ``gate_V`` = 2.032 V and ``stress_V`` = 1.826 V at tt, which is 90 %
+of the hand figure, and the difference is what out has already moved. That point misses the row
+at tt and ss_cold, 1.880 V at ss_cold and 1.938 V there at 1.26 V (``signoff sim
+tests/cases/boot_standin.toml stress -D standin=NETLIST --corner tt,ss_cold,ff_hot --at
+vdd=1.2,1.26``, its netlist rendered from the case, 2026-12-27), in line with the 1.90 V and
+1.95 V that the review of the plan change saw with a 100 ps gate edge. ``tests/test_bootstrap.py``
 repeats this comparison through ``signoff sim tests/cases/boot_standin.toml stress``.
 
 In the cell and in the fast-gate point the largest term is always the switch's V_GD, so two terms
@@ -871,8 +909,8 @@ Layout
 ``fujsampleprims.layout.sample_hold_boot``. The top cell ``sample_hold_boot`` holds three
 subcells: ``sample_hold_boot_hold`` (13 um square, 346 fF, 303 fF at the low corner),
 ``sample_hold_boot_boost`` (12.2 um by 10.2 um, 256 fF) and the primitive
-``sample_hold_boot_switch`` (boot_switch, doc/layout_primitives.rst). The bounding box is 15.76 um
-by 25.14 um, 396.2 um\ :sup:`2` against the area row's 400 um\ :sup:`2`.
+``sample_hold_boot_switch`` (boot_switch, doc/layout_primitives.rst). The bounding box is 15.88 um
+by 25.14 um, 399.2 um\ :sup:`2` against the area row's 400 um\ :sup:`2`.
 
 Both capacitors are ``cap_mim_m3_1`` from Magic's generator, mirrored so that their bottom-plate
 strips lie on the left. The boost capacitor's met3 plate starts 1.34 um above the hold
@@ -896,8 +934,15 @@ The rest of the cell:
   three places under that capacitor.
 - in, clk, clkb and vdd are pins on met2 at the cell's left edge, out on the hold capacitor's met4
   and vss on its met3, so that no wiring sits in series with the held voltage. gate, top,
-  bottom, control and middle are labelled (text only) on their tracks in the top cell, so that
-  the stress bench's probes (v(xdut.xgate.gate) and so on) reach the extracted nets.
+  bottom, control, middle, copy, release and reset_mid are labelled (text only) on their tracks in
+  the top cell, so that the stress bench's probes (v(xdut.xgate.gate) and so on) reach the
+  extracted nets.
+- The release's NMOS devices stand in a column left of the top well, above the NMOS row's left
+  end. bottom_release sits on channel A's bottom track and takes reset_mid from bottom_reset's
+  drain, gate_copy's drain meets the gate track and its gate drops from the vdd track, and
+  release_down stands above channel A's new top track, which carries release to release_up. That
+  PMOS is the first device of the vdd well, which made the cell 0.12 um wider. The gate track
+  grew by about 0.5 fF.
 
 Every met3 shape that is not a capacitor's own plate must stay 1.34 um from that capacitor's capm
 (capm.11). We measure it as a square around the capm box, which at the corners is at least as
@@ -942,7 +987,8 @@ acquisition at the study's sizes to 7.17 ns (d0 below). Turning the NMOS dummy o
 its out strips away from the switch's gate stub, which took the gate's coupling to out from
 0.36 fF to 0.20 fF and left 7.7 fF on the gate (e1 and f1 below).
 
-.. list-table:: Wiring capacitance of the inner nets in the drawn cell, extracted
+.. list-table:: Wiring capacitance of the inner nets in the drawn cell, extracted (``signoff
+   extract signoff/sample_hold_boot.toml`` at the design point, 2026-12-27)
    :header-rows: 1
 
    * - Net
@@ -950,25 +996,28 @@ its out strips away from the switch's gate stub, which took the gate's coupling 
      - To vss
      - To the other nets (largest first)
    * - gate
-     - 8.45
-     - 3.74
-     - top 1.05, clkb 0.96, control 0.94, middle 0.66
+     - 8.92
+     - 3.75
+     - control 1.09, top 1.03, clkb 0.93, middle 0.69
    * - top
-     - 22.79
-     - 6.28
-     - bottom 13.82, gate 1.05, control 0.80, vdd 0.55
+     - 22.99
+     - 6.08
+     - bottom 13.87, gate 1.03, control 0.71, vdd 0.61
    * - bottom
-     - 31.28
-     - 10.33
-     - top 13.82, control 1.69, in 1.45, vdd 1.34, clkb 1.28
+     - 32.33
+     - 9.30
+     - top 13.87, control 1.70, vdd 1.55, in 1.44, clk 1.39
    * - control
-     - 10.01
-     - 3.02
-     - vdd 2.83, bottom 1.69, gate 0.94, top 0.80
+     - 10.55
+     - 3.00
+     - vdd 3.08, bottom 1.70, gate 1.09, top 0.71
+   * - copy
+     - 1.44
+     - 0.55
+     - release 0.30, reset_mid 0.13, bottom 0.12, gate 0.11
 
-The capacitance between top and bottom (13.8 fF) lies in parallel with the boost capacitor and
-does no harm. The hold capacitor's vss plate over the wiring adds to every net under it: the
-standalone boot_switch has 1.4 fF from the gate to vss, the cell 3.7 fF.
+The capacitance between top and bottom (13.9 fF) lies in parallel with the boost capacitor and
+does no harm. The hold capacitor's vss plate over the wiring adds to every net under it.
 
 Resizing after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1041,10 +1090,11 @@ and its on-resistance, which falls as that charge grows, sets the acquisition. A
 lifts the pedestal at the upper inputs, where the worst one lies (0.68 V at ff_cold), until the
 spread at ff_hot grows. A wider gate_reset pulls the gate down faster and takes 0.15 mV off the
 pedestal, but lifts the stress at ss_cold and 1.26 V from 1.74 V to 1.78 V. Each drawing added up
-to about 1 % to the acquisition over its what-if. The design point meets every row but acquisition at ss_hot and vdd 1.14 V, 5.044 ns
-at 1.0 V (0.92 V reads 4.88 ns), which stays open in ``signoff/pending`` with that figure. The
-resized point is not a point of a study, and its schematic misses the spread rows at ff_hot (2.48
-mV), because its PMOS dummy is sized for the gate that the drawn wiring slows.
+to about 1 % to the acquisition over its what-if. k2 drawn met every row but acquisition at ss_hot
+and vdd 1.14 V, 5.044 ns at 1.0 V (0.92 V reads 4.88 ns). Once the release was drawn, the point
+was resized again on the extracted cell (switch 3.02 um, NMOS dummy 1.8 um, PMOS dummy 0.95 um,
+top_charge 1.1 um, gate_cascode 1.5 um), as ``doc/attempts/frontend_held_offset_release.rst``
+records. The resized point is not a point of a study.
 
 Couplings to out against the study's estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1066,20 +1116,24 @@ the hold edge by an amount that differs by about 0.8 V over the inputs, so each 
      - Limit (fF)
    * - gate
      - 0.100 (0.02 plus 0.03 per um of 2.65 um)
-     - 0.191
+     - 0.156
      - 0.22
    * - top
      - 0.02
-     - 0.033
+     - 0.028
      - 0.06
    * - bottom
      - 0.02
-     - 0.137
+     - 0.159
      - 0.16
    * - control
      - 0.02
-     - 0.131
+     - 0.146
      - 0.16
+
+The limits were set from the first drawing. At the design point bottom's coupling lies 1.4 aF under
+its limit. It grows with the switch's width, and a switch of 3.05 um read 0.161 fF, which is why
+the switch stops at 3.02 um (``doc/attempts/frontend_held_offset_release.rst``).
 
 Every estimate was low. By hand the extra 0.09 fF from the gate, which falls by about 2.3 V at
 1.0 V and 1.26 V, and the extra 0.24 fF from the other three, which swing by up to 1 V, move the
@@ -1095,18 +1149,14 @@ Rows of the drawn point
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives every row at its worst place on the schematic and on the extracted cell. The
-extracted run took 6 min 33 s on six cores, its six faults included; it is the run that first
-judged the sampled noise, and its other figures differ from the run before it (5 min 32 s on
-eight cores, on the same GDS) in the last printed digit at most.
+extracted run took 22 min 9 s on five cores, its nine faults included.
 
 .. include:: boot_layout_rows.rst
 
-Rows whose margin moved by more than a third of their schematic margin: every acquisition row
-(for example acquisition at ss_hot from +0.42 to +0.12 of the limit, and acquisition_low_supply
-from +0.35 to -0.009), acquisition_mc_ss_hot (+0.39 to +0.09), pedestal_high_supply (+0.026 to
-+0.007), and three spread rows that gained margin (pedestal_spread_mc, and pedestal_spread_edges
-at clk 50 ps and 100 ps). The spread rows at ff_hot, missed on the schematic, are met on the
-extracted cell.
+The extracted cell misses three rows, all on ``signoff/pending``: acquisition at ss_hot and
+1.14 V (5.031 ns) and the two back-to-back rows at 1.14 V. The thinnest margins are
+bottom_coupling (1.4 aF), pedestal_spread_high_supply (0.086 mV) and longtrack_low_supply
+(0.095 mV).
 
 Longest track phase
 -------------------
@@ -1211,11 +1261,13 @@ Every row is judged with in driven from an ideal source. A source's resistance a
 the cell acquires more slowly behind one, and behind the front end's follower neither sampler
 acquires every input within the 5 ns window at ss_hot. Behind a resistance the channel charge that
 an ideal source would take flows partly to out while the switch opens, so the pedestal grows, and
-capacitance on in takes part of it back. ``benches/study_source_pedestal.sp`` runs the track
-deck's single sample at 0.5 V behind 0, 200, 700 and 2000 ohm, with and without 100 fF from in to
-ground, with out starting at the input so that the 5 ns window is no acquisition
-(``signoff sim benches/sampler_studies.toml study_source_pedestal --corner tt`` and ``--corner
-ff_hot``, on the extracted cell of commit 78d48bb, 2026-12-26).
+capacitance on in takes part of it back. The release keeps the bottom plate's reset from drawing
+on in at the hold edge, so what is left is the channel charge of the switch and of bottom_pass.
+``benches/study_source_pedestal.sp`` runs the track deck's single sample at 0.5 V behind 0, 200,
+700 and 2000 ohm, with and without 100 fF from in to ground, with out starting at the input so
+that the 5 ns window is no acquisition (``signoff sim benches/sampler_studies.toml
+study_source_pedestal --corner tt,ff_hot --samples 0 -j 1`` on the extracted cell of the tree
+that drew the release, 2026-12-27).
 
 .. list-table::
    :header-rows: 1
@@ -1226,37 +1278,38 @@ ff_hot``, on the extracted cell of commit 78d48bb, 2026-12-26).
      - ff_hot (mV)
      - ff_hot, 100 fF on in (mV)
    * - ideal
-     - -2.97
-     - -2.97
-     - -2.53
-     - -2.53
+     - -2.36
+     - -2.36
+     - -1.91
+     - -1.91
    * - 200 ohm
-     - -5.67
-     - -4.89
-     - -5.64
-     - -4.91
+     - -3.15
+     - -2.90
+     - -2.79
+     - -2.56
    * - 700 ohm
-     - -10.03
-     - -6.28
-     - -11.04
-     - -7.08
+     - -4.38
+     - -3.19
+     - -4.31
+     - -3.07
    * - 2000 ohm
-     - -15.80
-     - -6.97
-     - -18.76
-     - -8.51
+     - -5.76
+     - -3.09
+     - -6.35
+     - -3.15
 
-A source of 200 ohm already doubles the pedestal, so the 4 mV row holds only for a source of a
-few tens of ohms or one with capacitance of its own. The front end's follower drives the cell
-through about 0.9 kohm, and there the held value lies 5.05 mV to 7.86 mV below the tracked one
-over the corners. The front end's own row ``held_offset`` is open, out of reach after three
-recorded attempts (``doc/cap_frontend.rst``, "Held offset and gain on the held samples").
+The 4 mV row holds from an ideal source and, at 0.5 V, behind a few hundred ohms or a source with
+capacitance of its own. The front end's follower drives the cell through about 0.9 kohm, and
+there the own row ``held_offset`` of ``signoff/cap_frontend.toml`` holds every measured
+conversion within 4 mV (``doc/cap_frontend.rst``, "Held offset and gain on the held samples").
 
 Open items
 ----------
 
 The variant's open rows are in ``signoff/pending``, under ``sample_hold_boot:spec:*`` and
-``plan:*``: acquisition at ss_hot and vdd 1.14 V (5.044 ns extracted), and the views. The sampled
-noise is measured on the extracted cell at every corner and over 40 samples and meets its rows
-(doc/noise.rst, "Sampled noise of the bootstrapped cell"), and the four spec faults and two layout
-faults are caught. Every other row is met on the extracted cell and fails CI when it is missed.
+``plan:*``: acquisition at ss_hot and vdd 1.14 V (5.031 ns extracted), the two back-to-back rows
+at 1.14 V, and the views. The model holds as from an ideal source only ("Pedestal against source
+resistance" above and ``doc/views.rst``). The sampled noise is measured on the extracted cell at
+every corner and over 40 samples and meets its rows (doc/noise.rst, "Sampled noise of the
+bootstrapped cell"), and the nine faults are caught. Every other row is met on the extracted cell
+and fails CI when it is missed.

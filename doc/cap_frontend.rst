@@ -266,7 +266,7 @@ these times are requirements on the user, like the sampler's clock requirements
      - rst's release settles before the bridge moves
    * - track after the drive step, up to the hold edge
      - at least 10 ns
-     - fe_settling, 6.65 ns at ss_hot on the extracted cell
+     - fe_settling, 7.25 ns at ss_hot on the extracted cell
    * - period
      - 38.5 ns
      - 26.0 MS/s, the rated rate
@@ -280,8 +280,9 @@ run, the sampler tracks for 285 ns, longer than the 200 ns that it holds at ff_h
 (``doc/bootstrap.rst``, "Longest track phase"). The follower's output lies at 0.57 V to 0.69 V at
 ff_hot, where the boost lasts longer, and fe_memory_tenth is met, but slower rates are not
 characterised. Once rst rises and the drives return, sense and
-the follower's output move, and the off switch's 0.61 fF from in to out couples a part of that
-onto out; reading later in the hold phase is not characterised.
+the follower's output move, and the off switch's 0.67 fF from in to out (the sampler's extracted
+netlist in the run of "Results") couples a part of that onto out. Reading later in the hold phase
+is not characterised.
 
 Sizing
 ------
@@ -400,12 +401,12 @@ Layout
 .. image:: images/cap_frontend.png
 
 ``make layout`` draws ``build/gds/cap_frontend.gds`` (``fujsampleprims.layout.cap_frontend``),
-105.96 um by 63.36 um, 6713.6 um\ :sup:`2`. Most of it is the bridge. The sampler stands in the
-lower left corner. It is drawn by its own generator from ``designs/sample_hold_boot.toml`` and
-placed as the subcell ``sample_hold_boot``, so a change to the sampler reaches the front end
-through ``make layout``. ``fe_follower`` sits 3 um above the sampler's boost capacitor, and the
-bridge stands right of both, raised so that its sense trunk meets ``fe_follower``'s sense entry on
-one line.
+106.08 um by 63.36 um, 6721.2 um\ :sup:`2`, of which the sampler takes 399.2 um\ :sup:`2`. Most of
+it is the bridge. The sampler stands in the lower left corner. It is drawn by its own generator from
+``designs/sample_hold_boot.toml`` and placed as the subcell ``sample_hold_boot``, so a change to the
+sampler reaches the front end through ``make layout``. ``fe_follower`` sits 3 um above the sampler's
+boost capacitor, and the bridge stands right of both, raised so that its sense trunk meets
+``fe_follower``'s sense entry on one line.
 
 - **Bridge.** The split-plate form of the MIM array (``mim_bridge``, review finding 25). Its
   four 11 um by 11 um units stand in one row, ordered drive_p, drive_n, drive_n, drive_p, inside
@@ -446,12 +447,12 @@ them above 100 kohm on vss, and ngspice did not finish one 40 ns transient of th
 in 16 minutes. A copy of that netlist without its 14 dummy units took nearly 4 minutes for one
 transient of the settle deck, and a copy with every piece of vss merged stopped at 2.0 ns with
 "timestep too small" (``signoff sim`` runs of 2026-12-26 on the working tree, not kept). This is
-listed as ``plan:fe-rc-extraction``. The capacitance-only run took 21 s for every row on four
-cores on 6f11a99, and 2 min 25 s on six cores on aba01e5, with the conversion sequence.
+listed as ``plan:fe-rc-extraction``.
 
 Every femtofarad on sense besides the arms lowers the C-to-V gain by about 0.1 %, so the
 extracted wiring on sense is held by own rows. Each limit is the drawn layout's figure with a
-little room, so a change that adds coupling fails there first.
+little room, so a change that adds coupling fails there first. The extracted figures are those of
+the run in "Results".
 
 .. list-table::
    :header-rows: 1
@@ -461,7 +462,7 @@ little room, so a change that adds coupling fails there first.
      - Limit
      - Why
    * - sense_vss_coupling
-     - 20.61 fF
+     - 20.62 fF
      - 22 fF
      - divides the gain; mostly the trunk over the dummy row's met3
    * - sense_drive_p_coupling
@@ -489,30 +490,154 @@ that has no capacitor into sense as 0 only with ``--absent-as-zero``, and still 
 that does not occur in the netlist.
 
 The layout's 72.5 fF lower the simulated gain by about 6.5 %. Against the schematic's hand value
-the extracted gain error was -6.41 % at ff_hot, which would miss the fe_gain_held row (a run of
-the same layout before the hand value took the wiring, not kept). The hand value now reads the
-wiring from the run's netlist, as the hand model above says, and the error is +1.07 % to +3.22 %,
-close to the schematic's +0.99 % to +3.10 %.
+the extracted gain error read -6.41 % at ff_hot, which would miss the fe_gain_held row (a run of
+the layout with the schematic's hand value, not kept). The hand value therefore reads the wiring
+from the run's netlist, as the hand model above says. With it the error is +1.55 % to +3.02 % on
+the extracted cell (the run of "Results"), close to the schematic's +0.99 % to +3.10 % (7c6c181,
+with the earlier sampler).
 
 Results
 -------
 
-``signoff run signoff/cap_frontend.toml -j 4`` on commit 6f11a99 (2026-12-26, 21 s on four cores):
-SIGNOFF PASS. DRC (KLayout and Magic), LVS of the front end and of its sampler, extraction, lock,
-rebuilt and all three faults pass, and every row is met on the extracted cell at every corner and
-over the 40 mismatch samples. The rows of the schematic and of the extracted cell side by side
-(``doc/cap_frontend_layout_rows.rst``, written by ``fujsampleprims.rowtable``):
+The two tables below and the figures of "Conversion sequence" and "Held offset and gain on the held
+samples" come from ``signoff run signoff/cap_frontend.toml -j 3`` on the tree that drew the release
+(2026-12-27, 5 min 39 s on three cores, of which the spec step took 266 s and the faults 71 s). Its
+verdict is SIGNOFF PASS. Lock, rebuilt, DRC (KLayout and Magic), LVS of the front end (40 devices)
+and of its sampler (18 devices), extraction, all 18 items of the spec step and all four faults
+pass, and the LEF and goal checks do not apply. Every row of ``signoff/cap_frontend.toml`` is met
+on the extracted cell at every corner, over the 40 mismatch samples, at 1.14 V and at a tenth of
+the rate. The five coupling rows are given in "Extraction".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Over the corners
+   * - fe_settling
+     - at most 10 ns
+     - 7.25 ns
+     - ss_hot
+     - 2.64 ns to 7.25 ns
+   * - fe_settling_mc
+     - at most 10 ns
+     - 4.46 ns
+     - tt sample 2
+     - 3.53 ns to 4.46 ns
+   * - fe_gain (stretch)
+     - -5 % to 5 %
+     - +3.02 %
+     - ss_cold
+     - +1.55 % to +3.02 %
+   * - fe_gain_held
+     - -5 % to 5 %
+     - +3.02 %
+     - ss_cold
+     - +1.55 % to +3.02 %
+   * - fe_noise
+     - at most 200 uV rms
+     - 163.1 uV
+     - ff_hot
+     - 98.9 uV to 163.1 uV
+   * - follower_level
+     - 0.2 V to 1 V
+     - 0.329 V
+     - ss_cold
+     - 0.329 V to 0.682 V
+   * - fe_memory
+     - at most 0.1 %
+     - 0.042 %
+     - ss_hot
+     - 0.022 % to 0.042 %
+   * - fe_memory_low_supply
+     - at most 0.1 %
+     - 0.046 %
+     - ss_hot, 1.14 V
+     - 0.021 % to 0.046 %
+   * - fe_memory_tenth
+     - at most 0.1 %
+     - 0.020 %
+     - ff_cold
+     - 0.006 % to 0.020 %
+   * - fe_memory_tenth_low_supply
+     - at most 0.1 %
+     - 0.018 %
+     - ff_cold, 1.14 V
+     - 0.005 % to 0.018 %
+   * - held_offset
+     - -4 mV to 4 mV
+     - -3.67 mV
+     - ff_cold
+     - -3.67 mV to -2.32 mV
+   * - track_error
+     - at most 0.1 %
+     - 0.0067 %
+     - ff_hot
+     - 0.0001 % to 0.0067 %
+   * - track_error_low_supply
+     - at most 0.1 %
+     - 0.0084 %
+     - ff_hot, 1.14 V
+     - 0.0001 % to 0.0084 %
+
+Every corner of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle rising / falling (ns)
+     - step (mV)
+     - C-to-V gain, simulated / hand (mV/fF)
+     - c2v_error_pct
+     - track / reset / total noise (uV)
+   * - tt
+     - 4.31 / 3.65
+     - +50.6 / -44.2
+     - 0.953 / 0.928
+     - +2.69
+     - 117.4 / 49.8 / 127.5
+   * - ss_cold
+     - 3.90 / 3.42
+     - +41.9 / -43.9
+     - 0.860 / 0.835
+     - +3.02
+     - 89.9 / 41.3 / 98.9
+   * - ss_hot
+     - 7.25 / 5.16
+     - +38.9 / -43.0
+     - 0.824 / 0.804
+     - +2.47
+     - 129.9 / 52.8 / 140.2
+   * - ff_cold
+     - 2.79 / 2.64
+     - +56.8 / -52.7
+     - 1.098 / 1.075
+     - +2.17
+     - 106.2 / 47.2 / 116.2
+   * - ff_hot
+     - 5.84 / 6.92
+     - +58.0 / -45.3
+     - 1.043 / 1.027
+     - +1.55
+     - 152.0 / 59.2 / 163.1
+
+The hand gain of each corner takes the run's 72.5 fF of wiring on sense.
+
+What the layout costs is shown by the schematic and the extracted cell side by side, in runs on
+commit 6f11a99 with the earlier sampler (``doc/cap_frontend_layout_rows.rst``, written by
+``fujsampleprims.rowtable``):
 
 .. include:: cap_frontend_layout_rows.rst
 
-Since aba01e5 the configuration also judges the conversion sequence, and the gain is read on the
-held samples ("Conversion sequence" and "Held offset and gain on the held samples" below); the
-table above is of the run before.
-
-No row's margin moved by more than a third. The settling at ss_hot lost the most, 5.63 ns to
-6.65 ns (its margin from 44 % to 34 %), because the follower now also drives the wiring of follow
-and the sampler's input. The noise fell from 170.5 uV to 162.6 uV at ff_hot, because the frozen
-reset noise of sense, about kT/C, divides by the 72 fF more that the layout puts there.
+In those runs no row's margin moved by more than a third. The settling at ss_hot lost the most,
+5.63 ns to 6.65 ns (its margin from 44 % to 34 %), because the follower also drives the wiring of
+follow and the sampler's input. The noise fell from 170.5 uV to 162.6 uV at ff_hot, because the
+frozen reset noise of sense, about kT/C, divides by the 72 fF more that the layout puts there.
+With the present sampler, whose switch and dummies are larger, the extracted settling at ss_hot
+keeps a margin of 27 %.
 
 fe_gain is a stretch row, which gates nothing, so an own row with the same figure and limits holds
 it now that it is met. An own row fe_noise_held did the same for fe_noise until the lock made that
@@ -586,10 +711,10 @@ faster than the rising one although the sink alone must discharge the hold capac
 Conversion sequence
 -------------------
 
-``benches/convert.sp`` at every corner and at 1.2 V and 1.14 V, on the extracted cell
-(``signoff run signoff/cap_frontend.toml -j 6`` on commit aba01e5, 2026-12-26, the spec step 101 s
-on six cores). fe_memory and the held offset are given for the rated rate and for a tenth of it,
-the tracked error and the first conversion's error for the rated rate. Every row is met.
+``benches/convert.sp`` at every corner and at 1.2 V and 1.14 V, on the extracted cell, in the
+sign-off run of "Results". fe_memory and the held offset are given for the rated rate and for a
+tenth of it, the tracked error and the first conversion's error for the rated rate. The held
+offset here is the mean of held minus tracked (``held_offset_mV``). Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -604,91 +729,92 @@ the tracked error and the first conversion's error for the rated rate. Every row
      - first conversion (mV)
    * - tt
      - 1.2
+     - 0.025
      - 0.018
-     - 0.028
-     - 0.0001
-     - -7.16
-     - -7.51
-     - -0.26
+     - 0.0002
+     - -3.46
+     - -3.51
+     - -0.10
    * - tt
      - 1.14
-     - 0.014
      - 0.026
+     - 0.016
+     - 0.0002
+     - -2.81
+     - -2.89
+     - -0.12
+   * - ss_cold
+     - 1.2
+     - 0.025
+     - 0.013
      - 0.0001
-     - -5.78
-     - -6.14
-     - -0.29
+     - -2.24
+     - -2.37
+     - -0.14
    * - ss_cold
-     - 1.2
-     - 0.003
-     - 0.020
-     - 0.0000
-     - -4.98
-     - -5.43
-     - -0.35
-   * - ss_cold
-     - 1.14
-     - 0.007
-     - 0.027
-     - 0.0000
-     - -3.80
-     - -4.28
-     - -0.38
-   * - ss_hot
-     - 1.2
-     - 0.009
-     - 0.024
-     - 0.0015
-     - -6.36
-     - -6.88
-     - -0.71
-   * - ss_hot
-     - 1.14
-     - 0.003
-     - 0.021
-     - 0.0031
-     - -5.11
-     - -5.65
-     - -0.71
-   * - ff_cold
-     - 1.2
-     - 0.032
-     - 0.032
-     - 0.0000
-     - -7.71
-     - -7.97
-     - -0.06
-   * - ff_cold
      - 1.14
      - 0.028
-     - 0.029
-     - 0.0000
-     - -6.22
-     - -6.45
-     - -0.08
+     - 0.011
+     - 0.0001
+     - -1.69
+     - -1.85
+     - -0.17
+   * - ss_hot
+     - 1.2
+     - 0.042
+     - 0.015
+     - 0.0015
+     - -3.15
+     - -3.28
+     - -0.39
+   * - ss_hot
+     - 1.14
+     - 0.046
+     - 0.013
+     - 0.0029
+     - -2.49
+     - -2.68
+     - -0.42
+   * - ff_cold
+     - 1.2
+     - 0.022
+     - 0.020
+     - 0.0001
+     - -3.53
+     - -3.53
+     - -0.02
+   * - ff_cold
+     - 1.14
+     - 0.021
+     - 0.018
+     - 0.0001
+     - -2.88
+     - -2.89
+     - -0.02
    * - ff_hot
      - 1.2
-     - 0.036
-     - 0.013
-     - 0.0055
-     - -6.19
-     - +0.68
-     - -0.13
+     - 0.030
+     - 0.006
+     - 0.0067
+     - -2.12
+     - +2.98
+     - -0.06
    * - ff_hot
      - 1.14
-     - 0.032
-     - 0.006
-     - 0.0068
-     - -4.77
-     - +1.07
-     - -0.15
+     - 0.030
+     - 0.005
+     - 0.0084
+     - -1.43
+     - +3.15
+     - -0.08
 
 fe_memory's limit is 0.1 % of the full-scale step, 37 uV to 52 uV over the corners. The worst,
-0.036 % at ff_hot, is 18 uV. The control runs spread by 0.0077 % at most, under the tenth of the
-limit that the deck asks for. The first conversion after idle starts with a full boost and lies
-0.06 mV to 0.71 mV off the settled ones, so a system that converts after idle should drop one
-conversion. At ff_hot the held offset turns positive at a tenth of the rate, because the boosted
-gate leaks down during the long track phase (the sampler's longest track phase is issue 35).
+0.046 % at ss_hot and 1.14 V, is 17 uV. The control runs spread by 0.0028 % at most (ss_hot at
+1.2 V), under the tenth of the limit that the deck asks for. The first conversion after idle starts
+with a full boost and lies 0.02 mV to 0.42 mV off the settled ones, so a system that converts after
+idle should drop one conversion. At ff_hot the held offset turns positive at a tenth of the rate,
+because the boosted gate leaks down during the long track phase (the sampler's longest track phase
+is issue 35).
 
 ``tests/test_convert.py`` runs the deck on a stand-in whose memory is known by hand: an ideal
 bridge and follower into a sampler that tracks through 25 kohm onto 200 fF, so that exp(-5.7) of
@@ -698,10 +824,10 @@ with the stand-in's switch that rises by 12 V/s spreads the control run by 0.008
 and 16 V/s by 0.0113 %, which stops the deck, as does a stand-in without the boost nets that the
 deck probes.
 
-Mismatch hardly moves the memory, so it has no Monte Carlo row. Four mismatch samples at tt
-(``signoff sim signoff/cap_frontend.toml convert --corner tt --samples 4 -j 4`` on e9b16a2, 26 s on
-four cores) read 0.0174 %, 0.0180 %, 0.0184 % and 0.0202 %, against 0.0184 % without mismatch, and
-held offsets of -6.86 mV to -7.70 mV.
+Mismatch hardly moves the memory, so it has no Monte Carlo row. Four mismatch samples at tt with
+the earlier sampler (``signoff sim signoff/cap_frontend.toml convert --corner tt --samples 4 -j 4``
+on e9b16a2, 26 s on four cores) read 0.0174 %, 0.0180 %, 0.0184 % and 0.0202 %, against 0.0184 %
+without mismatch, and held offsets of -6.86 mV to -7.70 mV.
 
 The memory that the review found came from rst falling 0.45 ns after the track edge, while the
 follower was still recovering from the sampler's kick. With rst held 18 ns after the track edge
@@ -711,42 +837,64 @@ reset switch or the follower any more ("Faults" below).
 Held offset and gain on the held samples
 ----------------------------------------
 
-The held output lies below the tracked value, and the own row ``held_offset`` holds every
-measured conversion of the convert deck to the sampler's 4 mV. It is not met. The extracted cell
-reads -5.05 mV at ss_cold to -7.86 mV at ff_cold at the rated rate (``signoff sim
-signoff/cap_frontend.toml convert --samples 0`` on 23d009e), so it stands in ``signoff/pending``,
-out of reach after three recorded attempts.
-
-The sampler's pedestal rows are judged from an ideal source, and behind the follower (about
-0.9 kohm) the hold edge costs more. At the hold edge clkb turns on the sampler's bottom_reset
-together with gate_reset. Until the switch gate has fallen, bottom_pass still joins the boost
-capacitor's bottom plate to in, so bottom_reset draws charge out of in. in dips by 45 mV to 93 mV,
-and out follows it through the switch before that opens. What is left after that is channel charge
-that an ideal source would take and the follower passes on to out.
-
-The three attempts are recorded in ``doc/attempts/``:
+The own row ``held_offset`` holds every measured conversion of the convert deck at the rated rate
+and 1.2 V to the sampler's 4 mV. There the conversion farthest from zero lies 2.32 mV (ff_hot) to
+3.67 mV (ff_cold) below its tracked value, so the row is met at every corner, with 0.33 mV to spare
+at ff_cold. The conversion farthest from zero (``held_offset_worst_mV``) in each run of the convert
+decks, of which only the first column is a row:
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Best held offset (mV)
-     - Why it was not kept
-   * - 600 fF on the follower's output (``frontend_held_offset_follow_cap.rst``)
-     - -4.53 at ff_cold, schematic
-     - settling at ss_hot from 5.6 ns to 8.5 ns on the schematic
-   * - bottom_reset held off until the gate has fallen (``frontend_held_offset_release.rst``)
-     - -2.95 at tt, edited extracted netlists
-     - four more devices, which fit nowhere in the sampler's 400 um\ :sup:`2` outline
-   * - sizes alone (``frontend_held_offset_sizing.rst``)
-     - -3.81 at ff_cold, drawn and extracted
-     - ten of the sampler's own rows then missed, among them the pedestal spread and device stress
+   * - Corner
+     - rated rate, 1.2 V (mV)
+     - rated rate, 1.14 V (mV)
+     - tenth, 1.2 V (mV)
+     - tenth, 1.14 V (mV)
+   * - tt
+     - -3.51
+     - -2.86
+     - -3.55
+     - -2.93
+   * - ss_cold
+     - -2.35
+     - -1.81
+     - -2.47
+     - -1.96
+   * - ss_hot
+     - -3.20
+     - -2.54
+     - -3.33
+     - -2.73
+   * - ff_cold
+     - -3.67
+     - -3.01
+     - -3.66
+     - -3.03
+   * - ff_hot
+     - -2.32
+     - -1.62
+     - +3.26
+     - +3.40
+
+The sampler's pedestal rows are judged from an ideal source, and behind the follower (about
+0.9 kohm) the hold edge can cost more. Until the switch gate has fallen, bottom_pass still joins
+the boost capacitor's bottom plate to in, so a bottom-plate reset at the hold edge would draw
+charge out of in, and out would follow that dip through the switch before it opens. The sampler
+therefore holds its bottom-plate reset off until the gate has fallen. bottom_reset, on clkb, is in
+series with bottom_release, whose gate ``release`` is pulled up in hold by release_up (on clk) and
+held low by release_down while ``copy`` is high. ``copy`` is the switch gate passed through the
+native gate_copy, whose gate is on vdd. The circuit is described in ``doc/bootstrap.rst``. What is
+left of the held offset is channel charge that an ideal source would take and the follower passes
+on to out.
+
+The attempts at this row are recorded in ``doc/attempts/``, the release that the sampler now
+draws in ``frontend_held_offset_release.rst``.
 
 The gain deck reads the held samples, and its post step prints the part of the tracked gain that
-the pedestal takes. On the extracted cell it is -0.45 % at tt, -0.19 % at ss_cold, -0.69 % at
-ss_hot, -0.27 % at ff_cold and -1.05 % at ff_hot: the pedestal is a little more negative at the
-lower inputs, so the held gain is slightly above the tracked one. fe_gain_held reads +2.13 % to
-+3.42 % (+3.42 % at ss_cold), against +1.07 % to +3.22 % read in track before.
+the pedestal takes (``pedestal_share_pct``). It is +0.10 % at tt, +0.24 % at ss_cold, -0.14 % at
+ss_hot, +0.25 % at ff_cold and -0.43 % at ff_hot. The held gain therefore lies slightly below the
+tracked one at tt and the cold corners and slightly above it at the hot corners.
 
 Hand comparisons
 ----------------
@@ -794,12 +942,13 @@ designs/cap_frontend.toml --run build/signoff/cap_frontend`` after the run on co
      - 3.19 / 4.34
 
 On the extracted cell (``python -m fujsampleprims.frontend designs/cap_frontend.toml --run
-build/signoff_fe_extracted``, the sign-off run on 6f11a99, read with the hand gain that takes the
-run's wiring on sense) the C-to-V gain reads 0.969 to 0.989 of the simulated one and the
-follower's gain 0.970 to 0.993. The rising settling reads 0.831 at ss_cold down to 0.634 at
-ff_hot, where it misses the factor of 1.4 (hand 3.19 ns against 5.04 ns). This is a listed miss
-of the comparison, not of a row. The hand ladder leaves out the layout's wiring on follow, 16.2 fF
-(6.2 fF to vdd, 4.3 fF to vss and 2.0 fF to the sampler's boost plate among it), and on out.
+build/signoff_fe_extracted``, the sign-off run on 6f11a99 with the earlier sampler, read with the
+hand gain that takes the run's wiring on sense) the C-to-V gain reads 0.969 to 0.989 of the
+simulated one and the follower's gain 0.970 to 0.993. The rising settling reads 0.831 at ss_cold
+down to 0.634 at ff_hot, where it misses the factor of 1.4 (hand 3.19 ns against 5.04 ns). This is a
+listed miss of the comparison, not of a row. The hand ladder leaves out the layout's wiring on
+follow, 16.2 fF (6.2 fF to vdd, 4.3 fF to vss and 2.0 fF to the sampler's boost plate among it), and
+on out.
 
 The noise deck has its own stand-in test (``tests/test_fe_noise.py``). The follower and its sink
 are replaced by an ideal source of gain 0.85 behind a noisy resistor of 0.5 kohm or 5 kohm. The
@@ -821,10 +970,9 @@ printed figures. A copy of the deck whose reset part is multiplied by 0
 Faults
 ------
 
-Four ``[[fault]]`` entries of ``signoff/cap_frontend.toml``, all caught by ``signoff run
-signoff/cap_frontend.toml --only faults`` on e9b16a2 (480 s on six cores, most of it a clean run of
-every bench, which a whole ``signoff run`` takes from its spec step instead). The first three were
-also caught in the run on 6f11a99.
+Four ``[[fault]]`` entries of ``signoff/cap_frontend.toml``, all caught in the sign-off run of
+"Results" (71 s of its checks). Run alone with ``--only faults``, the check first makes a clean run
+of every bench, which a whole ``signoff run`` takes from its spec step instead.
 
 .. list-table::
    :header-rows: 1
@@ -835,7 +983,7 @@ also caught in the run on 6f11a99.
    * - ``frontend_clk_high.patch``
      - the settle deck starts with clk high, so the sampler never charges its boost capacitor
        (review finding 17)
-     - ``spec:fe_settling``: 37.78 ns at ss_cold, 8 of the 10 values over 10 ns
+     - ``spec:fe_settling``: 37.74 ns at ss_cold, 8 of the 10 values over 10 ns
    * - ``frontend_follower_gate_open.patch``
      - the via from the follower's gate bar to sense is left out in ``fe_follower``
      - ``lvs:cap_frontend``: sense lacks one nfet_03v3_nvt gate, and the gates' net is unmatched
@@ -845,7 +993,7 @@ also caught in the run on 6f11a99.
        1.0000 pitch from the centre
    * - ``frontend_short_rst.patch``
      - the convert deck releases rst 1 ns after the track edge instead of 18 ns
-     - ``spec:fe_memory``: 1.031 % at ff_cold, 4 of the 5 values over 0.1 %
+     - ``spec:fe_memory``: 1.030 % at ff_cold, 3 of the 5 values over 0.1 %
 
 The memory fault breaks the timing rather than the circuit, because no weakening of the circuit
 that we tried left memory over the limit while rst stays high 18 ns after the track edge. A reset
@@ -867,8 +1015,6 @@ Open items
 ----------
 
 - The front end is judged without wire resistance (``plan:fe-rc-extraction``, "Extraction" above).
-- ``held_offset`` is missed at every corner (-7.86 mV at ff_cold) and is out of reach after three
-  recorded attempts ("Held offset and gain on the held samples").
 - The held value is characterised 2 ns after the hold edge only ("Timing").
 - The reset phase is not a row of its own; fe_memory at 1.14 V judges it in the sequence.
 - The symbol, LEF, model and datasheet (``plan:views:cap-frontend``).

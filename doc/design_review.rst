@@ -346,8 +346,8 @@ Review of the conversion sequence and the longest track phase
      - fe_noise is a binding row of the locked copy, and ``signoff run`` judges it so.
    * - 37
      - Behind the follower the sampler holds 5 mV to 8 mV low, against the 4 mV row
-     - Own row held_offset, unmet at -7.86 mV. Three attempts are recorded in ``doc/attempts/``
-       (``frontend_held_offset_*``). None keeps the sampler's rows, so the row stays open.
+     - Own row held_offset. The sampler holds its bottom-plate reset until the switch gate has
+       fallen (``doc/attempts/frontend_held_offset_release.rst``), and the row is met.
 
 Found while building the first cut
 ----------------------------------

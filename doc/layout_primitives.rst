@@ -35,10 +35,12 @@ Primitives
    * - ``boot_switch``
      - ``layout/boot.py``
      - The bootstrapped switch of sample_hold_boot: the switch, its NMOS and PMOS dummies and the
-       nine bootstrap devices, each one finger. The eight NMOS devices stand in one row inside a
+       thirteen bootstrap devices, each one finger. Eight NMOS devices stand in one row inside a
        P-tap ring on vss that also holds both n-wells, the well on ``top`` (top_charge and
-       gate_pass) with its own N-tap loop on top, and the well on vdd (control_up and the PMOS
-       dummy) with its loop on vdd. The wells sit on either side of a slot of met2 connectors,
+       gate_pass) with its own N-tap loop on top, and the well on vdd (release_up, control_up and
+       the PMOS dummy) with its loop on vdd. The release's three NMOS devices (bottom_release,
+       release_down and the native gate_copy) stand in a column left of the top well, wired in two
+       met2 lanes and onto channel A's tracks. The wells sit on either side of a slot of met2 connectors,
        1.3 um or more apart. Every terminal drops a met2 stub to a met1 track of its net in one of
        three channels (under the row, between the row and the wells, over the wells), so met2
        crosses only met1 and the rings are crossed in met2. Each device that the switch gate
@@ -105,9 +107,10 @@ line uses ``m=``.
      - 149.47 um\ :sup:`2`
    * - boot_switch
      - the devices of sample_hold_boot's design point, without its boost capacitor, whose plates
-       are the ports top and bottom; gate, control and middle are labelled inside
+       are the ports top and bottom; gate, control, middle, copy, release and reset_mid are
+       labelled inside
      - in out clk clkb vdd vss top bottom
-     - 368.83 um\ :sup:`2`
+     - 380.44 um\ :sup:`2`
    * - mim_array
      - 2 by 4 matched units of 4 um by 4 um on a and b inside 16 dummy units, 4 rows by 6 columns
      - a b vss
@@ -236,19 +239,19 @@ Faults
 Sign-off run
 ------------
 
-``signoff run signoff/primitives.toml -j 4`` on commit 6f11a99 (2026-12-26), with boot_switch drawn
-at the design point of sample_hold_boot and the two front-end cells at the front end's, ended
-with::
+``signoff run signoff/primitives.toml -j 2`` on the tree that drew the sampler's release
+(2026-12-27), with boot_switch drawn at the design point of sample_hold_boot and the two front-end
+cells at the front end's, ended with::
 
-   PASS  faults       4 of 4 items passed, 6 s
-   figures: mim_bridge.area_um2=3182.9 mim_array.area_um2=947.78 boot_switch.area_um2=368.83 tg_switch.area_um2=149.47 fe_follower.area_um2=177.79
+   PASS  faults       4 of 4 items passed, 8 s
+   figures: tg_switch.area_um2=149.47 boot_switch.area_um2=380.44 mim_array.area_um2=947.78 fe_follower.area_um2=177.79 mim_bridge.area_um2=3182.9
    SIGNOFF PASS primitives: 7 passed; not applicable: lef, goals
 
-DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the two spec rows and the
+DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the three spec items and the
 faults all passed.
 
 sample_hold from the primitives
-------------------------------
+-------------------------------
 
 ``layout/sample_hold.py`` draws the cell from the primitives. ``tg_switch`` draws the switch as
 the cell ``sample_hold_switch``, whose rings come from ``guard_ring``, and sample_hold places it at

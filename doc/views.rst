@@ -250,13 +250,14 @@ moving far plate, which lands it to within 1 uV.
 The hold edge behind a source
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The bootstrapped cell draws charge from in at the hold edge while its switch is still closing.
-Most of it goes through ``bottom_pass`` into the boost capacitor's bottom plate, which
-``bottom_reset`` already pulls to vss, and the rest is the switch's own channel charge. An ideal
-source gives all of it. Behind a resistance in dips by tens of millivolts before the switch is
-off, and out keeps part of the dip (``data/source_pedestal.csv``).
+The bootstrapped cell draws charge from in at the hold edge while its switch is still closing:
+the switch's own channel charge and that of ``bottom_pass``. The bottom plate's reset waits until
+the switch gate has fallen, so it draws nothing from in. An ideal source gives all of it. Behind
+a resistance in dips before the switch is off, and out keeps part of the dip
+(``data/source_pedestal.csv``).
 
-The bootstrapped model does the same with two more internal nodes. Once the clocks have crossed,
+A model whose data file holds edge tables does the same with two more internal nodes. Once the
+clocks have crossed,
 the switch gate falls in two first-order lags of time constant ``fall``, and its fall ``g`` goes
 from 0 to 1. The switch stays on until the gate has fallen by ``off``, and the model draws
 ``drawn`` from in as the gate falls::
@@ -271,6 +272,13 @@ hardly moves with its source (0.629 mV to 0.630 mV up to 2000 ohm at tt), so its
 edge tables. Note that a ``ddt`` whose factor depends on a node, such as
 ``fall * ddt(V(falling))``, stalled ngspice in hold behind a source of 1 mohm, so each lag is a
 fixed capacitance with a conductance of ``1/fall``.
+
+The bootstrapped cell as now drawn holds its bottom-plate reset until the switch gate has fallen,
+and its hold edge has no fit in this form. At tt and 1.0 V it moves -0.892 mV behind 700 ohm but
+only -0.019 mV with 100 fF on in, from 8.70 fC drawn, and no ``fall`` from 2 ps to 5 ns and no
+``off`` from 0.005 to 0.995 give both. Its tables are therefore made without edge tables
+(``python -m fujsampleprims.model tables ... --no-edge``), and the bootstrapped model, like the
+transmission gate's, holds as from an ideal source.
 
 Tables
 ^^^^^^
@@ -377,18 +385,20 @@ ideal source gives from the start of the hold edge to the read. ``fall`` and ``o
 so that the model's held value moves as the cell's does from the ideal source to each of the
 other two. The fit integrates the model's hold edge in ``fujsampleprims.model``, searches
 ``fall`` from 10 ps to 1 ns and ``off`` from 0.02 to 0.96, and fails unless the answer gives both
-figures back within 0.01 mV. At tt ``drawn`` rises from 20.0 fC at 0.2 V to 29.0 fC at 1.0 V,
-``fall`` falls from 130 ps to 74 ps and ``off`` from 0.55 to 0.21.
+figures back within 0.01 mV. On the released cell at tt ``drawn`` falls from 10.2 fC at 0.2 V to
+8.7 fC at 1.0 V, and the fit fails at the upper inputs, where 100 fF on in takes back nearly the
+whole move (above).
 
-The bootstrapped cell's tables were made again on the working tree of d513d96 by the runs below,
-in place of ``make model-tables`` without a ``signoff run`` spec folder. All but the edge tables
-came out identical to those of 6fb289c::
+The bootstrapped cell's tables were made again on the tree that drew its release (2026-12-27)
+from the spec folder of its ``signoff run`` and these runs, in place of ``make model-tables``::
 
-   signoff sim signoff/sample_hold_boot.toml sweep noise --samples 0 -j 3 --out /work/runs/model/boot_spec
-   signoff sim signoff/sample_hold_boot.toml droop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out /work/runs/model/boot_droop
-   signoff sim benches/model_boot_studies.toml model_source --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out /work/runs/model/boot_source
-   python -m fujsampleprims.model tables sample_hold_boot --run spec=/work/runs/model/boot_spec \
-       --run droop=/work/runs/model/boot_droop --run source=/work/runs/model/boot_source --out data/model_sample_hold_boot.toml
+   signoff run signoff/sample_hold_boot.toml -j 5          # its folder copied to /work/runs/s47/boot_final
+   signoff sim signoff/sample_hold_boot.toml droop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out /work/runs/s47/model/boot_droop
+   signoff sim benches/model_boot_studies.toml model_source --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out /work/runs/s47/model/boot_source
+   python -m fujsampleprims.model tables sample_hold_boot --run spec=/work/runs/s47/boot_final \
+       --run droop=/work/runs/s47/model/boot_droop --no-edge --out data/model_sample_hold_boot.toml
+
+The model_source run gives the figures of the paragraph above.
 
 Test
 ^^^^
@@ -431,48 +441,14 @@ ff_hot.
 (``cells/fe_follower.spice`` with rst low, vbias 0.35 V, ibias 60 uA and vdd 1.2 V). For each of
 0.36 V, 0.52 V and 0.68 V it sets the follower's gate by Newton steps on the operating point, takes
 one sample with the staircase's clocks and prints held minus tracked. The follower is a schematic
-in both runs. The test holds the model to the cell within 0.5 mV at tt and ff_hot. The model
-without the hold edge is the one committed in 23d009e.
-
-.. list-table:: Held minus tracked behind the follower (mV)
-   :header-rows: 1
-
-   * - corner
-     - cell at 0.36 V, 0.52 V, 0.68 V
-     - model less cell, largest
-     - without the hold edge, largest
-   * - tt
-     - -8.029, -7.462, -6.568
-     - -0.314 (0.36 V)
-     - +5.426 (0.36 V)
-   * - ss_cold
-     - -5.480, -5.234, -5.016
-     - -0.236 (0.36 V)
-     - +3.294 (0.36 V)
-   * - ss_hot
-     - -8.224, -7.412, -6.271
-     - -0.338 (0.36 V)
-     - +6.000 (0.36 V)
-   * - ff_cold
-     - -8.114, -7.738, -6.971
-     - -0.301 (0.36 V)
-     - +5.089 (0.36 V)
-   * - ff_hot
-     - -10.552, -9.222, -7.549
-     - -0.350 (0.36 V)
-     - +7.924 (0.36 V)
-
-The model is 0.1 mV to 0.35 mV more negative than the cell at every level and corner. Behind
-700 ohm, with and without 100 fF, the simulated model gives back the fitted figures within
-0.042 mV at all five corners, and the test holds it within 0.05 mV at tt. The figures came from
-these runs on the working tree of 23d009e with these changes uncommitted (INDEX is 0 to 4 for
-tt, ss_cold, ss_hot, ff_cold and ff_hot)::
-
-   signoff sim benches/model_boot_studies.toml model_follower --samples 0 -j 3 --out /work/runs/model/cell_follower
-   signoff sim benches/model_boot_studies.toml model_staircase --samples 0 -j 3 --out /work/runs/model/cell_staircase
-   signoff sim benches/model_va.toml model_follower_boot model_source_boot model_staircase_boot --schematic \
-       --corner CORNER --samples 0 -j 3 --at model_corner=INDEX --out /work/runs/model/va_CORNER
-   python -m fujsampleprims.model follower --corner CORNER --cell-run /work/runs/model/cell_follower --model-run /work/runs/model/va_CORNER
+in both runs. The test holds the model to the cell within 0.5 mV at tt and ff_hot. Without edge
+tables the bootstrapped model holds its ideal-source pedestal behind the follower too, and misses
+the released cell there by +1.71 mV at tt and +2.58 mV at ff_hot, both at 0.36 V (cell -3.58 mV
+and -4.47 mV, model -1.87 mV and -1.89 mV; ``pytest tests/test_model.py`` on the tree that drew
+the release, 2026-12-27). The test stays in as a listed miss, as do the two that hold the edge
+tables and their planted fault (``model_source_ignored.patch``), which the model without edge
+tables gives nothing to check. The front end's own row ``held_offset`` judges the cell itself
+behind the follower.
 
 The same staircase with a 10 ns period (5 ns of hold, 100 MS/s, faster than the bootstrapped cell's
 rated 80 MS/s) misses on the bootstrapped cell by -0.488 mV at tt and -0.478 mV at ff_hot. It stays
@@ -488,10 +464,9 @@ sampling at its rated hold phase.
 Copies of both models with a planted bug (``tests/faults/model_pedestal_sign.patch``, the pedestal
 with its sign swapped, and ``tests/faults/model_tau_doubled.patch``, half the track conductance)
 are compiled in the test's own folder and must miss at tt. A third copy
-(``tests/faults/model_source_ignored.patch``) draws no charge at the hold edge, and its held
-values behind the follower must miss the cell's at tt. It misses by +5.426 mV at tt and +7.924 mV
-at ff_hot, while its staircase still agrees (-0.029 mV and -0.041 mV), so only the follower test
-catches it.
+(``tests/faults/model_source_ignored.patch``) takes out the draw of a model with edge tables and
+must then miss the cell behind the follower. The bootstrapped model has no edge tables now, so the
+patch does not apply, and that test is a listed miss.
 
 .. list-table:: Largest difference of the planted bugs at 25 MS/s
    :header-rows: 1

@@ -13,7 +13,7 @@ from conftest import pin_count
 
 CASES = Path(__file__).parent / "cases"
 PORTS = {"in", "out", "clk", "clkb", "vdd", "vss"}
-INNER = {"gate", "top", "bottom", "control", "middle"}
+INNER = {"gate", "top", "bottom", "control", "middle", "copy", "release", "reset_mid"}
 
 
 @pytest.fixture(scope="module")
@@ -72,8 +72,8 @@ def test_rings_pass_with_the_top_well_on_its_own_net(cell):
     failures, lines = check_rings(gds, schematic)
     assert failures == []
     assert any(line.startswith("N-tap ring on top") and "2 PMOS" in line for line in lines)
-    assert any(line.startswith("N-tap ring on vdd") and "2 PMOS" in line for line in lines)
-    assert lines[-1] == "sample_hold_boot.gds: 12 transistor fingers, rings in use: 3"
+    assert any(line.startswith("N-tap ring on vdd") and "3 PMOS" in line for line in lines)
+    assert lines[-1] == "sample_hold_boot.gds: 16 transistor fingers, rings in use: 3"
 
 
 def test_boost_capacitor_drawn_at_design_size_beside_hold(cell):

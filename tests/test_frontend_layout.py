@@ -60,7 +60,7 @@ def test_rings_pass_with_the_sampler_read_from_its_own_netlist(drawn):
     failures, lines = check_rings(folder / "cap_frontend.gds", folder / "cap_frontend.spice")
     assert failures == []
     # 12 fingers of the sampler and 18 of fe_follower
-    assert lines[-1] == "cap_frontend.gds: 30 transistor fingers, rings in use: 4"
+    assert lines[-1] == "cap_frontend.gds: 34 transistor fingers, rings in use: 4"
 
 
 def test_rings_fail_without_the_sampler_netlist(drawn, tmp_path):

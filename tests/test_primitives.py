@@ -48,9 +48,10 @@ def test_switch_ports_labelled(built):
 def test_boot_switch_passes_ring_check_and_names_its_ports(built):
     failures, lines = check_rings(built / "gds" / "boot_switch.gds", built / "cells" / "boot_switch.spice")
     assert failures == []
-    assert lines[-1] == "boot_switch.gds: 12 transistor fingers, rings in use: 3"
+    assert lines[-1] == "boot_switch.gds: 16 transistor fingers, rings in use: 3"
     _, found = labels(built / "gds" / "boot_switch.gds")
-    assert found == {"in", "out", "clk", "clkb", "vdd", "vss", "top", "bottom", "gate", "control", "middle"}
+    assert found == {"in", "out", "clk", "clkb", "vdd", "vss", "top", "bottom", "gate", "control", "middle", "copy",
+                     "release", "reset_mid"}
     text = (built / "cells" / "boot_switch.spice").read_text()
     assert ".subckt boot_switch in out clk clkb vdd vss top bottom" in text
     assert "cases/boot_upper_dummy.toml" in text.splitlines()[0]

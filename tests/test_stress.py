@@ -22,7 +22,7 @@ def drain_source(vin):
 
 def off_gate_bulk(vin):
     # control_down, off with its gate at vin + 1.5 clk over a bulk on vss, read with clk at vdd;
-    # next is bottom_reset's drain, 0.2 V lower
+    # next is bottom_reset's drain on reset_mid, 0.2 V lower
     return vin + 1.5 * VDD
 
 

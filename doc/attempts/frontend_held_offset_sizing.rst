@@ -4,8 +4,9 @@ Held offset of cap_frontend, attempt 3: sizes alone
 The front end's own row ``held_offset`` holds held minus tracked of every measured conversion of
 ``benches/convert.sp`` to 4 mV, and the extracted cell of commit 23d009e reads -7.86 mV at
 ff_cold. Attempt 2 (``frontend_held_offset_release.rst``) gives the cause: bottom_reset draws
-charge out of in through bottom_pass until the switch gate has fallen. It also shows that the
-circuit which holds bottom_reset off does not fit the sampler's outline.
+charge out of in through bottom_pass until the switch gate has fallen. At the time the circuit
+which holds bottom_reset off was judged not to fit the sampler's outline. It was drawn later
+(``frontend_held_offset_release.rst``, "Drawn").
 
 What was changed
 ----------------

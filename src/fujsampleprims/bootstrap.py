@@ -39,12 +39,13 @@ def node_load(circuit, switch, params, node):
     """
     total = 0.0
     devices = {**circuit.devices, "switch": switch}
+    terminals = design_points.bootstrap_terminals(circuit.devices)
     for role, fet in devices.items():
         device = params.devices[fet.kind]
         if role == "switch":
             gate, ends = "gate", ("in", "out")
         else:
-            _, drain, gate, source, _ = design_points.BOOTSTRAP[role]
+            _, drain, gate, source, _ = terminals[role]
             ends = (drain, source)
         if gate == node:
             total += device.cox * fet.w * fet.l + 2 * device.cov * fet.w

@@ -99,12 +99,15 @@ CELLS = {
         "to about in plus vdd while clk is high, so that its on-resistance hardly depends on the "
         "input. A boost capacitor is charged to vdd in hold and placed between in and the switch "
         "gate in track. An NMOS and a PMOS dummy on clkb take back channel charge at the hold edge. "
-        "Only 1.8 V devices are used, and the device-stress rows hold each of them within 1.8 V.",
+        "The boost capacitor's bottom plate is reset only once the switch gate has fallen, so the hold "
+        "edge draws no charge from in. Besides the native nfet_03v3_nvt that passes the gate's level to "
+        "that release, only 1.8 V devices are used, and the device-stress rows hold every device within "
+        "1.8 V.",
         {"in": _IN, "out": _OUT, "clk": _CLK,
          "clkb": ("input", "complement of clk, supplied from outside, drives the dummies and the "
                   "bootstrap's reset devices"),
-         "vdd": ("supply", "1.2 V, charges the boost capacitor in hold, n-well of the PMOS dummy "
-                 "and of control_up"), "vss": _VSS},
+         "vdd": ("supply", "1.2 V, charges the boost capacitor in hold, n-well of the PMOS dummy, "
+                 "control_up and release_up"), "vss": _VSS},
         static_gates=False,
         behind_source_row="cap_frontend:spec:held_offset",
     ),

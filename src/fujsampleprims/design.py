@@ -167,6 +167,30 @@ BOOTSTRAP = {
     "gate_reset": ("nfet_01v8_lvt", "middle", "clkb", "vss", "vss"),
 }
 
+# The release: bottom_reset on clkb in series with bottom_release, whose gate (release) rises only
+# once the switch gate has fallen. The native gate_copy passes the gate's level up to about vdd
+# onto copy, so release_down's thin oxide never sees the boost. release_up on clk lifts release in
+# hold, and release_down, the stronger, holds it low while copy is high. bottom_reset then cannot
+# pull on the bottom plate while bottom_pass still joins it to in, and clkb still ends the reset
+# at the track edge. A bootstrap that has the release puts bottom_reset's drain on reset_mid.
+RELEASE = {
+    "bottom_release": ("nfet_01v8_lvt", "bottom", "release", "reset_mid", "vss"),
+    "gate_copy": ("nfet_03v3_nvt", "gate", "vdd", "copy", "vss"),
+    "release_up": ("pfet_01v8_lvt", "release", "clk", "vdd", "vdd"),
+    "release_down": ("nfet_01v8_lvt", "release", "copy", "vss", "vss"),
+}
+
+
+def bootstrap_terminals(devices):
+    """(kind, drain, gate, source, bulk) of each role among devices, BOOTSTRAP's and RELEASE's,
+    with bottom_reset's drain on reset_mid where the release is there."""
+    found = {role: BOOTSTRAP[role] for role in BOOTSTRAP if role in devices}
+    if "bottom_release" in devices:
+        kind, _, gate, source, bulk = BOOTSTRAP["bottom_reset"]
+        found["bottom_reset"] = (kind, "reset_mid", gate, source, bulk)
+        found.update(RELEASE)
+    return found
+
 DUMMY_DRIVES = ("clkb", "bootstrap")
 
 
@@ -322,7 +346,14 @@ def _bootstrap(data, group):
     if not isinstance(section, dict):
         raise DesignError(f"missing key '{group}'")
     devices = {}
-    for role, (kind, *_) in BOOTSTRAP.items():
+    roles = dict(BOOTSTRAP)
+    given = [role for role in RELEASE if role in section]
+    if given:
+        missing = [role for role in RELEASE if role not in section]
+        if missing:
+            raise DesignError(f"missing key '{group}.{missing[0]}': the release needs {', '.join(RELEASE)} together")
+        roles.update(RELEASE)
+    for role, (kind, *_) in roles.items():
         w, l, nf = _device(section.get(role), kind, f"{group}.{role}")
         devices[role] = Transistor(role, kind, w, l, nf)
     return Bootstrap(devices, _capacitor(section.get("boost"), f"{group}.boost"))

@@ -127,10 +127,15 @@ def leak_nS(hold_fF, droop_mV, vin, pedestal_mV):
     return hold_fF * 1e-15 * (droop_mV / 1e3) / (DROOP_NS * 1e-9 * (far_end(vin) - out)) * 1e9
 
 
-def corner_figures(cell, folders, corner):
+def cell_sources(cell, edge=True):
+    """SOURCES of cell, without the edge bench's figures unless edge."""
+    return {name: source for name, source in SOURCES[cell].items() if edge or name not in EDGE_SOURCES}
+
+
+def corner_figures(cell, folders, corner, edge=True):
     """Every figure that a corner's tables come from, {name: values in KNOTS order}, with the
-    edge bench's source as source_ohm and source_fF where the cell has one."""
-    sources = SOURCES[cell]
+    edge bench's source as source_ohm and source_fF where the cell has one and edge is set."""
+    sources = cell_sources(cell, edge)
     read = {}
     for name, source in sources.items():
         if source.run not in folders:
@@ -356,14 +361,15 @@ def fit_edge(ron_ohm, hold_fF, drawn_fC, resistive_mV, loaded_mV, source_ohm, so
     return tuple(float(value) for value in fall), tuple(float(value) for value in off)
 
 
-def read_runs(cell, folders):
+def read_runs(cell, folders, edge=True):
+    """The cell's Tables from its runs; without edge a cell's edge tables are left out."""
     if cell not in SOURCES:
         raise ModelError(f"no sources for cell {cell}")
     folders = {role: Path(folder) for role, folder in folders.items()}
     # every figure is read before the edge is fitted, which takes seconds a corner
-    found = {corner: corner_figures(cell, folders, corner) for corner in CORNERS}
+    found = {corner: corner_figures(cell, folders, corner, edge) for corner in CORNERS}
     corners = {corner: corner_tables(found[corner], corner) for corner in CORNERS}
-    sources = {name: f"{source} in {folders[source.run]}" for name, source in SOURCES[cell].items()}
+    sources = {name: f"{source} in {folders[source.run]}" for name, source in cell_sources(cell, edge).items()}
     return Tables(cell, corners, sources)
 
 
@@ -853,6 +859,8 @@ def main(argv=None):
         "--run", action="append", metavar="ROLE=FOLDER", help="a run folder: spec, ron, cap, droop or source"
     )
     tables.add_argument("--out", required=True, help="data file to write")
+    tables.add_argument("--no-edge", action="store_true",
+                        help="leave the edge tables out, so that the model holds as from an ideal source")
 
     render = commands.add_parser("render", help="write the model and its subcircuit from a data file")
     render.add_argument("data", help="data/model_CELL.toml")
@@ -882,7 +890,7 @@ def main(argv=None):
                 print(f"{cell}: " + ", ".join(f"{role} in {folder}" for role, folder in folders.items()))
             return 0
         if args.command == "tables":
-            found = read_runs(args.cell, _folders(args.run))
+            found = read_runs(args.cell, _folders(args.run), edge=not args.no_edge)
             write_tables(found, args.out)
             print(f"wrote {args.out}")
         else:

@@ -103,12 +103,13 @@ def render(point, omit=(), well="vdd"):
 DUMMY_NETS = {
     "in": "out", "clk": "clkb", "clkb": "clk", "top": "dummy_top", "bottom": "dummy_bottom",
     "gate": "dummy_gate", "control": "dummy_control", "middle": "dummy_middle",
+    "copy": "dummy_copy", "release": "dummy_release", "reset_mid": "dummy_reset_mid",
 }
 
 
 def _circuit(title, circuit, nets, prefix):
     devices = []
-    for role, (kind, drain, gate, source, bulk) in design_points.BOOTSTRAP.items():
+    for role, (kind, drain, gate, source, bulk) in design_points.bootstrap_terminals(circuit.devices).items():
         fet = circuit.devices[role]
         _check_fet(f"{prefix}{role}", fet)
         terminals = [nets.get(net, net) for net in (drain, gate, source, bulk)]

@@ -22,9 +22,10 @@ drive = "clkb"
 [bootstrap]
 ratio = 5.0
 
+# 9.5 um square, so that the case still passes 1.8 V at tt with the release charging copy
 [bootstrap.boost]
-w = 8.5
-l = 8.5
+w = 9.5
+l = 9.5
 
 [bootstrap.bottom_reset]
 w = 1.0
@@ -75,6 +76,26 @@ l = 0.5
 nf = 1
 
 # cap_mim_m3_1, square; at least 200 fF at the low-capacitance corner
+[bootstrap.bottom_release]
+w = 2
+l = 0.15
+nf = 1
+
+[bootstrap.gate_copy]
+w = 0.42
+l = 0.5
+nf = 1
+
+[bootstrap.release_up]
+w = 0.42
+l = 0.35
+nf = 1
+
+[bootstrap.release_down]
+w = 0.42
+l = 0.15
+nf = 1
+
 [hold]
 w = 10.6
 l = 10.6

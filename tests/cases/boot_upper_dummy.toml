@@ -81,6 +81,26 @@ l = 0.5
 nf = 1
 
 # cap_mim_m3_1, square; at least 200 fF at the low-capacitance corner
+[bootstrap.bottom_release]
+w = 1
+l = 0.15
+nf = 1
+
+[bootstrap.gate_copy]
+w = 0.42
+l = 0.5
+nf = 1
+
+[bootstrap.release_up]
+w = 0.42
+l = 0.35
+nf = 1
+
+[bootstrap.release_down]
+w = 0.42
+l = 0.15
+nf = 1
+
 [hold]
 w = 15
 l = 15

@@ -72,6 +72,26 @@ w = 1.6
 l = 0.5
 nf = 1
 
+[bootstrap.bottom_release]
+w = 1
+l = 0.15
+nf = 1
+
+[bootstrap.gate_copy]
+w = 0.42
+l = 0.5
+nf = 1
+
+[bootstrap.release_up]
+w = 0.42
+l = 0.35
+nf = 1
+
+[bootstrap.release_down]
+w = 0.42
+l = 0.15
+nf = 1
+
 [hold]
 w = 13
 l = 13

@@ -4,6 +4,9 @@ vgate gate vss 0
 vcontrol control vss 0
 vbottom bottom vss 0
 vmiddle middle vss 0
+vmid reset_mid vss 0
+vcopy copy vss 0
+vrelease release vss 0
 btop top vss v=-v(vdd,vss)-v(in,vss)
 
 * output settled long before track

@@ -39,7 +39,7 @@ ROUTE_CLEARANCE = 700
 # turned over. An NMOS has its gate contact below the diffusion and its strips wired upwards, a
 # PMOS the other way round; a turned-over device has both swapped.
 NMOS_ROW = (
-    ("bottom_reset", "vss", "clkb", "bottom", False),
+    ("bottom_reset", "vss", "clkb", "reset_mid", False),
     ("control_start", "bottom", "clk", "control", False),
     ("gate_reset", "vss", "clkb", "middle", False),
     ("gate_cascode", "middle", "vdd", "gate", False),
@@ -55,6 +55,7 @@ TOP_WELL = (
     ("top_charge", "vdd", "gate", "top", True),
 )
 VDD_WELL = (
+    ("release_up", "release", "clk", "vdd", False),
     ("control_up", "control", "clk", "vdd", False),
     ("dp", "out", "clkb", "out", False),
 )
@@ -64,21 +65,28 @@ OWN = {
     "dn": ("nfet_01v8_lvt", "out", "clkb", "out", "vss"),
     "dp": ("pfet_01v8_lvt", "out", "clkb", "out", "vdd"),
 }
-PARTS = tuple(role for role, *_ in NMOS_ROW + TOP_WELL + VDD_WELL)
-TURNED = {role for role, *_, turned in NMOS_ROW + TOP_WELL + VDD_WELL if turned}
+# The release's NMOS devices stand in a column left of the top well, above the row's left end,
+# with their gate contacts on top; release_up is the vdd well's first device.
+RELEASE_COLUMN = (
+    ("bottom_release", "bottom", "release", "reset_mid", True),
+    ("release_down", "vss", "copy", "release", True),
+    ("gate_copy", "copy", "vdd", "gate", True),
+)
+PARTS = tuple(role for role, *_ in NMOS_ROW + TOP_WELL + VDD_WELL + RELEASE_COLUMN)
+TURNED = {role for role, *_, turned in NMOS_ROW + TOP_WELL + VDD_WELL + RELEASE_COLUMN if turned}
 
 # Tracks of each channel from the device side outwards; None leaves a level empty. In channel A
 # the nets whose stubs come up from the row lie low and those that come down from the wells high,
 # so that no two stubs of different nets meet, and the gate track has an empty level on each side.
 CHANNEL_C = ("in", "bottom", "control", "out", "vdd", "clk", "clkb")
-CHANNEL_A = ("vss", "clkb", "middle", "bottom", None, "gate", None, "control", "out", "vdd")
+CHANNEL_A = ("vss", "clkb", "middle", "bottom", None, "gate", None, "control", "out", "vdd", "release")
 CHANNEL_B = ("control", "vdd", "clk", "clkb")
 # connectors in the slot from left to right; bottom has one of its own left of the row, on which
 # it leaves the ring upwards
 SLOT = ("clkb", "clk", "vdd", "control")
 LEFT_EXITS = ("in", "clk", "clkb", "vdd")
 # inner nets that the stress bench probes, labelled so that the extracted run can see them
-INNER = ("gate", "top", "bottom", "control", "middle")
+INNER = ("gate", "top", "bottom", "control", "middle", "copy", "release", "reset_mid")
 
 
 @dataclass
@@ -111,7 +119,7 @@ class Switch:
 
 def terminals():
     """Drain, gate, source and bulk of every device of boot_switch, keyed as PARTS."""
-    return {**OWN, **design.BOOTSTRAP}
+    return {**OWN, **design.bootstrap_terminals({**design.BOOTSTRAP, **design.RELEASE})}
 
 
 def parts(point):
@@ -126,7 +134,7 @@ def parts(point):
 def _check_wiring():
     """The rows must connect each device as the netlist template does."""
     wanted = terminals()
-    for role, left, gate, right, _ in NMOS_ROW + TOP_WELL + VDD_WELL:
+    for role, left, gate, right, _ in NMOS_ROW + TOP_WELL + VDD_WELL + RELEASE_COLUMN:
         _, drain, want_gate, source, _ = wanted[role]
         if gate != want_gate or sorted((left, right)) != sorted((drain, source)):
             raise LayoutError(f"{role}: the rows connect {left}, {gate}, {right}, the netlist {drain}, {want_gate}, {source}")
@@ -301,6 +309,9 @@ def boot_switch(layout, name, fets, work, origin=(0, 0)):
     ring_inner_left = exit_x - PAD_LONG // 2 - RING_MARGIN
     out_exit = inner.right + EXIT_GAP
 
+    column = _release_column(cell, layout, canvas, wiring, view, placed, pins, tracks, connectors, ring_inner_left,
+                             top_ring["met1"])
+
     spans, starts = {}, {}
     for channel, order in tracks.items():
         for net, y in order.items():
@@ -313,6 +324,8 @@ def boot_switch(layout, name, fets, work, origin=(0, 0)):
                 xs.append(out_exit)
             if net == "vss":
                 xs.append(ring_inner_left)
+            if (channel, net) in column.reach:
+                xs.append(column.reach[(channel, net)])
             if not xs:
                 continue
             wiring.horizontal("met1", net, y, min(xs), max(xs))
@@ -337,7 +350,8 @@ def boot_switch(layout, name, fets, work, origin=(0, 0)):
 
     # P-tap ring on vss around everything
     inner_box = db.Box(ring_inner_left, min(tracks["C"].values()) - HALF - RING_MARGIN,
-                       out_exit + PAD_LONG // 2 + RING_MARGIN, max(tracks["B"].values()) + HALF + RING_MARGIN)
+                       out_exit + PAD_LONG // 2 + RING_MARGIN,
+                       max(tracks["B"].values()) + HALF + RING_MARGIN)
     _, met1 = guard_ring(canvas, inner_box, "p", "vss", label=False)
     wiring.add("met1", "vss", db.Region(met1) - db.Region(inner_box.enlarged(-30, -30)))
 
@@ -363,7 +377,7 @@ def boot_switch(layout, name, fets, work, origin=(0, 0)):
         cell, canvas, wiring, met1.moved(shift),
         {channel: {net: y + shift.y for net, y in order.items()} for channel, order in tracks.items()},
         {key: x + shift.x for key, x in starts.items()},
-        {net: (metal, box.moved(shift)) for net, (metal, box) in label_boxes.items()},
+        {net: (metal, box.moved(shift)) for net, (metal, box) in {**label_boxes, **column.labels}.items()},
         out_exit + shift.x, connectors["bottom"] + shift.x, top_ring["met1"].moved(shift),
     )
 
@@ -424,6 +438,8 @@ def route(switch, targets=None, labels=True):
     for net in ("gate", "control", "middle"):
         y, x = tracks["A"][net], switch.starts[("A", net)]
         boxes[net] = ("met1", db.Box(x, y - HALF, x + 400, y + HALF))
+    for net in RELEASE_NETS:
+        boxes[net] = switch.labels[net]
     boxes["top"] = ("met2", db.Box(x_top - HALF, switch.top_ring.top + 200, x_top + HALF, switch.top_ring.top + 600))
     y = tracks["A"]["bottom"]
     boxes["bottom"] = ("met2", db.Box(x_bottom - HALF, y - HALF, x_bottom + HALF, y + HALF))
@@ -431,10 +447,144 @@ def route(switch, targets=None, labels=True):
         for net in ("in", "out", "clk", "clkb", "vdd", "vss", "top", "bottom"):
             metal, box = boxes[net]
             switch.canvas.label(metal, net, box)
-        for net in ("gate", "control", "middle"):
+        for net in ("gate", "control", "middle") + RELEASE_NETS:
             metal, box = boxes[net]
             switch.canvas.text(metal, net, box)
     return Ports(boxes, ring)
+
+
+RELEASE_NETS = ("copy", "release", "reset_mid")
+# n+ diffusion to the native's (diff/tap.22 and 23), as Magic keeps them
+NATIVE_DIFF_SPACE = 360
+
+
+@dataclass
+class Column:
+    """The drawn release: how far each channel track must reach to meet it, and label boxes of
+    its inner nets."""
+
+    reach: dict
+    labels: dict
+
+
+def _release_column(cell, layout, canvas, wiring, view, placed, pins, tracks, connectors, ring_inner_left, top_met1):
+    """Draw the release's NMOS devices left of the top well and return a Column.
+
+    bottom_release sits on channel A's bottom track and takes reset_mid from bottom_reset's drain
+    in a met2 stub that jogs left between the vss and bottom tracks. release_down stands above it
+    and gate_copy beside it, right of the release lane, where its drain meets the gate track and
+    its gate drops from the vdd track just left of the control track's end. release_down stands
+    above channel A's release track. The copy node is kept short, because the boost capacitor
+    charges it through gate_copy at every track edge.
+    """
+    bottom_y = tracks["A"]["bottom"]
+    control_left = min(pin.x for pin in pins["A"] if pin.net == "control") - PAD_LONG // 2
+    gate_left = min(pin.x for pin in pins["A"] if pin.net == "gate")
+
+    # gate_copy: its gate contact takes a met1 drop from vdd, 145 nm clear of the control track,
+    # and the copy lane keeps release_down's copy wire clear of the top well's ring
+    copy_view = view["gate_copy"]
+    copy_x = min(control_left - 825 - copy_view.diff.left,
+                 top_met1.left - MET2_SPACE - PAD_LONG // 2 - copy_view.strips[0].center().x)
+    copy_y = bottom_y + 460 - copy_view.diff.bottom + 130
+    gate_copy = _place(cell, copy_view, copy_x, copy_y)
+    copy_lane = gate_copy.strips[0].center().x
+    release_lane = copy_lane - 2 * (TRACK // 2) - 200
+    if release_lane - HALF < connectors["bottom"] + PAD_LONG // 2 + MET2_SPACE:
+        raise LayoutError("the release lane falls on the bottom connector")
+
+    # bottom_release, left of gate_copy on the bottom track
+    release_view = view["bottom_release"]
+    x = gate_copy.diff.left - NATIVE_DIFF_SPACE - release_view.diff.width() - release_view.diff.left
+    y = bottom_y + HALF + MET2_SPACE - release_view.strips[0].bottom
+    bottom_release = _place(cell, release_view, snap(x), snap(y))
+
+    # release_down above channel A's release track, its drain on the release lane
+    down_view = view["release_down"]
+    x = release_lane - down_view.strips[1].center().x
+    y = tracks["A"]["release"] + HALF + MET2_SPACE - down_view.strips[0].bottom
+    if y + down_view.core.bottom < bottom_release.core.top + DEVICE_GAP:
+        raise LayoutError("bottom_release reaches up to release_down")
+    release_down = _place(cell, down_view, snap(x), snap(y))
+    if release_down.diff.enlarged(NATIVE_DIFF_SPACE - 5, NATIVE_DIFF_SPACE - 5).overlaps(gate_copy.diff):
+        raise LayoutError("release_down stands too close to the native gate_copy")
+    # one implant over the two lower devices, whose own implants stand too close; release_down
+    # keeps its own, which a box over all three would bring too near the top well's N-tap ring
+    implant(canvas, layout, "nsdm", [bottom_release, gate_copy])
+
+    # bottom_release: drain down onto the bottom track, reset_mid up from bottom_reset's drain
+    drain = bottom_release.strips[0]
+    wiring.box("met1", "bottom", drain.left, bottom_y, drain.right, drain.bottom + 50)
+    wiring.add("met1", "bottom", db.Region(drain))
+    source = bottom_release.strips[1]
+    wiring.add("met1", "reset_mid", db.Region(source))
+    reset = placed["bottom_reset"]
+    start = next(pin for pin in pins["A"] if pin.net == "reset_mid")
+    jog = snap((tracks["A"]["vss"] + bottom_y) // 2)
+    mid_x, mid_y = source.center().x, source.center().y
+    wiring.box("met2", "reset_mid", start.x - HALF, start.y - PAD_LONG // 2, start.x + HALF, jog + HALF)
+    wiring.box("met2", "reset_mid", mid_x - HALF, jog - HALF, start.x + HALF, jog + HALF)
+    wiring.box("met2", "reset_mid", mid_x - HALF, jog - HALF, mid_x + HALF, mid_y + PAD_LONG // 2)
+    wiring.via1("reset_mid", mid_x, mid_y, met1_vertical=True)
+    if reset.strips[1].center().x != start.x:
+        raise LayoutError("reset_mid's stub does not start on bottom_reset's drain")
+
+    # release: bottom_release's gate and release_down's drain on the release lane
+    pad = bottom_release.top_pads[0]
+    y = pad.center().y
+    wiring.box("met1", "release", pad.left, pad.bottom, release_lane + PAD_LONG // 2, pad.top)
+    wiring.via1("release", release_lane, y)
+    wiring.add("met1", "release", db.Region(pad))
+    strip = release_down.strips[1]
+    wiring.add("met1", "release", db.Region(strip))
+    wiring.via1("release", release_lane, strip.center().y, met1_vertical=True)
+
+    # release_down's source to the P-tap ring on its left
+    strip = release_down.strips[0]
+    wiring.add("met1", "vss", db.Region(strip))
+    wiring.box("met1", "vss", ring_inner_left + 30, strip.center().y - HALF, strip.right, strip.center().y + HALF)
+
+    # copy: gate_copy's source and release_down's gate on the copy lane
+    strip = gate_copy.strips[0]
+    wiring.add("met1", "copy", db.Region(strip))
+    wiring.via1("copy", copy_lane, strip.center().y, met1_vertical=True)
+    pad = release_down.top_pads[0]
+    wiring.add("met1", "copy", db.Region(pad))
+    wiring.box("met1", "copy", pad.left, pad.bottom, copy_lane + PAD_LONG // 2, pad.top)
+    wiring.via1("copy", copy_lane, pad.center().y)
+
+    # gate_copy's drain on the gate track, which reaches left to it
+    strip = gate_copy.strips[1]
+    wiring.add("met1", "gate", db.Region(strip))
+    gate_reach = strip.left + 80 + PAD_LONG // 2
+    if gate_left <= gate_reach:
+        raise LayoutError("the gate track already reaches gate_copy")
+
+    # gate_copy's gate from the vdd track
+    pad = gate_copy.top_pads[0]
+    wiring.add("met1", "vdd", db.Region(pad))
+    right = min(control_left - 145, pad.right)
+    drop = db.Box(right - 180, pad.bottom, right, tracks["A"]["vdd"] + HALF)
+    if drop.left < pad.left:
+        raise LayoutError("gate_copy's gate contact misses the drop from vdd")
+    wiring.box("met1", "vdd", drop.left, drop.bottom, drop.right, drop.top)
+
+    # the release lane crosses channel A's release track, which release_up's drain comes down to
+    release_y = tracks["A"]["release"]
+    wiring.vertical("met2", "release", release_lane, bottom_release.top_pads[0].center().y,
+                    release_down.strips[1].center().y)
+    wiring.via1("release", release_lane, release_y, met2_vertical=False)
+    wiring.vertical("met2", "copy", copy_lane, gate_copy.strips[0].center().y, release_down.top_pads[0].center().y)
+
+    labels = {
+        "copy": ("met2", db.Box(copy_lane - HALF, gate_copy.strips[0].center().y + 200, copy_lane + HALF,
+                                gate_copy.strips[0].center().y + 600)),
+        "release": ("met2", db.Box(release_lane - HALF, release_y - 600, release_lane + HALF, release_y - 200)),
+        "reset_mid": ("met2", db.Box(mid_x - HALF, jog + 200, mid_x + HALF, jog + 600)),
+    }
+    reach = {("A", "gate"): gate_reach, ("A", "vdd"): drop.left + PAD_LONG // 2, ("A", "release"): release_lane,
+             ("A", "bottom"): drain.center().x}
+    return Column(reach, labels)
 
 
 def _place(parent, view, dx, dy):

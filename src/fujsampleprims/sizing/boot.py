@@ -291,7 +291,7 @@ def point_text(point, note, variant="boot"):
         f"l = {point.bootstrap.boost.l:g}",
         "",
     ]
-    for role in design_points.BOOTSTRAP:
+    for role in design_points.bootstrap_terminals(point.bootstrap.devices):
         parts += NOTES.get(role, [])
         parts += fet_lines(f"bootstrap.{role}", point.bootstrap.devices[role])
     parts += hold_lines(point)

@@ -9,28 +9,21 @@ on a MIM capacitor of at least 200 fF.
 
 | block | circuit | verdict | worst figures against the limits (extracted) |
 |---|---|---|---|
-| `sample_hold_boot` | bootstrapped NMOS switch with an NMOS and a PMOS dummy, onto a 346 fF hold capacitor | SIGNOFF OPEN | acquisition 4.40 ns at ss_hot (5 ns); pedestal -3.68 mV at ff_cold (4 mV); spread 1.57 mV at ff_hot (2 mV); area 396.2 um^2 (400); own rows: device stress 1.767 V at vdd 1.26 V (1.8 V), tracking within 1 mV after 200 ns of track (-0.069 mV at ff_hot and vdd 1.14 V; lowest clock rate 2.5 MS/s at half duty), acquisition at vdd 1.14 V 5.044 ns, missed; sampled noise 124.8 uV at ff_hot (200 uV); back to back at the rated 7.5 ns of hold (80 MS/s) acquisition 4.83 ns at ss_hot, met at 1.2 V and 1.26 V and missed at 1.14 V (2.7 mV short at ss_hot); SFDR 48.2 dB to 51.9 dB at 25 MS/s near Nyquist; 9 of 9 faults caught; views: xschem symbol, LEF, Verilog-A model, datasheet |
+| `sample_hold_boot` | bootstrapped NMOS switch with an NMOS and a PMOS dummy, onto a 346 fF hold capacitor, whose boost capacitor's bottom plate is reset only once the switch gate has fallen | SIGNOFF OPEN | acquisition 4.34 ns at ss_hot (5 ns); pedestal -3.14 mV at ff_cold (4 mV); spread 1.77 mV at ss_cold (2 mV); area 399.2 um^2 (400); own rows: device stress 1.744 V at vdd 1.26 V (1.8 V), tracking within 1 mV after 200 ns of track (-0.905 mV at ff_hot and vdd 1.14 V; lowest clock rate 2.5 MS/s at half duty), acquisition at vdd 1.14 V 5.031 ns, missed; sampled noise 124.9 uV at ff_hot (200 uV); back to back at the rated 7.5 ns of hold (80 MS/s) acquisition 4.76 ns at ss_hot, met at 1.2 V and 1.26 V and missed at 1.14 V; behind the front end's follower within 4 mV (cap_frontend's held_offset, -3.67 mV at worst); SFDR 48.2 dB to 51.9 dB at 25 MS/s near Nyquist on the cell before its release; 9 of 9 faults caught; views: xschem symbol, LEF, Verilog-A model (from an ideal source only), datasheet |
 | `sample_hold` | transmission gate with dummies, onto a 225 fF hold capacitor | SIGNOFF OPEN | acquisition 83.1 ns at ss_cold and 0.6 V (5 ns), out of reach after three recorded attempts; pedestal 1.82 mV at ff_hot; spread 1.60 mV at ff_hot; sampled noise 150.5 uV at ff_hot (200 uV); area 201.2 um^2; own rows missed: acquisition with slow edges at ss_cold (83.1 ns) and three clock-edge rows at ff_hot (up to 3.11 mV of spread); back to back at the rated 3 ns of hold (125 MS/s) met; SFDR 37.2 dB at tt and 23.4 dB at ss_cold at 25 MS/s near Nyquist; 7 of 7 faults caught; views: xschem symbol, LEF, Verilog-A model, datasheet |
-| `cap_frontend` | capacitive half-bridge (two 497 fF arms) read by a native source follower into `sample_hold_boot`, drawn from the primitives with the sampler as a subcell, 6713.6 um^2; rated at 26.0 MS/s with the timing of `doc/cap_frontend.rst` | SIGNOFF OPEN | on the capacitance-only extraction: settling 6.65 ns at ss_hot (10 ns), 4.24 ns over 40 samples; C-to-V gain on the held samples +3.42 % from the hand model at ss_cold (5 %, a stretch row held by the own row fe_gain_held); noise 162.6 uV at ff_hot (200 uV); own rows: memory between conversions 0.036 % of the full-scale step at the rated rate and 0.032 % at a tenth of it (0.1 %, at 1.2 V and 1.14 V), tracked error 0.007 %, follower level 0.329 V to 0.682 V (0.2 V to 1.0 V), extracted wiring on sense 20.61 fF to vss, 23.01 fF and 23.09 fF to the drives, none to clk, follow to clk 0.106 fF; 4 of 4 faults caught; judged without wire resistance (`plan:fe-rc-extraction`); own row held_offset missed: held minus tracked -7.86 mV at ff_cold (4 mV), out of reach after three recorded attempts |
+| `cap_frontend` | capacitive half-bridge (two 497 fF arms) read by a native source follower into `sample_hold_boot`, drawn from the primitives with the sampler as a subcell, 6721.2 um^2; rated at 26.0 MS/s with the timing of `doc/cap_frontend.rst` | SIGNOFF PASS | on the capacitance-only extraction: settling 7.25 ns at ss_hot (10 ns), 4.46 ns over 40 samples; C-to-V gain on the held samples +3.02 % from the hand model at ss_cold (5 %, a stretch row held by the own row fe_gain_held); noise 163.1 uV at ff_hot (200 uV); own rows: memory between conversions 0.046 % of the full-scale step at the rated rate and 0.020 % at a tenth of it (0.1 %, at 1.2 V and 1.14 V), tracked error 0.008 %, held minus tracked -3.67 mV at ff_cold (4 mV), follower level 0.329 V to 0.682 V (0.2 V to 1.0 V), extracted wiring on sense 20.62 fF to vss, 23.01 fF and 23.09 fF to the drives, none to clk, follow to clk 0.106 fF; 4 of 4 faults caught; judged without wire resistance (`plan:fe-rc-extraction`) |
 | primitives | `tg_switch`, `mim_array`, `boot_switch`, `mim_bridge` and `fe_follower` | SIGNOFF PASS | DRC, LVS, the ring check and 4 of 4 layout faults caught |
 
-The figures come from `signoff run signoff/sample_hold_boot.toml` of 2026-12-25 on the working
-tree just before commit 42a914f, the first run with the two-pass noise bench and the spec faults
-(the drawn point of commit ef17458, whose other figures it repeats), and from `signoff run
-signoff/sample_hold.toml` and `signoff run signoff/primitives.toml` on commit 3ee0985
-(2026-12-25), `signoff run signoff/primitives.toml` on commit 6f11a99 (2026-12-26), `signoff
-run signoff/cap_frontend.toml` on commit aba01e5 (2026-12-26; its memory fault on e9b16a2, and its
-held offset on the working tree after 23d009e), and
-the bootstrapped cell's long-track rows from `signoff sim signoff/sample_hold_boot.toml longtrack`
-on the working tree after b1abce4 (2026-12-26).
-The back-to-back rows, the views' checks and the datasheets (`doc/datasheet_sample_hold.rst`,
-`doc/datasheet_sample_hold_boot.rst`, `doc/datasheet_samplers.rst`) come from `signoff run` of both
-samplers on the working tree of commit 504c55b (2026-12-26), and SFDR from the runs that
-`data/linearity.csv` names.
+The figures of `sample_hold_boot`, `cap_frontend` and the primitives, the views' checks and the
+datasheets (`doc/datasheet_sample_hold.rst`, `doc/datasheet_sample_hold_boot.rst`,
+`doc/datasheet_samplers.rst`) come from `signoff run` of each configuration on the tree that drew
+the sampler's release (2026-12-27). The transmission gate's row comes from `signoff run
+signoff/sample_hold.toml` on commit 3ee0985 (2026-12-25), its datasheet from its run of
+2026-12-27, and SFDR from the runs that `data/linearity.csv` names.
 Every open row is in `signoff/pending` with its figure. The front end is described in
 `doc/cap_frontend.rst`.
 
-Use `sample_hold_boot`. It is the only sampler that acquires mid-range inputs at ss_cold (3.45 ns
+Use `sample_hold_boot`. It is the only sampler that acquires mid-range inputs at ss_cold (3.50 ns
 at worst there, against 83.1 ns for the transmission gate, whose two devices are both weakly on
 near 0.6 V), and it is the sampler of the front end. Its margins are thin, but its noise is far
 inside its row (doc/noise.rst, "Sampled noise of the bootstrapped cell"). The transmission gate
