@@ -267,9 +267,10 @@ from 0 to 1. The switch stays on until the gate has fallen by ``off``, and the m
 
 From an ideal source in does not move, so the held value is the sweep's pedestal as before.
 The pedestal lands on the far plate once ``g`` is halfway from ``off`` to 1. At the track edge the
-switch turns on with the clocks and the charge goes back into in. The transmission gate's pedestal
-hardly moves with its source (0.629 mV to 0.630 mV up to 2000 ohm at tt), so its model has no
-edge tables. Note that a ``ddt`` whose factor depends on a node, such as
+switch turns on with the clocks and the charge goes back into in. The transmission gate's model
+has no edge tables, so it holds from an ideal source only. Its cell's pedestal hardly moves with
+the source at 0.5 V (0.629 mV to 0.630 mV up to 2000 ohm at tt), where the two devices' charges
+cancel, but away from 0.5 V it grows with the source's resistance and the model's does not. Note that a ``ddt`` whose factor depends on a node, such as
 ``fall * ddt(V(falling))``, stalled ngspice in hold behind a source of 1 mohm, so each lag is a
 fixed capacitance with a conductance of ``1/fall``.
 
@@ -517,6 +518,7 @@ timing inside the edge beyond the fixed fractions of vdd above. The edge tables 
 100 ps clock edges, and the gate starts to fall when the clocks cross at any edge rate. The
 follower bench drives the follower's gate from an ideal source, where the front end's sense
 floats on the bridge. Any change to the cell's hold edge needs the edge tables made again.
+The transmission gate's model is held to its cell from an ideal source only.
 
 Dynamic linearity
 -----------------
